@@ -16,7 +16,7 @@ The plan of HERDS was reviewed once before design work. Eight faults were found,
      - A 25% pulse buffered through a tapered LO chain peaked at 0.54 V (ss 85 °C) and 0.75 V (ss -40 °C), below VCM plus Vth, so the VM stopped mixing. A fan-out-3 chain passed but drew 8.6 to 9.7 mA and widened the pulse to 128 to 144 ps.
      - high
      - The chains carry 50% quadrature clocks and the 25% pulse is formed only in the last stage. VCM drops to 0.2 V, which lowers the switch resistance and the gate load. The driver is sized from a transient driver bench, and the LO-current prediction comes from that bench.
-     - Not covered yet. The LO drivers and the driver bench are not built (``brief:cell:lo_driver``, ``brief:bench:driver``), and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``). The slice layout keeps the four LO rails short, 6.2 µm a slice.
+     - Not covered yet. The LO drivers and the driver bench are not built (``unbuilt:cell:lo_driver``, ``unbuilt:bench:driver``), and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``). The slice layout keeps the four LO rails short, 6.2 µm a slice.
    * - D2
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
@@ -26,29 +26,29 @@ The plan of HERDS was reviewed once before design work. Eight faults were found,
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
      - The signed-off weights come from static operating points. The transient reference run starts every setting from a fresh operating point and fails if its second and third averaged LO cycles differ by more than 0.01 LSB.
-     - Not covered yet (``brief:bench:weights``, ``brief:reference:weights-transient``).
+     - Not covered yet (``unbuilt:bench:weights``, ``unbuilt:reference:weights-transient``).
    * - D4
      - Crossing the I and Q selects in every slice only relabels the quadrants, so the gain spread keeps its clean value, and the cancellation loop's common gain falls to about 1e-17 and raises.
      - high
      - The planted fault crosses the I and Q select inputs of the 16-slice segment's decoder only, in both the schematic and the layout generator. The cancellation loop prints a failing figure for a degenerate common gain and never raises.
-     - Partly covered. ``tests/test_constellation.py`` runs the loop on weights with the 16-slice segment's selects crossed (sic below 25 dB, gain spread 29.8 dB) and on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception). The planted faults are not written yet (``brief:fault:crossed_iq_select_sic``, ``brief:fault:crossed_iq_select_spread``).
+     - Partly covered. ``tests/test_constellation.py`` runs the loop on weights with the 16-slice segment's selects crossed (sic below 25 dB, gain spread 29.8 dB) and on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception). The planted faults are not written yet (``unbuilt:fault:crossed_iq_select_sic``, ``unbuilt:fault:crossed_iq_select_spread``).
    * - D5
      - The committed netlist named the generator path in its first line, so in a clone without the Hdl21 venv the fallback changed line 1 and the rebuilt check failed.
      - high
      - One SPICE writer prints both paths' device lists with sorted instances and one number format. The path taken goes into ``sizing.json`` and the log, never into the netlist.
-     - Partly covered. ``tests/test_spice_writer.py`` holds the writer deterministic with sorted instances, ``tests/test_slice_netlist.py`` holds ``cells/vm_slice.spice`` equal to a fresh build, and signoff's rebuilt check does the same in every run. The Hdl21 path is not built (``brief:netlist:hdl21``), so equality of the two paths is not covered yet.
+     - Partly covered. ``tests/test_spice_writer.py`` holds the writer deterministic with sorted instances, ``tests/test_slice_netlist.py`` holds ``cells/vm_slice.spice`` equal to a fresh build, and signoff's rebuilt check does the same in every run. The Hdl21 path is not built (``unbuilt:netlist:hdl21``), so equality of the two paths is not covered yet.
    * - D6
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high
      - The sideband convention is stated once, and the twotone bench reads the bins where the wanted tones and their third-order products land.
-     - Not covered yet (``brief:bench:twotone``). The slice schematic follows the convention (phase k closes m_p onto bb_k and m_n onto bb_(k+2)), which ``tests/test_slice_netlist.py`` checks.
+     - Not covered yet (``unbuilt:bench:twotone``). The slice schematic follows the convention (phase k closes m_p onto bb_k and m_n onto bb_(k+2)), which ``tests/test_slice_netlist.py`` checks.
    * - D7
      - Sixteen readings of the totals cannot identify twenty complex segment weights, so a half slice moved between segments 3 and 4 goes unseen.
      - medium
      - With the LO phases static and one segment at a select one step from the others, that segment's current reaches other virtual grounds than the rest, so each segment is measured alone. Benches report only what their settings identify.
-     - Partly covered. ``tests/test_constellation.py`` holds that two weight sets differing by a null vector of the code points (half a slice moved from segment 4 to segment 3 in every select) give identical code points, sic and gain spread, while the per-segment weight error reads 0.5 LSB. The weights bench that measures each segment alone is not written yet (``brief:bench:weights``).
+     - Partly covered. ``tests/test_constellation.py`` holds that two weight sets differing by a null vector of the code points (half a slice moved from segment 4 to segment 3 in every select) give identical code points, sic and gain spread, while the per-segment weight error reads 0.5 LSB. The weights bench that measures each segment alone is not written yet (``unbuilt:bench:weights``).
    * - D8
      - The first-cut half circuit met the binding +10 dBm by about 4 dB and missed the +20 dBm stretch by about 6 dB. Sizes that met the stretch row either needed 12 to 14 mA of LO current or left the quarter-width fault uncaught.
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
-     - Not covered yet (``brief:command:size-vm``, ``brief:fault:switch_w_quarter``).
+     - Not covered yet (``unbuilt:command:size-vm``, ``unbuilt:fault:switch_w_quarter``).

@@ -8,37 +8,36 @@ from herds.errors import HerdsError
 from herds.kit import klayout_path
 from herds.netlist import spice
 from herds.spec import load_vm_spec
-from herds import theory
+from herds.spice import PROCESSES
+from herds import output, theory
 from herds.vm.slice import slice_cell
 
 LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
 
 
 def command_netlist(args):
+    out = output.clear(args.out or f"build/vm/{args.cell}.spice")
     spec = load_vm_spec(args.spec)
     klayout_path(spec.kit)
-    text = spice.write([slice_cell(spec)], source=args.spec)
-    out = Path(args.out or f"build/vm/{args.cell}.spice")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    output.write_text(out, spice.write([slice_cell(spec)], source=args.spec))
     print(f"{args.cell}: {out}")
 
 
 def command_layout(args):
+    out = output.clear(args.out or f"build/vm/{args.cell}.gds")
     spec = load_vm_spec(args.spec)
-    out = Path(args.out or f"build/vm/{args.cell}.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-
-    # a layout left by an earlier run must not pass for this one
-    out.unlink(missing_ok=True)
+    drawn = output.partial(out)
     env = dict(os.environ, KLAYOUT_PATH=str(klayout_path(spec.kit)))
     command = ["klayout", "-zz", "-r", str(LAYOUT_SCRIPTS[args.cell]),
-               "-rd", f"spec={args.spec}", "-rd", f"out={out}"]
+               "-rd", f"spec={args.spec}", "-rd", f"out={drawn}"]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
-    if result.returncode != 0 or not out.is_file():
+    if result.returncode != 0 or not drawn.is_file():
         sys.stderr.write(result.stderr)
+        drawn.unlink(missing_ok=True)
         raise HerdsError(f"layout of {args.cell} failed (klayout exit {result.returncode})")
+    drawn.replace(out)
+    print(f"{args.cell}: {out}")
 
 
 def command_sic(args):
@@ -83,57 +82,64 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write a cell's schematic netlist")
-    netlist.add_argument("cell", choices=["vm_slice"])
-    netlist.add_argument("--spec", default="specs/vm.toml")
-    netlist.add_argument("--out")
+    netlist.add_argument("cell", choices=["vm_slice"], help="cell to write")
+    netlist.add_argument("--spec", default="specs/vm.toml", help="VM specification (default %(default)s)")
+    netlist.add_argument("--out", help="netlist file (default build/vm/CELL.spice)")
     netlist.set_defaults(run=command_netlist)
 
     layout = commands.add_parser("layout", help="draw a cell's layout in KLayout")
-    layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS))
-    layout.add_argument("--spec", default="specs/vm.toml")
-    layout.add_argument("--out")
+    layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")
+    layout.add_argument("--spec", default="specs/vm.toml", help="VM specification (default %(default)s)")
+    layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds)")
     layout.set_defaults(run=command_layout)
 
     sic = commands.add_parser("sic", help="worst-case cancellation of an n-slice VM, equation (2)")
-    sic.add_argument("--slices", required=True)
+    sic.add_argument("--slices", required=True, help="slice count n, an integer of at least 1")
     sic.set_defaults(run=command_sic)
 
     delay = commands.add_parser("delay", help="tolerable group delay of the antenna interface, equation (1)")
-    delay.add_argument("--sic", type=float, nargs="+", required=True, metavar="DB")
-    delay.add_argument("--bw", type=float, required=True, metavar="HZ")
-    delay.add_argument("--integrated", action="store_true")
+    delay.add_argument("--sic", type=float, nargs="+", required=True, metavar="DB",
+                       help="cancellation in dB, above 0, one or more values")
+    delay.add_argument("--bw", type=float, required=True, metavar="HZ", help="signal bandwidth in Hz")
+    delay.add_argument("--integrated", action="store_true",
+                       help="band-integrated cancellation, sqrt(3) times the band-edge delay")
     delay.set_defaults(run=command_delay)
 
     iip3 = commands.add_parser("iip3", help="switch IIP3: square-law model beside one-switch ngspice runs")
-    iip3.add_argument("--rs", type=float, required=True, metavar="OHM")
-    iip3.add_argument("--rtotal", type=float, required=True, metavar="OHM")
-    iip3.add_argument("--vod", type=float, required=True, metavar="V")
-    iip3.add_argument("--sweep-rsw", action="store_true")
+    iip3.add_argument("--rs", type=float, required=True, metavar="OHM", help="source resistance")
+    iip3.add_argument("--rtotal", type=float, required=True, metavar="OHM", help="Rm + Rsw")
+    iip3.add_argument("--vod", type=float, required=True, metavar="V", help="switch gate overdrive above VCM + Vth")
+    iip3.add_argument("--sweep-rsw", action="store_true", help="sweep Rsw from 5 to 45 Ohm below --rtotal")
     iip3.add_argument("--rsw", type=float, metavar="OHM", help="one switch resistance instead of a sweep")
-    iip3.add_argument("--spec", default="specs/vm.toml")
-    iip3.add_argument("--corner", default="tt")
-    iip3.add_argument("--temp", type=float, default=27.0)
-    iip3.add_argument("--out", default="build/iip3")
+    iip3.add_argument("--spec", default="specs/vm.toml", help="VM specification for kit and VCM (default %(default)s)")
+    iip3.add_argument("--corner", default="tt", choices=PROCESSES, help="process corner (default %(default)s)")
+    iip3.add_argument("--temp", type=float, default=27.0, help="temperature in C (default %(default)s)")
+    iip3.add_argument("--out", default="build/iip3", help="folder of the ngspice runs (default %(default)s)")
     iip3.set_defaults(run=command_iip3)
 
     gmid = commands.add_parser("gmid", help="device tables from the kit's models")
     tables = gmid.add_subparsers(dest="tables", required=True)
     build = tables.add_parser("build", help="gm/ID, ft, cgg and switch tables, one ngspice model load a corner")
-    build.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
-    build.add_argument("--limits", default="signoff/vm.limits.toml")
-    build.add_argument("--out", default="build/gmid")
+    build.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"],
+                       help="corners of the locked limits to build (default tt ff ss)")
+    build.add_argument("--limits", default="signoff/vm.limits.toml",
+                       help="limits file that gives each corner its passive models (default %(default)s)")
+    build.add_argument("--out", default="build/gmid", help="table folder (default %(default)s)")
     build.set_defaults(run=command_gmid_build)
     fits = tables.add_parser("pelgrom", help="Pelgrom fits from the kit's mismatch models")
-    fits.add_argument("--out", default="build/gmid")
+    fits.add_argument("--out", default="build/gmid", help="folder of pelgrom.json and the runs (default %(default)s)")
     fits.set_defaults(run=command_gmid_pelgrom)
     return top
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
     try:
+        args = parser().parse_args(argv)
         args.run(args)
-    except HerdsError as error:
+    except (HerdsError, OSError) as error:
         print(f"herds: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("herds: interrupted", file=sys.stderr)
+        return 130
     return 0

@@ -14,7 +14,7 @@ from herds.errors import HerdsError
 
 # select of a segment for its bits (code_i[b], code_q[b])
 SELECT = {(1, 1): 0, (0, 1): 1, (0, 0): 2, (1, 0): 3}
-NEIGHBOURS = 12
+NEIGHBOURS = 16
 DEGENERATE_GAIN = 1e-6
 TIE = 1e-9
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from herds import spice
+from herds import output, spice
 from herds.errors import HerdsError
 from herds.spec import read_toml
 
@@ -206,7 +206,8 @@ def run_corner(corner, folder, kit="ihp-sg13g2"):
 def write_tables(path, corner, data, kit, version):
     meta = {"corner": corner.process, "res": corner.res, "cap": corner.cap, "kit": kit,
             "ngspice": version, "model_lines": spice.model_lines(corner, kit)}
-    np.savez_compressed(path, meta=np.array(json.dumps(meta)), **data)
+    with open(path, "wb") as handle:
+        np.savez_compressed(handle, meta=np.array(json.dumps(meta)), **data)
 
 
 @dataclass
@@ -379,6 +380,11 @@ def command_build(args):
         raise HerdsError(f"corners {unknown} are not in {args.limits}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # tables are written under another name and renamed together at the end, the report last,
+    # so an interrupted build leaves nothing that reads as a finished set
+    report_path = output.clear(out / "accuracy_ron.json")
+    finished = {name: output.clear(out / f"{name}.npz") for name in args.corners}
     tables, direct = {}, {}
     version = spice.version()
     start = os.times()
@@ -386,16 +392,19 @@ def command_build(args):
     for name in args.corners:
         corner = limits[name]
         data, direct[name] = run_corner(corner, out / f"run_{name}", KIT)
-        write_tables(out / f"{name}.npz", corner, data, KIT, version)
-        tables[name] = Tables.load(out / f"{name}.npz")
+        write_tables(output.partial(finished[name]), corner, data, KIT, version)
+        tables[name] = Tables.load(output.partial(finished[name]))
         plots = write_plots(tables[name], out)
-        print(f"{name}: {out / f'{name}.npz'} (res {corner.res}, cap {corner.cap}), {len(plots)} plots")
+        print(f"{name}: {finished[name]} (res {corner.res}, cap {corner.cap}), {len(plots)} plots")
     spent = os.times()
     cpu = spent.children_user + spent.children_system - start.children_user - start.children_system
     rows = accuracy_rows(tables, direct)
     report = {"rows": rows, "tolerance": RON_TOLERANCE, "gate_v": RON_CHECK_GATE,
               "channel_v": RON_CHECK_CHANNEL, "l_um": RON_CHECK_L_UM}
-    (out / "accuracy_ron.json").write_text(json.dumps(report, indent=1) + "\n")
+    for name, path in finished.items():
+        output.partial(path).replace(path)
+        tables[name].path = path
+    output.write_text(report_path, json.dumps(report, indent=1) + "\n")
     print_accuracy(rows)
     worst = worst_accuracy(rows)
     misses = accuracy_misses(rows)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from herds import spice
+from herds import output, spice
 from herds.errors import HerdsError
 from herds.kit import kit_path
 
@@ -275,7 +275,10 @@ def print_report(report, cpu_spice, cpu_python, runs, path):
 def command(args):
     check_plan()
     out = Path(args.out)
+    path = output.clear(out / "pelgrom.json")
     models = kit_path(KIT) / "libs.tech" / "ngspice" / "models"
+    if not (models / MISMATCH_FILE).is_file():
+        raise HerdsError(f"kit {KIT} has no mismatch library {models / MISMATCH_FILE}")
     mismatch_text = (models / MISMATCH_FILE).read_text()
     kit_values = {device: kit_mismatch(mismatch_text, device) for device in DEVICES}
     model_lines = spice.model_lines(CORNER, KIT, mismatch=True)
@@ -322,6 +325,5 @@ def command(args):
         },
         "cpu_s": {"ngspice": cpu_spice, "python": cpu_python},
     }
-    path = out / "pelgrom.json"
-    path.write_text(json.dumps(report, indent=1) + "\n")
+    output.write_text(path, json.dumps(report, indent=1) + "\n")
     print_report(report, cpu_spice, cpu_python, report["run"]["runs"], path)

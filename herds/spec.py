@@ -6,6 +6,16 @@ from pathlib import Path
 from herds.errors import SpecError
 
 
+# what the kit's PCells draw: sg13_lv_nmos W 0.15 to 10 um and L 0.13 to 10 um a finger, rppd w and l
+# from 0.5 um; the upper bounds of the resistor keep a slice within a sane size
+SLICE_RANGES_UM = {
+    "rm_w_um": (0.5, 20.0),
+    "rm_l_um": (0.5, 200.0),
+    "switch_w_um": (0.15, 10.0),
+    "switch_l_um": (0.13, 10.0),
+}
+
+
 @dataclass(frozen=True)
 class SliceSizes:
     rm_w_um: float
@@ -26,10 +36,16 @@ class VmSpec:
 
 def read_toml(path):
     path = Path(path)
+    if path.is_dir():
+        raise SpecError(path, "(file)", "is a folder, not a specification file")
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise SpecError(path, "(file)", "no such file") from None
+    except UnicodeDecodeError as error:
+        raise SpecError(path, "(file)", f"not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise SpecError(path, "(file)", f"cannot be read ({error.strerror})") from None
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -63,8 +79,13 @@ def load_vm_spec(path="specs/vm.toml"):
     table = data.get("slice")
     if not isinstance(table, dict):
         raise SpecError(path, "slice", "missing table")
-    sizes = SliceSizes(**{key: _take(table, key, path, "slice.", float)
-                          for key in ("rm_w_um", "rm_l_um", "switch_w_um", "switch_l_um")})
+    sizes = {}
+    for key, (low, high) in SLICE_RANGES_UM.items():
+        value = _take(table, key, path, "slice.", float)
+        if not low <= value <= high:
+            raise SpecError(path, f"slice.{key}", f"{value:g} um lies outside the drawable range {low:g} to {high:g} um")
+        sizes[key] = value
+    sizes = SliceSizes(**sizes)
     return VmSpec(
         path=path,
         kit=_take(data, "kit", path, "", str),

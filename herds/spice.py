@@ -20,7 +20,7 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 _FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@#()-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 _TROUBLE = re.compile(r"(^|\W)(error|failed|fatal|abort(ed)?|singular matrix|timestep too small"
                       r"|could not find|unknown (device|model|subckt|parameter))(\W|$)", re.IGNORECASE)
-_HARMLESS = ("Note:", "warning: the .probe", "no such vector")
+_HARMLESS = ("Note:", "warning: the .probe")
 
 
 class SpiceError(HerdsError):

@@ -18,6 +18,7 @@ REFERENCE_WIDTH_UM = 10.0
 WIDTH_DECIMALS = 2
 SIZING_RUNS = 3
 DEVICE = "@n.xsw.nsg13_lv_nmos"
+GATE_RATING_V = 1.2
 
 # two-tone transient
 SPACING_HZ = 1e6
@@ -129,7 +130,7 @@ def tone_deck(bench, switch, rm, amplitude):
     return "\n".join([
         "* two-tone switch distortion",
         *spice.model_lines(bench.corner, bench.kit),
-        f"vlow emf_low 0 dc {bench.vcm:g} sin(0 {amplitude:.9g} {low:g})",
+        f"vlow emf_low 0 dc {bench.vcm:g} sin({bench.vcm:g} {amplitude:.9g} {low:g})",
         f"vhigh emf emf_low dc 0 sin(0 {amplitude:.9g} {high:g})",
         f"rs emf m {bench.rs:g}",
         f"rm m d {rm:g}",
@@ -183,9 +184,11 @@ def two_tone_iip3_dbm(pin_dbm, amplitudes):
     sides = []
     for tone, product in zip(TONE_BINS, PRODUCT_BINS):
         if not amplitudes[tone] > 0 or not amplitudes[product] > 0:
-            raise HerdsError(f"tone {tone} or product {product} of the spacing has no amplitude")
+            raise HerdsError(f"tone {tone} or product {product} of the spacing has no amplitude "
+                             f"({amplitudes[tone]:g} and {amplitudes[product]:g})")
         if amplitudes[product] < floor * 10 ** (FLOOR_MARGIN_DB / 20):
-            raise HerdsError(f"IM3 at {product} times the spacing lies within {FLOOR_MARGIN_DB:g} dB of the numerical floor")
+            raise HerdsError(f"IM3 at {product} times the spacing, {amplitudes[product]:g}, lies within "
+                             f"{FLOOR_MARGIN_DB:g} dB of the numerical floor, {floor:g}")
         sides.append(pin_dbm + 10 * math.log10(amplitudes[tone] / amplitudes[product]))
     return min(sides)
 
@@ -236,5 +239,9 @@ def command(args):
     for rsw, rm, switch, pin_dbm, model, measured in rows:
         print(f"{rsw:5.1f} {rm:5.1f} {switch.width_um:7.2f} {switch.rsw:8.3f} {switch.vth:6.3f} {switch.gate:6.3f} "
               f"{pin_dbm:6.1f} {model['paper']:7.1f} {model['two-tone']:8.1f} {measured:7.1f}")
+    over = [(rsw, switch.gate) for rsw, _, switch, *_ in rows if switch.gate > GATE_RATING_V]
+    if over:
+        gates = ", ".join(f"{gate:.3f} V at Rsw {rsw:g} Ohm" for rsw, gate in over)
+        print(f"note: the applied gate exceeds the {GATE_RATING_V:g} V rating of sg13_lv_nmos: {gates}")
     runs = 1 + len(rows) * (SIZING_RUNS + 1)
     print(f"cpu time: {children:.1f} s in {runs} ngspice runs, {own:.1f} s in python")

@@ -29,9 +29,9 @@ def group_delay_s(sic, bandwidth_hz, integrated=False):
     bandwidth_hz = check_positive("the bandwidth", bandwidth_hz)
     if isinstance(sic, bool) or not isinstance(sic, (int, float)) or not math.isfinite(sic):
         raise HerdsError(f"the cancellation must be a number of dB, not {sic!r}")
+    if not sic > 0:
+        raise HerdsError(f"a cancellation of {sic:g} dB has no group delay: SIC must lie above 0 dB")
     residue = 10 ** (-sic / 20)
-    if residue / 2 > 1:
-        raise HerdsError(f"a cancellation of {sic} dB has no group delay: 10^(-SIC/20)/2 exceeds 1")
     exact = 2 / (math.pi * bandwidth_hz) * math.asin(residue / 2)
     small_angle = residue / (math.pi * bandwidth_hz)
     scale = SQRT3 if integrated else 1.0

@@ -46,8 +46,18 @@ def test_delay_refuses_bandwidth(capsys, bandwidth):
     assert "bandwidth" in capsys.readouterr().err
 
 
-def test_delay_refuses_cancellation_without_delay():
-    with pytest.raises(HerdsError):
-        theory.group_delay_s(-7, 16.25e6)
+@pytest.mark.parametrize("sic", ["0", "-0.01", "-6", "-6.02", "-10"])
+def test_delay_refuses_every_cancellation_not_above_0_db(capsys, sic):
+    assert main(["delay", f"--sic={sic}", "--bw", "16.25e6"]) == 1
+    assert "must lie above 0 dB" in capsys.readouterr().err
+
+
+def test_delay_takes_a_cancellation_just_above_0_db():
+    # 10^(-0.01/20)/2 = 0.49942, asin of it 0.52293 rad, times 2/(pi 16.25 MHz)
+    exact, _ = theory.group_delay_s(0.01, 16.25e6)
+    assert exact == pytest.approx(20.487e-9, rel=1e-4)
+
+
+def test_delay_refuses_a_cancellation_that_is_not_a_number():
     with pytest.raises(HerdsError):
         theory.group_delay_s(math.nan, 16.25e6)

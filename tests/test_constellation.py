@@ -23,6 +23,56 @@ def brute_force_sic(weights, step=0.05):
     return 20 * math.log10(radius / residual)
 
 
+def points_by_loop(weights):
+    """Code points built bit by bit from the select table of the architecture."""
+    select = {(1, 1): 0, (0, 1): 1, (0, 0): 2, (1, 0): 3}
+    segments = weights.shape[0]
+    levels = 2 ** segments
+    points = np.zeros((levels, levels), dtype=complex)
+    for code_i in range(levels):
+        for code_q in range(levels):
+            for bit in range(segments):
+                points[code_i, code_q] += weights[bit, select[(code_i >> bit) & 1, (code_q >> bit) & 1]]
+    return points
+
+
+def distance_to_nearest(phasors, sites, chunk=1024):
+    best = np.empty(len(phasors))
+    for start in range(0, len(phasors), chunk):
+        part = phasors[start:start + chunk]
+        best[start:start + chunk] = np.abs(part[:, None] - sites[None, :]).min(axis=1)
+    return best
+
+
+def onto_disc(phasors, radius):
+    # projecting onto the disc brings no two phasors further apart, so a clipped grid still covers it
+    return phasors * (radius / np.maximum(np.abs(phasors), radius))
+
+
+def brute_force_nearest_sic(weights, coarse=0.1, fine=0.002):
+    """Second computation of the best-code figure on a coarse grid, refined near its maximum."""
+    segments = weights.shape[0]
+    slices = 2 ** segments - 1
+    radius = slices + 1
+    points = points_by_loop(weights)
+    # ideal points in half steps, in the frame turned by 45 degrees
+    axis = 2.0 * np.arange(slices + 1) - slices
+    ideal = axis[:, None] + 1j * axis[None, :]
+    gain = (np.conj(ideal) * points).sum() / (np.abs(ideal) ** 2).sum()
+    sites = (points / gain).ravel()
+    line = np.arange(-radius, radius + coarse / 2, coarse)
+    grid = (line[:, None] + 1j * line[None, :]).ravel()
+    residual = distance_to_nearest(onto_disc(grid, radius), sites)
+    circle = radius * np.exp(2j * np.pi * np.arange(2 ** 16) / 2 ** 16)
+    worst = max(residual.max(), distance_to_nearest(circle, sites).max())
+    # the distance is 1-Lipschitz, so the worst phasor lies in the cell of a point within this of the top
+    offset = np.arange(-coarse / 2, coarse / 2 + fine / 2, fine)
+    square = (offset[:, None] + 1j * offset[None, :]).ravel()
+    for centre in grid[residual >= residual.max() - coarse / math.sqrt(2)]:
+        worst = max(worst, distance_to_nearest(onto_disc(centre + square, radius), sites).max())
+    return 20 * math.log10(radius / worst)
+
+
 def scaled_lsb(factor):
     weights = constellation.ideal_weights(5)
     weights[0] *= factor
@@ -148,3 +198,38 @@ def test_nan_weight_is_refused():
     weights[2, 1] = complex(math.nan, 0)
     with pytest.raises(HerdsError, match="segment 2 in select 1"):
         constellation.evaluate(weights)
+
+
+# seed 6 puts the worst point on a circumcentre, seed 40 on a cell edge met with the circle, and
+# seed 4 on a Voronoi vertex whose three points were not all among 12 nearest neighbours
+@pytest.mark.parametrize("seed", [4, 6, 40])
+def test_nearest_figure_of_uneven_weights_matches_a_dense_grid(seed):
+    rng = np.random.default_rng(seed)
+    sign = rng.choice([-1.0, 1.0], (5, 4))
+    gain = 1 + sign * rng.uniform(0.01, 0.03, (5, 4))
+    phase = np.deg2rad(rng.uniform(-3, 3, (5, 4)))
+    weights = constellation.ideal_weights(5) * gain * np.exp(1j * phase)
+    figure = constellation.evaluate(weights).nearest_sic_db
+    # the fine step finds a worst residual of about 2.3 to within 0.002 / sqrt(2), which is 0.006 dB
+    assert figure == pytest.approx(brute_force_nearest_sic(weights), abs=0.01)
+
+
+@pytest.mark.parametrize("select", [0, 2])
+def test_select_whose_full_code_sum_is_zero_gives_infinite_figures(select):
+    # the 16-slice segment at -15 or +15 cancels 1 + 2 + 4 + 8 of the others
+    weights = constellation.ideal_weights(5)
+    weights[4, select] = -weights[:4, select].sum()
+    assert weights[:, select].sum() == 0
+    assert constellation.gain_spread_db(weights) == math.inf
+    if select == 0:
+        assert constellation.weight_error_lsb(weights) == math.inf
+
+
+@pytest.mark.parametrize("segments, taken", [(0, False), (1, True), (8, True), (9, False)])
+def test_segment_count_just_either_side_of_its_bounds(segments, taken):
+    weights = np.ones((segments, 4), dtype=complex)
+    if taken:
+        assert constellation.check_weights(weights).shape == (segments, 4)
+    else:
+        with pytest.raises(HerdsError, match="1 to 8 binary segments"):
+            constellation.check_weights(weights)

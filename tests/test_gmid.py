@@ -175,4 +175,9 @@ def test_pending_lists_exactly_the_ron_misses_of_the_build():
     misses = gmid.accuracy_misses(rows)
     pending = (ROOT / "signoff" / "pending").read_text().split("\n")
     listed = [line for line in pending if line.startswith("herds:accuracy:switch_ron")]
-    assert bool(listed) == bool(misses)
+    if misses:
+        assert len(listed) == 1
+        for miss in misses:
+            assert f"{miss['corner']} {miss['temp_c']:g} C W {miss['w_um']:g} um" in listed[0]
+    else:
+        assert listed == []

@@ -11,9 +11,11 @@ def test_paper_values_give_table_i(index, table_i):
     assert theory.receiver_nf_db()[index] == pytest.approx(table_i, abs=0.2)
 
 
-def test_added_nf_is_full_code_over_disabled():
-    disabled, full_code, _ = theory.receiver_nf_db(vm_series=60.0)
-    assert theory.added_nf_db(vm_series=60.0) == pytest.approx(full_code - disabled, abs=1e-12)
+def test_added_nf_matches_the_hand_calculation():
+    # Rsh = 4 gamma/(1 - 4 gamma) 98 = 419.34 Ohm; at full code with Rm2 + Rsw2 = 60 Ohm the shunt is
+    # 419.34 || 470.69 || 110 = 73.529 Ohm; with the op-amp's 132.22 Ohm equation (3) gives F 4.3476
+    # and 8.9823, which differ by 3.151 dB
+    assert theory.added_nf_db(vm_series=60.0) == pytest.approx(3.151, abs=0.001)
     assert theory.added_nf_db() == pytest.approx(9.8 - 6.4, abs=0.2)
 
 

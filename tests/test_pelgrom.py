@@ -62,12 +62,21 @@ def test_fit_of_exact_points_has_no_residual():
 
 
 def test_fit_and_residuals_match_the_hand_calculation():
-    sigmas = [22.0, 10.0, 5.5, 2.8, 1.1]
-    x = [1 / math.sqrt(area) for area in AREAS]
-    coefficient = sum(a * b for a, b in zip(x, sigmas)) / sum(a * a for a in x)
-    fit = pelgrom.fit_through_origin(AREAS, sigmas)
-    assert fit.coefficient == pytest.approx(coefficient, rel=1e-12)
-    assert fit.residuals[1] == pytest.approx(10.0 - coefficient * x[1], rel=1e-12)
+    # numpy.linalg.lstsq of these sigmas on 1/sqrt(WL) gave 5.50631 and the residuals below
+    fit = pelgrom.fit_through_origin(AREAS, [22.0, 10.0, 5.5, 2.8, 1.1])
+    assert fit.coefficient == pytest.approx(5.50631, rel=1e-5)
+    assert fit.residuals == pytest.approx([0.40249, -0.79875, -0.00631, 0.04685, -0.13125], abs=1e-5)
+
+
+@pytest.mark.parametrize("span, refused", [(9.99, True), (10.01, False)])
+def test_area_span_just_either_side_of_its_limit(span, refused):
+    areas = [1.0, 2.0, 4.0, span]
+    sigmas = [1.0 / math.sqrt(area) for area in areas]
+    if refused:
+        with pytest.raises(HerdsError, match="span"):
+            pelgrom.fit_through_origin(areas, sigmas)
+    else:
+        assert pelgrom.fit_through_origin(areas, sigmas).coefficient == pytest.approx(1.0, rel=1e-12)
 
 
 def test_fewer_sizes_than_required_are_refused():
@@ -103,14 +112,16 @@ def test_the_greatest_relative_residual_is_the_worst(swap):
 # samples
 
 def test_spread_matches_the_hand_calculation():
-    rng = np.random.default_rng(3)
-    vth = 0.45 + rng.normal(0, 0.01, 100)
-    current = 1e-5 * (1 + rng.normal(0, 0.02, 100))
-    result = pelgrom.spread(vth, current)
-    assert result.vt_pair_mv == pytest.approx(math.sqrt(2) * np.std(vth, ddof=1) * 1e3, rel=1e-12)
-    assert result.vt_difference_mv == pytest.approx(np.std(vth[0::2] - vth[1::2], ddof=1) * 1e3, rel=1e-12)
-    beta = current / current.mean() - 1
-    assert result.beta_pair_percent == pytest.approx(math.sqrt(2) * np.std(beta, ddof=1) * 100, rel=1e-12)
+    # 100 samples of 0.45 +- 10 mV in the order + - - +, so the pairs differ by +-20 mV in turn.
+    # sample sigma 10 mV sqrt(100/99), pair 14.2134 mV; pair differences 20 mV sqrt(50/49) = 20.2031 mV;
+    # currents 1e-5 (1 +- 0.02) give a beta pair sigma of 2 % sqrt(2) sqrt(100/99) = 2.84268 % and
+    # pair differences of 4 % sqrt(50/49) = 4.04061 %
+    signs = np.tile([1.0, -1.0, -1.0, 1.0], 25)
+    result = pelgrom.spread(0.45 + 0.01 * signs, 1e-5 * (1 + 0.02 * signs))
+    assert result.vt_pair_mv == pytest.approx(14.2134, rel=1e-5)
+    assert result.vt_difference_mv == pytest.approx(20.2031, rel=1e-5)
+    assert result.beta_pair_percent == pytest.approx(2.84268, rel=1e-5)
+    assert result.beta_difference_percent == pytest.approx(4.04061, rel=1e-5)
 
 
 @pytest.mark.parametrize("count", [pelgrom.MIN_SAMPLES - 2, pelgrom.MIN_SAMPLES + 1])
@@ -184,8 +195,10 @@ def test_command_reports_the_pair_fits_seeds_bias_and_run(report):
     for entry in data["devices"].values():
         assert entry["a_vt_pair_mv_um"] > 0 and entry["a_beta_pair_percent_um"] > 0
         assert len(entry["sizes"]) == len(pelgrom.SIZES_UM)
-        residuals = [size["residual_vt_pair_mv"] for size in entry["sizes"]]
-        assert entry["worst_vt_residual"]["residual_mv"] in residuals
+        greatest = max(entry["sizes"], key=lambda size: abs(size["residual_vt_pair_mv"]) / size["fit_vt_pair_mv"])
+        worst = entry["worst_vt_residual"]
+        assert (worst["w_um"], worst["l_um"]) == (greatest["w_um"], greatest["l_um"])
+        assert worst["residual_mv"] == greatest["residual_vt_pair_mv"]
 
 
 def test_fitted_sigma_at_one_size_matches_its_own_samples(report):
@@ -212,3 +225,15 @@ def test_seeds_that_do_not_cover_the_sizes_are_refused(tmp_path, capsys, monkeyp
     monkeypatch.setattr(pelgrom, "SEEDS", {"sg13_lv_nmos": (1, 2), "sg13_lv_pmos": (3, 4)})
     assert main(["gmid", "pelgrom", "--out", str(tmp_path / "gmid")]) == 1
     assert "seeds" in capsys.readouterr().err
+
+
+def test_kit_without_its_mismatch_library_gives_one_line(tmp_path, capsys, monkeypatch):
+    (tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    earlier = tmp_path / "gmid" / "pelgrom.json"
+    earlier.parent.mkdir()
+    earlier.write_text("{}")
+    assert main(["gmid", "pelgrom", "--out", str(tmp_path / "gmid")]) == 1
+    error = capsys.readouterr().err
+    assert pelgrom.MISMATCH_FILE in error and len(error.strip().splitlines()) == 1
+    assert not earlier.exists()

@@ -59,3 +59,14 @@ def test_slices_abut_without_drc_violation(slice_gds, tmp_path):
     tile = tmp_path / "tile.gds"
     run_klayout(HERE / "klayout_tile.py", gds=slice_gds, out=tile, rows=2, columns=3)
     assert drc_violations(tile, "tile", tmp_path / "drc") == []
+
+
+def test_layout_script_fails_when_a_pcell_clamps_a_size(cases, tmp_path):
+    # the spec reader refuses this width, so the script is run without it
+    out = tmp_path / "vm_slice.gds"
+    command = ["klayout", "-zz", "-r", str(HERE.parent / "herds" / "vm" / "layout_slice.py"),
+               "-rd", f"spec={cases / 'spec_tiny_resistor.toml'}", "-rd", f"out={out}"]
+    result = subprocess.run(command, env=kit_env(), capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "rppd" in result.stderr and "Width < 0.5" in result.stderr
+    assert not out.exists()

@@ -23,6 +23,34 @@ def test_deck_error_raises(tmp_path):
         spice.run(DIVIDER.replace("r2 b 0 2k", "x2 b 0 no_such_cell"), tmp_path / "run", expect=["half"])
 
 
+def test_nonzero_exit_raises(tmp_path):
+    # quit with a code prints nothing that the trouble check would catch
+    deck = DIVIDER.replace("print half", "print half\nquit 3")
+    with pytest.raises(SpiceError, match="exited with 3"):
+        spice.run(deck, tmp_path / "run", expect=["half"])
+
+
+def test_error_printed_with_a_zero_exit_raises(tmp_path):
+    deck = DIVIDER.replace("print half", "let twice = nothing * 2\nprint half")
+    with pytest.raises(SpiceError, match="invalid"):
+        spice.run(deck, tmp_path / "run", expect=["half"])
+
+
+def test_alter_of_a_missing_vector_raises(tmp_path):
+    # the old bias would give the same figure, so only the error tells
+    deck = DIVIDER.replace("op\n", "op\nalter v1 dc = gatex\nop\n", 1)
+    with pytest.raises(SpiceError, match="no such vector gatex"):
+        spice.run(deck, tmp_path / "run", expect=["half"])
+
+
+def test_failed_measure_raises(tmp_path):
+    deck = "\n".join(["* failed measure", "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)", "r1 a 0 1k", ".control",
+                      "tran 0.1n 20n", "meas tran cross when v(a)=5 rise=1", "let half = 0.5", "print half",
+                      ".endc", ".end", ""])
+    with pytest.raises(SpiceError, match="failed"):
+        spice.run(deck, tmp_path / "run", expect=["half"])
+
+
 def test_figure_that_is_not_finite_raises(tmp_path):
     deck = DIVIDER.replace("let half = v(b)", "let half = 1/0")
     with pytest.raises(SpiceError):
@@ -38,6 +66,7 @@ def test_run_folder_is_emptied_first(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: x2 b 0 no_such_cell", "measure tdelay failed!",
+                                  "Error: no such vector gatex",
                                   "doAnalyses: TRAN:  Timestep too small", "Fatal error in model"])
 def test_trouble_lines_are_found(line):
     assert spice.trouble_lines(f"ok\n{line}\nok") == [line]

@@ -1,11 +1,12 @@
+import argparse
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from herds import spice, switch_iip3
-from herds.cli import main
+from herds import spice, switch_iip3, theory
+from herds.cli import main, parser
 from herds.errors import HerdsError
 from herds.spec import load_vm_spec
 from herds.spice import SpiceError
@@ -46,16 +47,20 @@ def spectrum(tones, products, floor=1e-12):
 
 # model against a hand calculation
 
-def test_model_at_25_ohm_matches_the_hand_calculation():
-    a1 = 1 / (50 + 25 + 25)
-    a3 = -50 * 25 ** 2 / (2 * 0.8 ** 2 * (25 + 50) ** 4)
-    amplitude = math.sqrt(3 / 4 * abs(a1 / a3))
-    paper = 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
-    assert paper == pytest.approx(19.877, abs=0.001)
+def test_coefficients_at_25_ohm_match_the_hand_values():
+    # a1 = 1/(50 + 25 + 25) A/V; a3 = -50 * 25^2 / (2 * 0.8^2 * 75^4) = -31250 / 40500000 A/V^3,
+    # negative because the switch compresses
+    a1, a3 = theory.switch_coefficients(50, 25, 25, 0.8)
+    assert a1 == pytest.approx(0.01, rel=1e-12)
+    assert a3 == pytest.approx(-7.7160494e-4, rel=1e-7)
 
+
+def test_model_at_25_ohm_matches_the_hand_calculation():
+    # |a1/a3| = 12.96 V^2; paper A^2 = 3/4 * 12.96 = 9.72 V^2, 9.72/100 W = 19.877 dBm;
+    # two-tone A^2 = 4/3 * 12.96 = 17.28 V^2, 0.1728 W = 22.375 dBm
     model = switch_iip3.model_iip3_dbm(50, 50, 25, 0.8)
-    assert model["paper"] == pytest.approx(paper, abs=1e-9)
-    assert model["two-tone"] == pytest.approx(paper + 10 * math.log10(16 / 9), abs=1e-9)
+    assert model["paper"] == pytest.approx(19.877, abs=0.001)
+    assert model["two-tone"] == pytest.approx(22.375, abs=0.001)
 
 
 def test_input_amplitude_is_referred_to_rs():
@@ -88,15 +93,52 @@ def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(sized
         switch_iip3.two_tone_iip3_dbm(pin - SIX_DB, less), abs=0.25)
 
 
+def test_no_dc_flows_into_the_virtual_ground(sized):
+    # a source whose sine offset overrides its dc level drives about 2 mA into the virtual ground.
+    # what remains is the switch's second-order rectification, 2.05 uA at the sweep's input level
+    # and a quarter of it 6 dB lower in a tt run at 27 C, so the bound is taken 6 dB lower
+    bench, switch, folder = sized
+    pin = switch_iip3.model_iip3_dbm(50, 50, 25, 0.8)["two-tone"] - switch_iip3.MARGIN_DB
+    amplitude = switch_iip3.input_amplitude(50, pin)
+    full = switch_iip3.two_tone(bench, switch, 25.0, amplitude, folder / "mean_full")
+    less = switch_iip3.two_tone(bench, switch, 25.0, amplitude / 2, folder / "mean_less")
+    assert less[0] < 1e-6
+    assert full[0] / less[0] == pytest.approx(4.0, rel=0.1)
+
+
 def test_command_prints_relation_power_reference_and_bulk(tmp_path, capsys):
     assert main(iip3_args(tmp_path, "--rsw", "25")) == 0
     text = capsys.readouterr().out
     for words in ("sqrt(3/4 |a1/a3|)", "sqrt(4/3 |a1/a3|)", "A^2/(2 Rs)", "bulk at vss", "cpu time"):
         assert words in text
-    row = text.splitlines()[-2].split()
+    row = next(line.split() for line in text.splitlines() if line.split()[:1] == ["25.0"])
     assert [float(value) for value in row[:2]] == [25.0, 25.0]
     assert float(row[3]) == pytest.approx(25.0, rel=1e-3)
     assert all(math.isfinite(float(value)) for value in row)
+
+    # VCM 0.2 V + Vth about 0.415 V + VOD 0.8 V
+    note = next(line for line in text.splitlines() if line.startswith("note:"))
+    assert "1.2 V rating" in note and "1.41" in note
+
+
+def test_no_rating_note_below_the_rating(tmp_path, capsys):
+    args = iip3_args(tmp_path, "--rsw", "25")
+    args[args.index("--vod") + 1] = "0.4"
+    assert main(args) == 0
+    assert "note:" not in capsys.readouterr().out
+
+
+def test_every_option_has_a_help_text():
+    def actions(parser):
+        for action in parser._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                for child in action.choices.values():
+                    yield from actions(child)
+            elif not isinstance(action, argparse._HelpAction):
+                yield action
+
+    missing = [action.dest for action in actions(parser()) if not action.help]
+    assert missing == []
 
 
 # refused inputs
@@ -190,10 +232,23 @@ def test_the_worse_im3_side_sets_the_iip3(products):
     assert switch_iip3.two_tone_iip3_dbm(0.0, spectrum((1e-3, 1e-3), products)) == pytest.approx(30.0)
 
 
-@pytest.mark.parametrize("tones", [(1e-3, 4e-3), (4e-3, 1e-3)])
-def test_each_product_is_taken_against_its_neighbouring_tone(tones):
-    expected = min(10 * math.log10(tone / 1e-6) for tone in tones)
-    assert switch_iip3.two_tone_iip3_dbm(0.0, spectrum(tones, (1e-6, 1e-6))) == pytest.approx(expected)
+@pytest.mark.parametrize("tones, products", [((1e-3, 4e-3), (2e-6, 1e-7)), ((4e-3, 1e-3), (1e-7, 2e-6))])
+def test_each_product_is_taken_against_its_neighbouring_tone(tones, products):
+    # the worse side is 1e-3 against 2e-6, 10 log10(500) = 26.99 dB; pairing each product
+    # with the far tone would read 10 log10(2000) = 33.01 dB
+    assert switch_iip3.two_tone_iip3_dbm(0.0, spectrum(tones, products)) == pytest.approx(26.9897, abs=1e-4)
+
+
+@pytest.mark.parametrize("margin_db, refused", [(39.9, True), (40.1, False)])
+def test_im3_just_either_side_of_the_floor_margin(margin_db, refused):
+    floor = 1e-9
+    amplitudes = spectrum((1e-3, 1e-3), (1e-6, 1e-6), floor=floor)
+    amplitudes[switch_iip3.PRODUCT_BINS[0]] = floor * 10 ** (margin_db / 20)
+    if refused:
+        with pytest.raises(HerdsError, match=r"numerical floor, 1e-09"):
+            switch_iip3.two_tone_iip3_dbm(0.0, amplitudes)
+    else:
+        switch_iip3.two_tone_iip3_dbm(0.0, amplitudes)
 
 
 @pytest.mark.parametrize("where", [switch_iip3.FLOOR_BINS.start, switch_iip3.FLOOR_BINS.stop - 1])

@@ -1,6 +1,7 @@
 import json
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
@@ -10,8 +11,27 @@ from herds.kit import kit_path
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gmid"
 
-# one bias point, measured apart from the table build
-LENGTH_UM, VGS, VDS, STEP = 0.13, 0.7, 0.6, 0.005
+STEP = 0.005
+
+
+class Point(NamedTuple):
+    device: str
+    temp: float
+    length_um: float
+    vgs: float
+    vds: float
+    vsb: float
+
+
+# bias points in magnitudes, each measured by its own ngspice op and ac run apart from the table build;
+# the pmos bulk sits 0.4 V above its source, since at VSB 0 a bulk on the wrong bias source would pass
+POINTS = {
+    "nmos": Point("nmos", 27.0, 0.13, 0.7, 0.6, 0.0),
+    "pmos_body_bias": Point("pmos", 27.0, 0.18, 0.8, 0.5, 0.4),
+    "nmos_body_bias": Point("nmos", 27.0, 0.25, 0.7, 0.5, 0.4),
+    "nmos_cold": Point("nmos", -40.0, 0.13, 0.7, 0.6, 0.0),
+    "nmos_hot": Point("nmos", 85.0, 0.13, 0.7, 0.6, 0.0),
+}
 
 
 def built(name):
@@ -21,28 +41,38 @@ def built(name):
 
 
 @pytest.fixture(scope="module")
-def direct(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("direct")
+def tables():
+    return gmid.Tables.load(built("tt.npz"))
+
+
+@pytest.fixture(scope="module", params=list(POINTS))
+def direct(request, tmp_path_factory):
+    point = POINTS[request.param]
+    folder = tmp_path_factory.mktemp(f"direct_{request.param}")
     width = gmid.WIDTH_UM
+
+    # the pmos circuit is the nmos one mirrored about ground, as the table's inverting sources bias it
+    sign = 1 if point.device == "nmos" else -1
     deck = "\n".join([
-        "* second source for the tt table",
-        *spice.model_lines(spice.Corner("tt", 27.0)),
-        f"xm d g 0 0 sg13_lv_nmos w={width:g}u l={LENGTH_UM:g}u ng=1 m=1",
-        f"vg g 0 dc {VGS:g} ac 1",
-        f"vd d 0 {VDS:g}",
+        f"* second source for the tt table, {request.param}",
+        *spice.model_lines(spice.Corner("tt", point.temp)),
+        f"xm d g 0 b {gmid.DEVICES[point.device]} w={width:g}u l={point.length_um:g}u ng=1 m=1",
+        f"vg g 0 dc {sign * point.vgs:g} ac 1",
+        f"vd d 0 {sign * point.vds:g}",
+        f"vb b 0 {-sign * point.vsb:g}",
         ".control",
         "op",
-        "let id_mid = -i(vd)",
+        f"let id_mid = {-sign} * i(vd)",
         "print id_mid",
-        f"alter vg dc = {VGS + STEP:g}",
+        f"alter vg dc = {sign * (point.vgs + STEP):g}",
         "op",
-        "let id_high = -i(vd)",
+        f"let id_high = {-sign} * i(vd)",
         "print id_high",
-        f"alter vg dc = {VGS - STEP:g}",
+        f"alter vg dc = {sign * (point.vgs - STEP):g}",
         "op",
-        "let id_low = -i(vd)",
+        f"let id_low = {-sign} * i(vd)",
         "print id_low",
-        f"alter vg dc = {VGS:g}",
+        f"alter vg dc = {sign * point.vgs:g}",
         "ac lin 1 1e8 1e8",
         "let cin = imag(-i(vg)) / (2 * pi * 1e8)",
         "print cin",
@@ -51,15 +81,15 @@ def direct(tmp_path_factory):
         ""])
     figures = spice.run(deck, folder / "run", expect=["id_mid", "id_high", "id_low", "cin"])
     gm = (figures["id_high"] - figures["id_low"]) / (2 * STEP)
-    return {"id_w": figures["id_mid"] / width, "gm_id": gm / figures["id_mid"],
-            "cgg_w": figures["cin"] / width, "ft": gm / (2 * math.pi * figures["cin"])}
+    return point, {"id_w": figures["id_mid"] / width, "gm_id": gm / figures["id_mid"],
+                   "cgg_w": figures["cin"] / width, "ft": gm / (2 * math.pi * figures["cin"])}
 
 
 @pytest.mark.parametrize("quantity", ["id_w", "gm_id", "cgg_w", "ft"])
-def test_table_agrees_with_a_separate_operating_point_and_ac_run(direct, quantity):
-    tables = gmid.Tables.load(built("tt.npz"))
-    table = tables.value("nmos", quantity, LENGTH_UM, VGS, VDS, 0.0, 27.0)
-    assert table == pytest.approx(direct[quantity], rel=0.02)
+def test_table_agrees_with_a_separate_operating_point_and_ac_run(tables, direct, quantity):
+    point, measured = direct
+    table = tables.value(point.device, quantity, point.length_um, point.vgs, point.vds, point.vsb, point.temp)
+    assert table == pytest.approx(measured[quantity], rel=0.02, abs=0)
 
 
 def test_pelgrom_vth_coefficient_against_the_kit_parameter():

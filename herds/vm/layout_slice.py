@@ -2,6 +2,8 @@
 #   klayout -zz -r herds/vm/layout_slice.py -rd spec=specs/vm.toml -rd out=build/vm/vm_slice.gds
 # with KLAYOUT_PATH set to the kit's klayout folder.
 
+import contextlib
+import io
 import sys
 import tomllib
 
@@ -40,6 +42,12 @@ GATE_CONTACT_OFFSET = 0.35
 EDGE = 0.20
 
 
+def fail(message):
+    # klayout exits 0 on sys.exit with a text, so the message goes to stderr and the code is given
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
@@ -51,7 +59,7 @@ def read_sizes(path):
         table = data["slice"]
         return {key: float(table[key]) for key in ("rm_w_um", "rm_l_um", "switch_w_um", "switch_l_um")}
     except KeyError as error:
-        sys.exit(f"{path}: slice.{error.args[0]}: missing")
+        fail(f"{path}: slice.{error.args[0]}: missing")
 
 
 class Canvas:
@@ -77,6 +85,19 @@ class Canvas:
 
     def place(self, child, trans):
         self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def pcell(layout, name, parameters):
+    # the kit's PCells clamp a size they cannot draw and only print why, so any output is an error
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        fail("SG13_dev PCells not found; set KLAYOUT_PATH to the kit's klayout folder")
+    message = " ".join(printed.getvalue().replace("\a", " ").split())
+    if message:
+        fail(f"PCell {name} {parameters}: {message}")
+    return cell
 
 
 def shapes_of(layout, cell, pair, trans=db.DTrans()):
@@ -107,12 +128,8 @@ def build(sizes):
     top = layout.create_cell("vm_slice")
     canvas = Canvas(layout, top)
 
-    switch = layout.create_cell("nmos", "SG13_dev", {
-        "w": f"{sizes['switch_w_um']:g}u", "l": f"{sizes['switch_l_um']:g}u", "ng": 1})
-    resistor = layout.create_cell("rppd", "SG13_dev", {
-        "w": f"{sizes['rm_w_um']:g}u", "l": f"{sizes['rm_l_um']:g}u", "b": 0})
-    if switch is None or resistor is None:
-        sys.exit("SG13_dev PCells not found; set KLAYOUT_PATH to the kit's klayout folder")
+    switch = pcell(layout, "nmos", {"w": f"{sizes['switch_w_um']:g}u", "l": f"{sizes['switch_l_um']:g}u", "ng": 1})
+    resistor = pcell(layout, "rppd", {"w": f"{sizes['rm_w_um']:g}u", "l": f"{sizes['rm_l_um']:g}u", "b": 0})
 
     # switch geometry as the PCell draws it
     active = shapes_of(layout, switch, ACTIV)[-1]
@@ -254,8 +271,7 @@ def build(sizes):
         canvas.label(METAL2, METAL2_PIN, METAL2_TEXT, f"ph_{phase}", 0, low, width, high)
 
     # substrate tap and vss rail along the bottom edge
-    tap = layout.create_cell("ptap1", "SG13_dev", {
-        "w": f"{snap(width - 2 * EDGE):g}u", "l": f"{tap_h:g}u"})
+    tap = pcell(layout, "ptap1", {"w": f"{snap(width - 2 * EDGE):g}u", "l": f"{tap_h:g}u"})
     canvas.place(tap, db.DTrans(db.DVector(EDGE, tap_y)))
     canvas.box(METAL1, 0, tap_y, width, tap_y + tap_h)
     canvas.label(METAL1, METAL1_PIN, METAL1_TEXT, "vss", 0, tap_y, width, tap_y + tap_h)
