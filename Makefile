@@ -18,7 +18,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build: install tables
-	$(BIN)/herds netlist vm_slice
+	$(BIN)/herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml
 	$(BIN)/herds layout vm_slice
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
@@ -37,9 +37,10 @@ signoff: build
 
 run: install build signoff
 
-# after a change of specs/vm.toml, renew the committed netlist
+# after a change of specs/vm.toml or the generators, renew the committed netlists
 cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
+	cp build/vm/vm.spice cells/vm.spice
 
 clean:
 	rm -rf build

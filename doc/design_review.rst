@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of HERDS was reviewed once before design work. Eight faults were found, and the plan was changed for each without easing a limit. This table keeps each finding with the test or run that covers it. A cell that reads *not covered yet* names a finding whose covering test or run does not exist in the project yet. It stays open in ``signoff/pending`` through the part of the plan that it belongs to.
+The plan of HERDS was reviewed once before design work, and eight faults were found. After the first landings the change to a rotator in every slice was reviewed once more, and five more were found (D9 to D13). The plan was changed for each without easing a limit. This table keeps each finding with the test or run that covers it. A cell that reads *not covered yet* names a finding whose covering test or run does not exist in the project yet. It stays open in ``signoff/pending`` through the part of the plan that it belongs to.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan of HERDS was reviewed once before design work. Eight faults were found,
      - A 25% pulse buffered through a tapered LO chain peaked at 0.54 V (ss 85 °C) and 0.75 V (ss -40 °C), below VCM plus Vth, so the VM stopped mixing. A fan-out-3 chain passed but drew 8.6 to 9.7 mA and widened the pulse to 128 to 144 ps.
      - high
      - The chains carry 50% quadrature clocks and the 25% pulse is formed only in the last stage. VCM drops to 0.2 V, which lowers the switch resistance and the gate load. The driver is sized from a transient driver bench, and the LO-current prediction comes from that bench.
-     - Not covered yet. The LO drivers and the driver bench are not built (``unbuilt:cell:lo_driver``, ``unbuilt:bench:driver``), and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``). The slice layout keeps the four LO rails short, 6.2 µm a slice.
+     - Not covered yet. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR, but their sizes are a first cut from a C V f rule and the driver bench that sizes and checks them is not built (``unbuilt:cell:lo_driver``, ``unbuilt:bench:driver``). ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``). The slice layout keeps the four LO rails short, 6.2 µm a slice.
    * - D2
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
-     - One rotator a segment drawn as 2^b unit fingers, dummies with resistors and mixer switches only, static operating points for the weights, δ = f_LO/32 for the twotone bench, and the long runs kept as reference checks at tt.
+     - Dummies with resistors and mixer switches only, static operating points for the weights, a shorter twotone bench, and the long runs kept as reference checks at tt. The later review (D9, D11) replaced the segment rotators and set δ = f_LO/16.
      - Not covered yet for the benches, which are not built. The wall time of each whole ``.ci/run`` is recorded in the closing note of the change that ran it.
    * - D3
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
      - The signed-off weights come from static operating points. The transient reference run starts every setting from a fresh operating point and fails if its second and third averaged LO cycles differ by more than 0.01 LSB.
-     - Not covered yet (``unbuilt:bench:weights``, ``unbuilt:reference:weights-transient``).
+     - Not covered yet (``unbuilt:bench:weights``, ``unbuilt:reference:weights-transient``). ``herds size vm`` records the time constant in ``build/vm/sizing.json`` as ``select_time_constant_s``: 2.43 kΩ of decoder output at ss 85 °C against 1.665 pF of rotator gates on a select of the 16-slice segment, 4.04 ns. ``tests/test_vm_schematic.py`` compares the output resistance with an operating point (2.47 kΩ).
    * - D4
      - Crossing the I and Q selects in every slice only relabels the quadrants, so the gain spread keeps its clean value, and the cancellation loop's common gain falls to about 1e-17 and raises.
      - high
@@ -36,12 +36,12 @@ The plan of HERDS was reviewed once before design work. Eight faults were found,
      - The committed netlist named the generator path in its first line, so in a clone without the Hdl21 venv the fallback changed line 1 and the rebuilt check failed.
      - high
      - One SPICE writer prints both paths' device lists with sorted instances and one number format. The path taken goes into ``sizing.json`` and the log, never into the netlist.
-     - Partly covered. ``tests/test_spice_writer.py`` holds the writer deterministic with sorted instances, ``tests/test_slice_netlist.py`` holds ``cells/vm_slice.spice`` equal to a fresh build, and signoff's rebuilt check does the same in every run. The Hdl21 path is not built (``unbuilt:netlist:hdl21``), so equality of the two paths is not covered yet.
+     - Partly covered. ``tests/test_spice_writer.py`` holds the writer deterministic with sorted instances, ``tests/test_vm_netlist.py`` holds ``cells/vm.spice`` and ``cells/vm_slice.spice`` equal to a fresh build, and signoff's rebuilt check does the same in every run. The Hdl21 path is not built (``unbuilt:netlist:hdl21``), so equality of the two paths is not covered yet.
    * - D6
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high
      - The sideband convention is stated once, and the twotone bench reads the bins where the wanted tones and their third-order products land.
-     - Not covered yet (``unbuilt:bench:twotone``). The slice schematic follows the convention (phase k closes m_p onto bb_k and m_n onto bb_(k+2)), which ``tests/test_slice_netlist.py`` checks.
+     - Not covered yet (``unbuilt:bench:twotone``). The slice schematic follows the convention (phase k closes m_p onto bb_k and m_n onto bb_(k+2)), which ``tests/test_vm_netlist.py`` checks, and ``tests/test_vm_schematic.py`` finds the current of each held phase in the virtual grounds that the convention names.
    * - D7
      - Sixteen readings of the totals cannot identify twenty complex segment weights, so a half slice moved between segments 3 and 4 goes unseen.
      - medium
@@ -52,3 +52,28 @@ The plan of HERDS was reviewed once before design work. Eight faults were found,
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
      - Not covered yet (``unbuilt:command:size-vm``, ``unbuilt:fault:switch_w_quarter``).
+   * - D9
+     - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
+     - high
+     - Every slice has its own rotator, so no wire carries one segment's current alone.
+     - Partly covered. ``cells/vm.spice`` builds the VM from vm_unit, a slice with its own rotator, and ``tests/test_vm_netlist.py`` counts the units of each segment on its own selects. The weights bench on the extracted VM is not written (``unbuilt:bench:weights``).
+   * - D10
+     - A virtual-ground bus of resistance R_b compresses each slice's current by up to R_b/50 Ω depending on the code, so summed segment weights miss it.
+     - medium
+     - Each bus stays below 0.25 Ω, and the weights bench measures the full-code, corner and axis codes directly and prints superposition_error_lsb.
+     - Not covered yet (``unbuilt:bench:weights``, ``unbuilt:layout:vm-array``).
+   * - D11
+     - With a rotator in every slice, 976 PSP devices take 2.5 to 3.5 s of CPU a LO cycle, so the benches came to about 110 core-minutes against 90.
+     - high
+     - δ = f_LO/16 for the twotone bench, a mismatch deck of only the identifying settings, and the superposition codes in the nominal weights run only.
+     - Not covered yet for the benches. The whole-VM schematic holds 954 devices for 31 slices. In ``tests/test_vm_schematic.py`` one run of four DC operating points of it took 7.1 s and a run of one took 3.4 s.
+   * - D12
+     - The inner sites of the array lie 30 µm or more from the guard ring, beyond the 20 µm of the latch-up rule LU.b.
+     - medium
+     - Every unit and dummy cell carries a ptap strip on vss.
+     - Partly covered. vm_slice carries its substrate tap and vss rail, and signoff's DRC of the slice passes. The unit and array layouts are not drawn (``unbuilt:layout:vm-array``).
+   * - D13
+     - The centre of a 4 by 8 array is a corner shared by four sites, so the 1-slice segment's centroid lies 12.5 µm from it.
+     - medium
+     - The 1-slice segment is checked together with the inner dummy, and the four larger segments exactly.
+     - Not covered yet (``unbuilt:layout:vm-check``).

@@ -10,26 +10,30 @@ from herds.netlist import spice
 from herds.spec import load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, theory
-from herds.vm.slice import slice_cell
+from herds.vm import sizing
+from herds.vm.cells import CELLS
 
 LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
 
 
+def netlist_text(cell, record):
+    return spice.write(CELLS[cell](record), source=f"{record['spec']} by herds size vm")
+
+
 def command_netlist(args):
     out = output.clear(args.out or f"build/vm/{args.cell}.spice")
-    spec = load_vm_spec(args.spec)
-    klayout_path(spec.kit)
-    output.write_text(out, spice.write([slice_cell(spec)], source=args.spec))
+    record = sizing.read(args.sizing)
+    output.write_text(out, netlist_text(args.cell, record))
     print(f"{args.cell}: {out}")
 
 
 def command_layout(args):
     out = output.clear(args.out or f"build/vm/{args.cell}.gds")
-    spec = load_vm_spec(args.spec)
+    record = sizing.read(args.sizing)
     drawn = output.partial(out)
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path(spec.kit)))
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path(record["design"]["kit"])))
     command = ["klayout", "-zz", "-r", str(LAYOUT_SCRIPTS[args.cell]),
-               "-rd", f"spec={args.spec}", "-rd", f"out={drawn}"]
+               "-rd", f"sizing={args.sizing}", "-rd", f"out={drawn}"]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0 or not drawn.is_file():
@@ -38,6 +42,29 @@ def command_layout(args):
         raise HerdsError(f"layout of {args.cell} failed (klayout exit {result.returncode})")
     drawn.replace(out)
     print(f"{args.cell}: {out}")
+
+
+def command_size_vm(args):
+    from herds import resistor
+
+    out = Path(args.out)
+    record_path = output.clear(out / "sizing.json")
+    netlists = {cell: output.clear(out / f"{cell}.spice") for cell in CELLS}
+    spec = load_vm_spec(args.spec, slices=args.slices, lo_hz=args.lo)
+    klayout_path(spec.kit)
+    tables = sizing.load_tables(args.tables)
+    devices, predictions = sizing.size_vm(spec, tables, resistor.rppd(spec.kit))
+    overrides = {key: value for key, value in (("slices", args.slices), ("lo_hz", args.lo)) if value is not None}
+    generator = {"path": "plain", "reason": "the Hdl21 path is not built"}
+    record = sizing.record(spec, devices, predictions, tables, overrides, generator)
+
+    # netlists first and the sizing last, so a failed run leaves no sizing
+    for cell, path in netlists.items():
+        output.write_text(path, netlist_text(cell, record))
+    sizing.write(record_path, record)
+    sizing.print_table(record)
+    print(f"netlists: {', '.join(str(path) for path in netlists.values())}")
+    print(f"sizing: {record_path}")
 
 
 def command_sic(args):
@@ -81,15 +108,25 @@ def parser():
     top = argparse.ArgumentParser(prog="herds")
     commands = top.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write a cell's schematic netlist")
-    netlist.add_argument("cell", choices=["vm_slice"], help="cell to write")
-    netlist.add_argument("--spec", default="specs/vm.toml", help="VM specification (default %(default)s)")
+    size = commands.add_parser("size", help="size a block from its specification and the device tables")
+    blocks = size.add_subparsers(dest="block", required=True)
+    vm = blocks.add_parser("vm", help="the VM: sizing.json, its netlists and the prediction table")
+    vm.add_argument("--spec", default="specs/vm.toml", help="VM design point (default %(default)s)")
+    vm.add_argument("--lo", type=float, metavar="HZ", help="LO frequency, overriding the spec")
+    vm.add_argument("--slices", type=int, metavar="N", help="slice count 2^k - 1, overriding the spec")
+    vm.add_argument("--tables", default="build/gmid", help="device tables of herds gmid build (default %(default)s)")
+    vm.add_argument("--out", default="build/vm", help="folder of sizing.json and the netlists (default %(default)s)")
+    vm.set_defaults(run=command_size_vm)
+
+    netlist = commands.add_parser("netlist", help="write a cell's schematic netlist from a sizing")
+    netlist.add_argument("cell", choices=sorted(CELLS), help="cell to write, with the cells below it")
+    netlist.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     netlist.add_argument("--out", help="netlist file (default build/vm/CELL.spice)")
     netlist.set_defaults(run=command_netlist)
 
-    layout = commands.add_parser("layout", help="draw a cell's layout in KLayout")
+    layout = commands.add_parser("layout", help="draw a cell's layout in KLayout from a sizing")
     layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")
-    layout.add_argument("--spec", default="specs/vm.toml", help="VM specification (default %(default)s)")
+    layout.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds)")
     layout.set_defaults(run=command_layout)
 

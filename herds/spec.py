@@ -1,27 +1,12 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from herds.errors import SpecError
 
-
-# what the kit's PCells draw: sg13_lv_nmos W 0.15 to 10 um and L 0.13 to 10 um a finger, rppd w and l
-# from 0.5 um; the upper bounds of the resistor keep a slice within a sane size
-SLICE_RANGES_UM = {
-    "rm_w_um": (0.5, 20.0),
-    "rm_l_um": (0.5, 200.0),
-    "switch_w_um": (0.15, 10.0),
-    "switch_l_um": (0.13, 10.0),
-}
-
-
-@dataclass(frozen=True)
-class SliceSizes:
-    rm_w_um: float
-    rm_l_um: float
-    switch_w_um: float
-    switch_l_um: float
+SEGMENTS = range(2, 7)
+SUPPLY_V = 1.2
 
 
 @dataclass(frozen=True)
@@ -31,7 +16,17 @@ class VmSpec:
     slices: int
     lo_hz: float
     vcm_v: float
-    slice: SliceSizes
+    r_total_ohm: float
+    switch_share: float
+    rotator_share: float
+
+    @property
+    def segments(self):
+        return self.slices.bit_length()
+
+    @property
+    def slice_ohm(self):
+        return self.r_total_ohm * self.slices
 
 
 def read_toml(path):
@@ -52,45 +47,69 @@ def read_toml(path):
         raise SpecError(path, "(file)", f"not valid TOML: {error}") from None
 
 
-def _take(table, key, path, prefix, kind):
-    name = f"{prefix}{key}"
+def _take(table, key, path, kind):
     if key not in table:
-        raise SpecError(path, name, "missing")
+        raise SpecError(path, key, "missing")
     value = table[key]
     if kind is str:
         if not isinstance(value, str) or not value:
-            raise SpecError(path, name, f"must be a non-empty string, not {value!r}")
+            raise SpecError(path, key, f"must be a non-empty string, not {value!r}")
         return value
     if kind is int:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise SpecError(path, name, f"must be a positive integer, not {value!r}")
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SpecError(path, key, f"must be an integer, not {value!r}")
         return value
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpecError(path, name, f"must be a number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value) or value <= 0:
-        raise SpecError(path, name, f"must be positive and finite, not {value!r}")
-    return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(path, key, f"must be a finite number, not {value!r}")
+    return float(value)
 
 
-def load_vm_spec(path="specs/vm.toml"):
+def check_slices(slices, path, key="slices"):
+    allowed = [2 ** segments - 1 for segments in SEGMENTS]
+    if isinstance(slices, bool) or not isinstance(slices, int) or slices not in allowed:
+        raise SpecError(path, key, f"{slices!r} is not 2^k - 1 for k from {SEGMENTS[0]} to {SEGMENTS[-1]} "
+                                   f"({', '.join(map(str, allowed))})")
+    return slices
+
+
+def check(spec):
+    path = spec.path
+    check_slices(spec.slices, path)
+    if not spec.lo_hz > 0:
+        raise SpecError(path, "lo_hz", f"{spec.lo_hz:g} Hz must be positive")
+    if not 0 < spec.vcm_v < SUPPLY_V:
+        raise SpecError(path, "vcm_v", f"{spec.vcm_v:g} V must lie between 0 and {SUPPLY_V:g} V")
+    if not spec.r_total_ohm > 0:
+        raise SpecError(path, "r_total_ohm", f"{spec.r_total_ohm:g} Ohm must be positive")
+    for key in ("switch_share", "rotator_share"):
+        share = getattr(spec, key)
+        if not 0 < share < 1:
+            raise SpecError(path, key, f"{share:g} must lie between 0 and 1")
+    if not spec.switch_share + spec.rotator_share < 1:
+        raise SpecError(path, "switch_share", f"{spec.switch_share:g} and rotator_share {spec.rotator_share:g} "
+                                              "leave no share of the slice resistance to the resistor")
+    return spec
+
+
+def load_vm_spec(path="specs/vm.toml", slices=None, lo_hz=None):
+    """Reads the VM design point; slices and lo_hz, where given, override the file."""
     path = Path(path)
     data = read_toml(path)
-    table = data.get("slice")
-    if not isinstance(table, dict):
-        raise SpecError(path, "slice", "missing table")
-    sizes = {}
-    for key, (low, high) in SLICE_RANGES_UM.items():
-        value = _take(table, key, path, "slice.", float)
-        if not low <= value <= high:
-            raise SpecError(path, f"slice.{key}", f"{value:g} um lies outside the drawable range {low:g} to {high:g} um")
-        sizes[key] = value
-    sizes = SliceSizes(**sizes)
-    return VmSpec(
+    spec = VmSpec(
         path=path,
-        kit=_take(data, "kit", path, "", str),
-        slices=_take(data, "slices", path, "", int),
-        lo_hz=_take(data, "lo_hz", path, "", float),
-        vcm_v=_take(data, "vcm_v", path, "", float),
-        slice=sizes,
+        kit=_take(data, "kit", path, str),
+        slices=_take(data, "slices", path, int),
+        lo_hz=_take(data, "lo_hz", path, float),
+        vcm_v=_take(data, "vcm_v", path, float),
+        r_total_ohm=_take(data, "r_total_ohm", path, float),
+        switch_share=_take(data, "switch_share", path, float),
+        rotator_share=_take(data, "rotator_share", path, float),
     )
+    if slices is not None:
+        check_slices(slices, path, "--slices")
+        spec = replace(spec, slices=slices)
+    if lo_hz is not None:
+        if not (isinstance(lo_hz, (int, float)) and math.isfinite(lo_hz) and lo_hz > 0):
+            raise SpecError(path, "--lo", f"{lo_hz!r} Hz must be positive")
+        spec = replace(spec, lo_hz=float(lo_hz))
+    return check(spec)

@@ -6,11 +6,12 @@ import time
 
 import pytest
 
-from herds import spice, theory
-from herds import cli
+from herds import cli, spice, theory
+from herds.vm import sizing
 from herds.cli import main
 
 COMMANDS = {
+    "size vm": ["size", "vm"],
     "netlist": ["netlist", "vm_slice"],
     "layout": ["layout", "vm_slice"],
     "sic": ["sic", "--slices", "31"],
@@ -27,8 +28,8 @@ def interrupt(*args, **kwargs):
 
 @pytest.mark.parametrize("name", sorted(COMMANDS))
 def test_interrupt_gives_one_line_and_no_traceback(in_root, tmp_path, monkeypatch, capsys, name):
-    for target in (cli, theory):
-        for function in ("load_vm_spec", "sic_db", "group_delay_s"):
+    for target in (cli, theory, sizing):
+        for function in ("load_vm_spec", "sic_db", "group_delay_s", "read"):
             if hasattr(target, function):
                 monkeypatch.setattr(target, function, interrupt)
     monkeypatch.setattr(spice, "run", interrupt)
@@ -45,8 +46,11 @@ def test_sigint_during_a_table_build_leaves_no_tables(in_root, tmp_path):
         (out / name).write_text("from an earlier run")
     command = [sys.executable, "-c", "import sys; from herds.cli import main; sys.exit(main())",
                "gmid", "build", "--corners", "tt", "--out", str(out)]
+
+    # a job started in the background inherits an ignored SIGINT, which Python then keeps
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
     # wait, by count, for ngspice to start on the deck
     deck = out / "run_tt" / "deck.sp"

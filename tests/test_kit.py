@@ -26,10 +26,8 @@ def test_kit_missing_under_pdk_root(monkeypatch, tmp_path):
         kit_path("ihp-sg13g2")
 
 
-@pytest.mark.parametrize("command", ["netlist", "layout"])
-def test_commands_refuse_unknown_kit(cases, tmp_path, capsys, command):
-    status = main([command, "vm_slice", "--spec", str(cases / "spec_nokit.toml"),
-                   "--out", str(tmp_path / "out")])
+def test_sizing_refuses_unknown_kit(in_root, cases, tmp_path, capsys):
+    status = main(["size", "vm", "--spec", str(cases / "spec_nokit.toml"), "--out", str(tmp_path)])
     assert status == 1
     assert "nokit" in capsys.readouterr().err
-    assert not (tmp_path / "out").exists()
+    assert not (tmp_path / "sizing.json").exists()

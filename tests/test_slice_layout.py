@@ -8,7 +8,7 @@ import pytest
 
 from conftest import kit_env, run_klayout
 from herds.cli import main
-from herds.vm.slice import PORTS
+from herds.vm.cells import SLICE_PORTS as PORTS
 
 HERE = Path(__file__).parent
 METALS = {(8, 2), (8, 25), (10, 2), (10, 25), (30, 2), (30, 25)}
@@ -62,10 +62,10 @@ def test_slices_abut_without_drc_violation(slice_gds, tmp_path):
 
 
 def test_layout_script_fails_when_a_pcell_clamps_a_size(cases, tmp_path):
-    # the spec reader refuses this width, so the script is run without it
+    # the sizing refuses this width, so the script is given it directly
     out = tmp_path / "vm_slice.gds"
     command = ["klayout", "-zz", "-r", str(HERE.parent / "herds" / "vm" / "layout_slice.py"),
-               "-rd", f"spec={cases / 'spec_tiny_resistor.toml'}", "-rd", f"out={out}"]
+               "-rd", f"sizing={cases / 'sizing_tiny_resistor.json'}", "-rd", f"out={out}"]
     result = subprocess.run(command, env=kit_env(), capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "rppd" in result.stderr and "Width < 0.5" in result.stderr

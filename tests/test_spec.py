@@ -8,65 +8,55 @@ from herds.spec import load_vm_spec
 def test_project_spec_reads(in_root):
     spec = load_vm_spec("specs/vm.toml")
     assert spec.kit == "ihp-sg13g2"
-    assert spec.slices == 31
-    assert spec.slice.switch_w_um == pytest.approx(1.9)
+    assert (spec.slices, spec.segments) == (31, 5)
+    assert spec.slice_ohm == pytest.approx(1550.0)
 
 
-def test_one_slice_is_the_smallest_count(cases):
-    assert load_vm_spec(cases / "spec_smallest.toml").slices == 1
+@pytest.mark.parametrize("slices, segments", [(3, 2), (63, 6)])
+def test_slice_counts_at_the_ends_of_the_range_are_taken(in_root, slices, segments):
+    spec = load_vm_spec("specs/vm.toml", slices=slices)
+    assert (spec.slices, spec.segments) == (slices, segments)
 
 
-@pytest.mark.parametrize("name, key", [
-    ("spec_missing_switch_w.toml", "slice.switch_w_um"),
-    ("spec_text_width.toml", "slice.switch_w_um"),
-    ("spec_zero_length.toml", "slice.rm_l_um"),
-    ("spec_no_slices.toml", "slices"),
-    ("spec_garbled.toml", "(file)"),
-    ("no_such_spec.toml", "(file)"),
+@pytest.mark.parametrize("slices", [1, 30, 32, 127])
+def test_slice_count_that_is_not_two_to_the_k_minus_one_is_refused(in_root, slices):
+    with pytest.raises(SpecError, match="not 2\\^k - 1") as caught:
+        load_vm_spec("specs/vm.toml", slices=slices)
+    assert caught.value.key == "--slices"
+
+
+def test_overrides_replace_the_file(in_root):
+    spec = load_vm_spec("specs/vm.toml", slices=3, lo_hz=1.8e9)
+    assert (spec.slices, spec.lo_hz) == (3, 1.8e9)
+
+
+@pytest.mark.parametrize("name, key, words", [
+    ("spec_thirty_slices.toml", "slices", "not 2^k - 1"),
+    ("spec_no_slices.toml", "slices", "missing"),
+    ("spec_zero_resistance.toml", "r_total_ohm", "must be positive"),
+    ("spec_negative_resistance.toml", "r_total_ohm", "must be positive"),
+    ("spec_share_above_one.toml", "switch_share", "between 0 and 1"),
+    ("spec_share_negative.toml", "rotator_share", "between 0 and 1"),
+    ("spec_shares_fill_slice.toml", "switch_share", "no share of the slice resistance"),
+    ("spec_text_share.toml", "switch_share", "finite number"),
+    ("spec_garbled.toml", "(file)", "not valid TOML"),
+    ("no_such_spec.toml", "(file)", "no such file"),
 ])
-def test_bad_spec_names_file_and_key(cases, name, key):
+def test_bad_spec_names_file_and_key(cases, name, key, words):
     with pytest.raises(SpecError) as caught:
         load_vm_spec(cases / name)
     assert caught.value.key == key
-    assert name in str(caught.value)
-    assert key in str(caught.value)
-
-
-def test_command_line_reports_bad_spec(cases, tmp_path, capsys):
-    status = main(["netlist", "vm_slice", "--spec", str(cases / "spec_missing_switch_w.toml"),
-                   "--out", str(tmp_path / "out.spice")])
-    assert status == 1
-    error = capsys.readouterr().err
-    assert "spec_missing_switch_w.toml" in error and "slice.switch_w_um" in error
-    assert not (tmp_path / "out.spice").exists()
-
-
-@pytest.mark.parametrize("name, key, allowed", [
-    ("spec_short_switch.toml", "slice.switch_l_um", "0.13 to 10 um"),
-    ("spec_narrow_resistor.toml", "slice.rm_w_um", "0.5 to 20 um"),
-    ("spec_wide_switch.toml", "slice.switch_w_um", "0.15 to 10 um"),
-])
-def test_size_just_outside_what_the_kit_draws_is_refused(cases, name, key, allowed):
-    with pytest.raises(SpecError) as caught:
-        load_vm_spec(cases / name)
-    assert caught.value.key == key
-    assert allowed in str(caught.value)
-
-
-def test_sizes_at_the_lower_limits_are_taken(cases):
-    sizes = load_vm_spec(cases / "spec_at_lower_limits.toml").slice
-    assert (sizes.rm_w_um, sizes.rm_l_um, sizes.switch_w_um, sizes.switch_l_um) == (0.5, 0.5, 0.15, 0.13)
+    assert name in str(caught.value) and words in str(caught.value)
 
 
 def test_spec_that_is_not_utf8_gives_one_line(cases, tmp_path, capsys):
-    assert main(["netlist", "vm_slice", "--spec", str(cases / "spec_latin1.toml"),
-                 "--out", str(tmp_path / "out.spice")]) == 1
+    assert main(["size", "vm", "--spec", str(cases / "spec_latin1.toml"), "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert "not UTF-8" in error and "Traceback" not in error and len(error.strip().splitlines()) == 1
 
 
 def test_spec_path_that_is_a_folder_gives_one_line(cases, tmp_path, capsys):
-    assert main(["netlist", "vm_slice", "--spec", str(cases), "--out", str(tmp_path / "out.spice")]) == 1
+    assert main(["size", "vm", "--spec", str(cases), "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert "is a folder" in error and len(error.strip().splitlines()) == 1
 
@@ -80,8 +70,9 @@ def test_out_that_is_a_folder_gives_one_line(in_root, tmp_path, capsys, command)
 
 
 @pytest.mark.parametrize("command, suffix", [("netlist", "spice"), ("layout", "gds")])
-def test_failed_spec_leaves_no_earlier_output(cases, tmp_path, capsys, command, suffix):
+def test_failed_sizing_leaves_no_earlier_output(tmp_path, capsys, command, suffix):
     out = tmp_path / f"vm_slice.{suffix}"
     out.write_text("from an earlier run")
-    assert main([command, "vm_slice", "--spec", str(cases / "spec_zero_length.toml"), "--out", str(out)]) == 1
+    assert main([command, "vm_slice", "--sizing", str(tmp_path / "absent.json"), "--out", str(out)]) == 1
+    assert "herds size vm" in capsys.readouterr().err
     assert not out.exists()

@@ -1,11 +1,11 @@
 # Run in KLayout's interpreter:
-#   klayout -zz -r herds/vm/layout_slice.py -rd spec=specs/vm.toml -rd out=build/vm/vm_slice.gds
+#   klayout -zz -r herds/vm/layout_slice.py -rd sizing=build/vm/sizing.json -rd out=build/vm/vm_slice.gds
 # with KLAYOUT_PATH set to the kit's klayout folder.
 
 import contextlib
 import io
+import json
 import sys
-import tomllib
 
 import klayout.db as db
 
@@ -53,13 +53,14 @@ def snap(value):
 
 
 def read_sizes(path):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
     try:
-        table = data["slice"]
-        return {key: float(table[key]) for key in ("rm_w_um", "rm_l_um", "switch_w_um", "switch_l_um")}
-    except KeyError as error:
-        fail(f"{path}: slice.{error.args[0]}: missing")
+        with open(path) as handle:
+            devices = json.load(handle)["devices"]
+        return {"rm_w_um": float(devices["rm"]["w_um"]), "rm_l_um": float(devices["rm"]["l_um"]),
+                "switch_w_um": float(devices["mixer_switch"]["w_um"]),
+                "switch_l_um": float(devices["mixer_switch"]["l_um"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        fail(f"{path}: not a readable sizing ({error!r})")
 
 
 class Canvas:
@@ -281,7 +282,7 @@ def build(sizes):
 
 
 def main():
-    sizes = read_sizes(spec)  # noqa: F821 (set by -rd)
+    sizes = read_sizes(sizing)  # noqa: F821 (set by -rd)
     layout, top, width, height = build(sizes)
     layout.write(out)  # noqa: F821 (set by -rd)
     print(f"vm_slice {width:.3f} x {height:.3f} um written to {out}")  # noqa: F821

@@ -1,11 +1,8 @@
 # résistance
 kit = "ihp-sg13g2"
-slices = 1
+slices = 3
 lo_hz = 2.4e9
 vcm_v = 0.2
-
-[slice]
-rm_w_um = 1.0
-rm_l_um = 2.8
-switch_w_um = 1.9
-switch_l_um = 0.13
+r_total_ohm = 50.0
+switch_share = 0.4
+rotator_share = 0.05

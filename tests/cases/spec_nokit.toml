@@ -2,9 +2,6 @@ kit = "nokit"
 slices = 31
 lo_hz = 2.4e9
 vcm_v = 0.2
-
-[slice]
-rm_w_um = 1.0
-rm_l_um = 2.8
-switch_w_um = 1.9
-switch_l_um = 0.13
+r_total_ohm = 50.0
+switch_share = 0.4
+rotator_share = 0.05

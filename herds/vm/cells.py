@@ -1,0 +1,143 @@
+from herds.constellation import SELECT
+from herds.netlist.spice import Instance, Subcircuit
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+PHASES = 4
+VIRTUAL_GROUNDS = ("vg_ip", "vg_qp", "vg_in", "vg_qn")
+LO_INPUTS = ("lo_0", "lo_90", "lo_180", "lo_270")
+
+SLICE_PORTS = ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", "bb_0", "bb_1", "bb_2", "bb_3", "vss")
+ROTATOR_PORTS = ("bb_0", "bb_1", "bb_2", "bb_3", "sel_0", "sel_1", "sel_2", "sel_3",
+                 "vg_0", "vg_1", "vg_2", "vg_3", "vss")
+UNIT_PORTS = ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", "sel_0", "sel_1", "sel_2", "sel_3",
+              "vg_0", "vg_1", "vg_2", "vg_3", "vss")
+DECODER_PORTS = ("i", "q", "sel_0", "sel_1", "sel_2", "sel_3", "vdd", "vss")
+DRIVER_PORTS = ("lo", "en", "nlo_prev", "nlo", "ph", "vdd_lo", "vss")
+
+
+def vm_ports(segments):
+    codes = [f"code_i{bit}" for bit in range(segments)] + [f"code_q{bit}" for bit in range(segments)]
+    return ("rf_p", "rf_n", *LO_INPUTS, "en", *codes, *VIRTUAL_GROUNDS, "vdd_lo", "vdd", "vss")
+
+
+def mos(name, drain, gate, source, bulk, model, size):
+    params = (("w", size["w_um"] * 1e-6), ("l", size["l_um"] * 1e-6), ("ng", size["ng"]), ("m", 1))
+    return Instance(name, (drain, gate, source, bulk), model, params)
+
+
+def slice_cell(devices):
+    resistor = devices["rm"]
+    params = (("w", resistor["w_um"] * 1e-6), ("l", resistor["l_um"] * 1e-6), ("b", resistor["b"]), ("m", 1))
+    cell = Subcircuit("vm_slice", SLICE_PORTS)
+    cell.instances.append(Instance("xrp", ("rf_p", "m_p", "vss"), "rppd", params))
+    cell.instances.append(Instance("xrn", ("rf_n", "m_n", "vss"), "rppd", params))
+
+    # phase k closes m_p onto bb_k and m_n onto bb_(k+2)
+    switch = devices["mixer_switch"]
+    for phase in range(PHASES):
+        gate = f"ph_{phase}"
+        cell.instances.append(mos(f"xmp{phase}", f"bb_{phase}", gate, "m_p", "vss", NMOS, switch))
+        cell.instances.append(mos(f"xmn{phase}", f"bb_{(phase + 2) % PHASES}", gate, "m_n", "vss", NMOS, switch))
+    return cell
+
+
+def rotator_cell(devices):
+    # select r sends bb_k to vg_(k+r), multiplying the slice's current by j^r
+    cell = Subcircuit("vm_rotator", ROTATOR_PORTS)
+    for select in range(PHASES):
+        for branch in range(PHASES):
+            ground = f"vg_{(branch + select) % PHASES}"
+            cell.instances.append(mos(f"xr{select}{branch}", ground, f"sel_{select}", f"bb_{branch}", "vss",
+                                      NMOS, devices["rotator_switch"]))
+    return cell
+
+
+def unit_cell():
+    cell = Subcircuit("vm_unit", UNIT_PORTS)
+    cell.instances.append(Instance("xslice", ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3",
+                                              "bb_0", "bb_1", "bb_2", "bb_3", "vss"), "vm_slice"))
+    cell.instances.append(Instance("xrotator", ("bb_0", "bb_1", "bb_2", "bb_3", "sel_0", "sel_1", "sel_2", "sel_3",
+                                                "vg_0", "vg_1", "vg_2", "vg_3", "vss"), "vm_rotator"))
+    return cell
+
+
+def inverter(cell, name, node_in, node_out, supply, sizes):
+    cell.instances.append(mos(f"xn{name}", node_out, node_in, "vss", "vss", NMOS, sizes["n"]))
+    cell.instances.append(mos(f"xp{name}", node_out, node_in, supply, supply, PMOS, sizes["p"]))
+
+
+def nor2(cell, name, first, second, node_out, supply, sizes):
+    cell.instances.append(mos(f"xn{name}a", node_out, first, "vss", "vss", NMOS, sizes["n"]))
+    cell.instances.append(mos(f"xn{name}b", node_out, second, "vss", "vss", NMOS, sizes["n"]))
+    cell.instances.append(mos(f"xp{name}a", f"{name}_mid", first, supply, supply, PMOS, sizes["p"]))
+    cell.instances.append(mos(f"xp{name}b", node_out, second, f"{name}_mid", supply, PMOS, sizes["p"]))
+
+
+def nand2(cell, name, first, second, node_out, supply, sizes):
+    cell.instances.append(mos(f"xn{name}a", node_out, first, f"{name}_mid", "vss", NMOS, sizes["n"]))
+    cell.instances.append(mos(f"xn{name}b", f"{name}_mid", second, "vss", "vss", NMOS, sizes["n"]))
+    cell.instances.append(mos(f"xp{name}a", node_out, first, supply, supply, PMOS, sizes["p"]))
+    cell.instances.append(mos(f"xp{name}b", node_out, second, supply, supply, PMOS, sizes["p"]))
+
+
+def decoder_cell(devices):
+    """Two code bits to the four one-hot selects of the select table."""
+    sizes = devices["decoder"]
+    cell = Subcircuit("vm_decoder", DECODER_PORTS)
+    inverter(cell, "i", "i", "i_b", "vdd", sizes["inverter"])
+    inverter(cell, "q", "q", "q_b", "vdd", sizes["inverter"])
+
+    # select r is high when both bits match its row, so its NOR takes the complements of that row
+    level = {("i", 1): "i_b", ("i", 0): "i", ("q", 1): "q_b", ("q", 0): "q"}
+    for (bit_i, bit_q), select in sorted(SELECT.items(), key=lambda item: item[1]):
+        nor2(cell, f"s{select}", level["i", bit_i], level["q", bit_q], f"sel_{select}", "vdd", sizes["nor"])
+    return cell
+
+
+def lo_driver_cell(devices):
+    """One phase: its 50% clock through a NAND with en and two inverters, and the 25% pulse as the
+    NOR of its own inverted clock and the previous phase's."""
+    sizes = devices["lo_driver"]
+    cell = Subcircuit("vm_lo_driver", DRIVER_PORTS)
+    nand2(cell, "gate", "lo", "en", "lo_b", "vdd_lo", sizes["nand"])
+    inverter(cell, "buffer", "lo_b", "lo_buffered", "vdd_lo", sizes["inverter_1"])
+    inverter(cell, "line", "lo_buffered", "nlo", "vdd_lo", sizes["inverter_2"])
+    # the previous phase's clock is already high when the pulse starts, so its pmos sits at the
+    # supply and has charged the stack's middle; the pmos of this phase's own clock switches at the output
+    nor2(cell, "pulse", "nlo_prev", "nlo", "ph", "vdd_lo", sizes["nor"])
+    return cell
+
+
+def vm_cell(segments):
+    cell = Subcircuit("vm", vm_ports(segments))
+
+    # phase k is on while lo_k and lo_(k-1) are both high
+    for phase in range(PHASES):
+        previous = (phase - 1) % PHASES
+        cell.instances.append(Instance(f"xlo{phase}", (LO_INPUTS[phase], "en", f"nlo_{previous}", f"nlo_{phase}",
+                                                       f"ph_{phase}", "vdd_lo", "vss"), "vm_lo_driver"))
+
+    for bit in range(segments):
+        selects = tuple(f"sel{bit}_{select}" for select in range(PHASES))
+        cell.instances.append(Instance(f"xdec{bit}", (f"code_i{bit}", f"code_q{bit}", *selects, "vdd", "vss"),
+                                       "vm_decoder"))
+        digits = len(str(2 ** (segments - 1) - 1))
+        for number in range(2 ** bit):
+            cell.instances.append(Instance(f"xu{bit}_{number:0{digits}d}",
+                                           ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", *selects,
+                                            *VIRTUAL_GROUNDS, "vss"), "vm_unit"))
+    return cell
+
+
+def vm_cells(record):
+    devices = record["devices"]
+    segments = record["design"]["segments"]
+    return [slice_cell(devices), rotator_cell(devices), unit_cell(), decoder_cell(devices),
+            lo_driver_cell(devices), vm_cell(segments)]
+
+
+CELLS = {
+    "vm_slice": lambda record: [slice_cell(record["devices"])],
+    "vm": vm_cells,
+}

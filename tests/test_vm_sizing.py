@@ -1,0 +1,180 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from herds import gmid, resistor, spice
+from herds.cli import main
+from herds.errors import HerdsError
+from herds.vm import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "gmid"
+
+
+def size(tmp_path, *extra, spec=ROOT / "specs" / "vm.toml"):
+    return main(["size", "vm", "--spec", str(spec), "--tables", str(TABLES), "--out", str(tmp_path), *extra])
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sized")
+    assert size(out, "--lo", "2.4e9", "--slices", "31") == 0
+    return json.loads((out / "sizing.json").read_text())
+
+
+def test_prediction_table_is_printed(tmp_path, capsys):
+    assert size(tmp_path, "--lo", "2.4e9", "--slices", "31") == 0
+    text = capsys.readouterr().out
+    for name in ("slice_ohm_tt", "lo_gate_load_f", "lo_current_a", "decoder_output_ohm", "select_time_constant_s"):
+        assert any(line.startswith(name) for line in text.splitlines()), name
+    assert (tmp_path / "vm.spice").is_file() and (tmp_path / "vm_slice.spice").is_file()
+
+
+def test_overrides_are_recorded(record):
+    assert record["design"]["overrides"] == {"slices": 31, "lo_hz": 2.4e9}
+    assert record["design"]["segments"] == 5
+
+
+def test_every_prediction_carries_its_basis(record):
+    for name, item in record["predictions"].items():
+        assert set(item) == {"value", "unit", "basis"}, name
+        assert isinstance(item["value"], float) and len(item["basis"]) > 10, name
+
+
+def test_switches_meet_their_share_at_the_worst_corner(record):
+    design, predictions = record["design"], record["predictions"]
+    slice_ohm = design["r_total_ohm"] * design["slices"]
+
+    # widths sit on a 10 nm grid, so the target is met within half a step of about 1.9 um
+    assert predictions["switch_ron_worst_ohm"]["value"] == pytest.approx(design["switch_share"] * slice_ohm, rel=0.005)
+    assert predictions["rotator_ron_worst_ohm"]["value"] == pytest.approx(
+        design["rotator_share"] * slice_ohm, rel=0.005)
+    assert "ss 85 C" in predictions["switch_ron_worst_ohm"]["basis"]
+
+
+def test_resistor_takes_the_rest_of_the_slice(record):
+    design, predictions = record["design"], record["predictions"]
+    rest = design["r_total_ohm"] * design["slices"] * (1 - design["switch_share"] - design["rotator_share"])
+    # 10 nm of length is 2.6 Ohm
+    assert predictions["rm_ohm"]["value"] == pytest.approx(rest, abs=1.5)
+
+
+def test_lo_current_is_c_v_f_of_the_switched_capacitance(record):
+    # 4 phases of 0.549 pF at 1.2 V and 2.4 GHz in the first build, 6.33 mA; the gate load alone is a lower bound
+    predictions = record["predictions"]
+    load = predictions["lo_gate_load_f"]["value"]
+    assert predictions["lo_current_a"]["value"] > 4 * load * 1.2 * 2.4e9
+    assert predictions["lo_current_a"]["value"] < 3 * 4 * load * 1.2 * 2.4e9
+
+
+# refused inputs
+
+@pytest.mark.parametrize("name, words", [
+    ("spec_zero_resistance.toml", "r_total_ohm"),
+    ("spec_negative_resistance.toml", "r_total_ohm"),
+    ("spec_share_above_one.toml", "switch_share"),
+    ("spec_share_negative.toml", "rotator_share"),
+    ("spec_thirty_slices.toml", "not 2^k - 1"),
+    ("spec_nokit.toml", "nokit"),
+    ("spec_wide_switch.toml", "outside"),
+])
+def test_bad_design_point_writes_no_sizing(cases, tmp_path, capsys, name, words):
+    (tmp_path / "sizing.json").write_text("{}")
+    assert size(tmp_path, spec=cases / name) == 1
+    error = capsys.readouterr().err
+    assert words in error and len(error.strip().splitlines()) == 1
+    assert not (tmp_path / "sizing.json").exists()
+    assert not (tmp_path / "vm.spice").exists()
+
+
+def test_missing_tables_name_the_command_that_builds_them(tmp_path, capsys):
+    status = main(["size", "vm", "--spec", str(ROOT / "specs" / "vm.toml"), "--tables", str(tmp_path / "none"),
+                   "--out", str(tmp_path / "out")])
+    assert status == 1
+    assert "herds gmid build" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "sizing.json").exists()
+
+
+# corner search
+
+def switch_tables(level, hot):
+    """Tables whose nmos ron x W is level everywhere but at 85 C, where it is hot."""
+    temps = np.array([-40.0, 27.0, 85.0])
+    ron = np.full((3, 1, 3, 2, 2), float(level))
+    ron[2] = hot
+    arrays = {"temp_c": temps, "switch_l_um": np.array([0.13]), "switch_width_um": np.array([1.0, 4.0, 16.0]),
+              "nmos_channel": np.array([0.0, 0.6]), "nmos_gate": np.array([0.6, 1.2]), "nmos_ron_w": ron}
+    return gmid.Tables(Path(f"{level}.npz"), {}, arrays)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_corner_search_takes_the_highest_ron_in_either_order(reverse):
+    tables = {"ff": switch_tables(800.0, 850.0), "ss": switch_tables(900.0, 1100.0)}
+    if reverse:
+        tables = dict(reversed(list(tables.items())))
+    assert sizing.worst_ron_w(tables, "nmos", 2.0, 0.13, 1.2, 0.2) == (1100.0, "ss", 85.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_corner_search_across_temperatures(reverse):
+    cold = switch_tables(1000.0, 900.0)
+    cold.arrays["nmos_ron_w"][0] = 1200.0
+    tables = {"tt": switch_tables(950.0, 1150.0), "ss": cold}
+    if reverse:
+        tables = dict(reversed(list(tables.items())))
+    assert sizing.worst_ron_w(tables, "nmos", 2.0, 0.13, 1.2, 0.2) == (1200.0, "ss", -40.0)
+
+
+def test_width_meets_a_flat_table_exactly():
+    tables = {"ss": switch_tables(1000.0, 1000.0)}
+    width, fingers, ron, corner, _ = sizing.size_width(tables, "nmos", 500.0, 1.2, 0.2)
+    assert (width, fingers, corner) == (2.0, 1, "ss")
+    assert ron == pytest.approx(500.0)
+
+
+def test_target_outside_the_table_is_refused():
+    with pytest.raises(HerdsError, match="outside the switch table"):
+        sizing.size_width({"ss": switch_tables(1000.0, 1000.0)}, "nmos", 10.0, 1.2, 0.2)
+
+
+# resistor model
+
+def test_rppd_model_against_the_kit_value():
+    # rsh 260 Ohm/sq over w + 6 nm + 6 nm, and two contacts of 35 Ohm um / w: 260 x 2.8 / 1.012 + 70 Ohm
+    model = resistor.rppd()
+    assert model.resistance(1.0, 2.8) == pytest.approx(789.368, abs=1e-3)
+    assert model.length_um(1.0, 789.368) == pytest.approx(2.8, abs=1e-5)
+
+
+@pytest.mark.parametrize("corner", ["typ", "wcs"])
+def test_rppd_model_against_an_operating_point(tmp_path, corner):
+    passives = {"typ": spice.Corner(), "wcs": spice.Corner("ss", 27.0, "wcs", "wcs")}[corner]
+    deck = "\n".join(["* rppd", *spice.model_lines(passives), "v1 a 0 0.01", "xr a 0 0 rppd w=1u l=3.05u b=0 m=1",
+                      ".control", "op", "let r = 0.01 / (-i(v1))", "print r", ".endc", ".end", ""])
+    measured = spice.run(deck, tmp_path / "run", expect=["r"])["r"]
+    assert resistor.rppd().resistance(1.0, 3.05, corner) == pytest.approx(measured, rel=1e-3)
+
+
+def test_garbled_resistor_library_is_refused():
+    corners = "".join(f".LIB res_{name}\n  .param rsh_rppd  = 260.0\n.ENDL res_{name}\n" for name in ("typ", "bcs", "wcs"))
+    model = ".subckt rppd 1 2 bn\n+weff=w+0.006e-6\n+rzspec=35e-6\n+xw=0.006\n.ends rppd\n"
+    assert resistor.parse(corners, model).contact_ohm_um == pytest.approx(35.0)
+    with pytest.raises(HerdsError, match="res_wcs"):
+        resistor.parse(corners.replace("res_wcs", "res_worst"), model)
+    with pytest.raises(HerdsError, match="rzspec"):
+        resistor.parse(corners, model.replace("+rzspec=35e-6\n", ""))
+    with pytest.raises(HerdsError, match="subcircuit rppd"):
+        resistor.parse(corners, model.replace("rppd", "rhigh"))
+
+
+def test_sizing_that_is_missing_or_garbled_is_refused(tmp_path):
+    with pytest.raises(HerdsError, match="herds size vm"):
+        sizing.read(tmp_path / "absent.json")
+    (tmp_path / "garbled.json").write_text("{\"design\": ")
+    with pytest.raises(HerdsError, match="not a readable sizing"):
+        sizing.read(tmp_path / "garbled.json")
+    (tmp_path / "short.json").write_text("{\"design\": {}, \"devices\": {}}")
+    with pytest.raises(HerdsError, match="predictions"):
+        sizing.read(tmp_path / "short.json")

@@ -18,6 +18,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Part | State |
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
+| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, see `doc/vm_schematic.rst`; no layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
@@ -26,15 +27,29 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 
 | Command | Does |
 | --- | --- |
-| `herds netlist vm_slice` | writes `build/vm/vm_slice.spice` from `specs/vm.toml` |
-| `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `specs/vm.toml` |
+| `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
+| `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
+| `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
 | `herds iip3 --rs R --rtotal R --vod V --sweep-rsw` | square-law switch IIP3 beside one-switch two-tone ngspice runs |
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-The committed schematic `cells/vm_slice.spice` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml`, `make cells` renews it.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice` and `cells/vm_slice.spice` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+
+## VM ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| rf_p, rf_n | input | RF input, differential, DC level set by the virtual grounds |
+| lo_0, lo_90, lo_180, lo_270 | input | quadrature LO, 50% duty, 0 to 1.2 V |
+| en | input | LO enable, active high |
+| code_i0 to code_i4, code_q0 to code_q4 | input | static codes, 1.2 V logic, bit 0 drives the 1-slice segment |
+| vg_ip, vg_qp, vg_in, vg_qn | inout | virtual-ground outputs to the TIA inputs |
+| vdd_lo | supply | LO drivers, 1.2 V |
+| vdd | supply | decoders, 1.2 V |
+| vss | ground | substrate |
 
 ## Layout
 
@@ -42,7 +57,7 @@ The committed schematic `cells/vm_slice.spice` must equal a fresh build, which s
 | --- | --- |
 | `specs/` | the user specification of each block |
 | `herds/` | the tool: specification reader, SPICE writer, cell generators, layout scripts |
-| `cells/` | committed schematic netlists, written by `herds netlist` |
+| `cells/` | committed schematic netlists, written by `herds size vm` through `herds/vm/cells.py` |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 | `doc/` | reference manual and the design-review table |
