@@ -9,7 +9,7 @@ from herds.kit import klayout_path
 from herds.netlist import spice
 from herds.spec import load_vm_spec
 from herds.spice import PROCESSES
-from herds import output, theory
+from herds import output, resistor, theory
 from herds.vm import sizing
 from herds.vm.cells import CELLS
 
@@ -45,8 +45,6 @@ def command_layout(args):
 
 
 def command_size_vm(args):
-    from herds import resistor
-
     out = Path(args.out)
     record_path = output.clear(out / "sizing.json")
     netlists = {cell: output.clear(out / f"{cell}.spice") for cell in CELLS}

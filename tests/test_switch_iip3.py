@@ -75,15 +75,21 @@ def test_switch_is_sized_to_its_target(sized):
     assert switch.gate == pytest.approx(bench.vcm + switch.vth + bench.vod, abs=1e-5)
 
 
-def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(sized):
+@pytest.fixture(scope="module")
+def two_levels(sized):
     bench, switch, folder = sized
     pin = switch_iip3.model_iip3_dbm(50, 50, 25, 0.8)["two-tone"] - switch_iip3.MARGIN_DB
     amplitude = switch_iip3.input_amplitude(50, pin)
     full = switch_iip3.two_tone(bench, switch, 25.0, amplitude, folder / "full")
     less = switch_iip3.two_tone(bench, switch, 25.0, amplitude / 2, folder / "less")
+    return pin, full, less
+
+
+def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(two_levels):
+    pin, full, less = two_levels
     step = 20 * np.log10(full / less)
 
-    # a tt run at 27 C moved the IM3 by 18.11 dB, 0.05 dB above a pure cube, and the
+    # a tt run at 27 C moved the IM3 by 17.97 dB, 0.09 dB below a pure cube, and the
     # 0.5 dB tolerance leaves room for a larger fifth-order rest in other corners
     for tone in switch_iip3.TONE_BINS:
         assert step[tone] == pytest.approx(SIX_DB, abs=0.05)
@@ -93,15 +99,11 @@ def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(sized
         switch_iip3.two_tone_iip3_dbm(pin - SIX_DB, less), abs=0.25)
 
 
-def test_no_dc_flows_into_the_virtual_ground(sized):
+def test_no_dc_flows_into_the_virtual_ground(two_levels):
     # a source whose sine offset overrides its dc level drives about 2 mA into the virtual ground.
     # what remains is the switch's second-order rectification, 2.05 uA at the sweep's input level
     # and a quarter of it 6 dB lower in a tt run at 27 C, so the bound is taken 6 dB lower
-    bench, switch, folder = sized
-    pin = switch_iip3.model_iip3_dbm(50, 50, 25, 0.8)["two-tone"] - switch_iip3.MARGIN_DB
-    amplitude = switch_iip3.input_amplitude(50, pin)
-    full = switch_iip3.two_tone(bench, switch, 25.0, amplitude, folder / "mean_full")
-    less = switch_iip3.two_tone(bench, switch, 25.0, amplitude / 2, folder / "mean_less")
+    _, full, less = two_levels
     assert less[0] < 1e-6
     assert full[0] / less[0] == pytest.approx(4.0, rel=0.1)
 
