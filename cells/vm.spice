@@ -67,18 +67,18 @@ xps3b sel_3 q s3_mid vdd sg13_lv_pmos w=2u l=130n ng=1 m=1
 .ends vm_decoder
 
 .subckt vm_lo_driver lo en nlo_prev nlo ph vdd_lo vss
-xnbuffer lo_buffered lo_b vss vss sg13_lv_nmos w=3.87u l=130n ng=1 m=1
-xngatea lo_b lo gate_mid vss sg13_lv_nmos w=1.89u l=130n ng=1 m=1
-xngateb gate_mid en vss vss sg13_lv_nmos w=1.89u l=130n ng=1 m=1
-xnline nlo lo_buffered vss vss sg13_lv_nmos w=11.6u l=130n ng=3 m=1
+xnbuffer lo_buffered lo_b vss vss sg13_lv_nmos w=4.52u l=130n ng=1 m=1
+xngatea lo_b lo gate_mid vss sg13_lv_nmos w=2.21u l=130n ng=1 m=1
+xngateb gate_mid en vss vss sg13_lv_nmos w=2.21u l=130n ng=1 m=1
+xnline nlo lo_buffered vss vss sg13_lv_nmos w=13.57u l=130n ng=3 m=1
 xnpulsea ph nlo_prev vss vss sg13_lv_nmos w=7.02u l=130n ng=2 m=1
 xnpulseb ph nlo vss vss sg13_lv_nmos w=7.02u l=130n ng=2 m=1
-xpbuffer lo_buffered lo_b vdd_lo vdd_lo sg13_lv_pmos w=7.73u l=130n ng=2 m=1
-xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=1.89u l=130n ng=1 m=1
-xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=1.89u l=130n ng=1 m=1
-xpline nlo lo_buffered vdd_lo vdd_lo sg13_lv_pmos w=23.2u l=130n ng=5 m=1
-xppulsea pulse_mid nlo_prev vdd_lo vdd_lo sg13_lv_pmos w=46.82u l=130n ng=10 m=1
-xppulseb ph nlo pulse_mid vdd_lo sg13_lv_pmos w=46.82u l=130n ng=10 m=1
+xpbuffer lo_buffered lo_b vdd_lo vdd_lo sg13_lv_pmos w=9.05u l=130n ng=2 m=1
+xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=2.21u l=130n ng=1 m=1
+xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=2.21u l=130n ng=1 m=1
+xpline nlo lo_buffered vdd_lo vdd_lo sg13_lv_pmos w=27.15u l=130n ng=6 m=1
+xppulsea pulse_mid nlo_prev vdd_lo vdd_lo sg13_lv_pmos w=56.16u l=130n ng=12 m=1
+xppulseb ph nlo pulse_mid vdd_lo sg13_lv_pmos w=56.16u l=130n ng=12 m=1
 .ends vm_lo_driver
 
 .subckt vm_rotator bb_0 bb_1 bb_2 bb_3 sel_0 sel_1 sel_2 sel_3 vg_0 vg_1 vg_2 vg_3 vss

@@ -16,7 +16,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - A 25% pulse buffered through a tapered LO chain peaked at 0.54 V (ss 85 °C) and 0.75 V (ss -40 °C), below VCM plus Vth, so the VM stopped mixing. A fan-out-3 chain passed but drew 8.6 to 9.7 mA and widened the pulse to 128 to 144 ps.
      - high
      - The chains carry 50% quadrature clocks and the 25% pulse is formed only in the last stage. VCM drops to 0.2 V, which lowers the switch resistance and the gate load. The driver is sized from a transient driver bench, and the LO-current prediction comes from that bench.
-     - Not covered yet. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR, but their sizes are a first cut from a C V f rule and the driver bench that sizes and checks them is not built (``unbuilt:cell:lo_driver``, ``unbuilt:bench:driver``). ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``). The slice layout keeps the four LO rails short, 6.2 µm a slice.
+     - Partly covered. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR. ``herds size vm`` chooses their taper and P to N ratio with the driver bench (``benches/driver.sp``) at ss -40 °C and ss 85 °C with worst-case capacitance and at ff -40 °C with best-case capacitance, and ``tests/test_lo_driver.py`` holds en low off and the bench current between C V f of the switched gates and twice that. No candidate meets every mark: the best peaks at 0.98 and 0.93 V at the ss points, and its current at ff -40 °C is 8.85 mA (``herds:accuracy:lo_driver``). The bench drives a lumped load, not the extracted one, and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``).
    * - D2
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high

@@ -68,9 +68,70 @@ Sizing rules
 
 The slice resistance per side is the slice count times r_total_ohm, 1,550 Ω. The mixer switch and the rotator switch are sized so that their on-resistance at gate 1.2 V and channel VCM meets their share at the corner and temperature where the ron table is highest, which is ss 85 °C. The rotator's ron is looked up at its finger width, because ron·W of a single finger falls with width. The rppd (w 1 µm) takes the rest at the typical sheet resistance, with its length from the kit's own model, R = rsh l/(w + 0.012 µm) + 2 × 35 Ω·µm/w, read from the kit's resistor library. Widths and lengths sit on a 10 nm grid.
 
-The LO drivers are a first cut. The NOR's nmos gives a pull-down time constant of a twelfth of the LO period into the phase load, and each pmos of its stack half that resistance, both at the worst corner. The chain is tapered by 3 from the two NOR inputs that each chain output drives, with a P to N ratio of 2. The phase load is the 62 mixer gates in the on state and 0.1 pF of LO wire. The LO-current prediction is C V f of the four phase loads, NOR inputs and chain gates, without junctions and crowbar current. The driver bench that sizes these chains and checks the pulse is not built, so these sizes are not yet checked against the pulse marks.
+The NOR of each LO driver has an nmos that gives a pull-down time constant of a twelfth of the LO period into the phase load at the worst corner. Its two series pmos are a P to N ratio times that width, and the chain is tapered from the two NOR inputs that each chain output drives, with a P to N ratio of 2 in the chain. The phase load is the 62 mixer gates in the on state and 0.1 pF of LO wire. The driver bench chooses the taper and the ratio (next section).
 
 The decoders are static logic (inverters of 0.5 and 1 µm, NOR2 of 0.5 µm nmos and 2 µm pmos). Their output resistance and the rotator gates of the largest segment give the select time constant behind finding D3, which only matters for the transient reference run, since the signed-off weights come from static operating points.
+
+Driver bench
+------------
+
+``benches/driver.sp`` drives the four LO drivers from ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges and en high, each phase into a capacitor of its gate and wire load. ``herds size vm`` sets its first ``.param`` line, includes the candidate driver, and reads the linearized waveforms of the five LO cycles. Over the third and fourth cycles it measures, for each phase, the peak, the time above VCM + Vth of the mixer switch (Vth from the table at the point's corner and temperature, with the source at VCM), the time the next phase is above that level too, and the lag of the pulse centre behind its ideal place, taken modulo the period. The vdd_lo current is averaged over the same two whole cycles.
+
+The search runs every pair of taper (2.5, 3 and 3.5) and P to N ratio (6, 8 and 10) at three points, 27 runs in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - Mark
+   * - ss_cold
+     - ss, -40 °C, worst-case capacitance
+     - peak of at least 1.1 V, time above the level within 104.2 ps ± 10%
+   * - ss_hot
+     - ss, 85 °C, worst-case capacitance
+     - the same
+   * - ff_cold
+     - ff, -40 °C, best-case capacitance
+     - vdd_lo current of the four phases of at most 9 mA
+
+A candidate that meets every mark with the least current is taken. Where none does, the one with the least shortfall is taken, the sum of each mark's relative miss, and its misses are printed and listed as ``herds:accuracy:lo_driver``. A phase that never crosses the level has no width, and counts as a whole miss of its width.
+
+The run ``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` found no candidate that meets every mark, and took taper 3 and ratio 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Level (V)
+     - Peak (V)
+     - Time above (ps)
+     - Overlap (ps)
+     - Lag (ps)
+     - Current (mA)
+   * - ss_cold
+     - 0.723
+     - 0.977
+     - 115.4
+     - 11.3
+     - 256.8
+     - 7.54
+   * - ss_hot
+     - 0.680
+     - 0.925
+     - 125.6
+     - 21.4
+     - 271.7
+     - 7.30
+   * - ff_cold
+     - 0.627
+     - 1.158
+     - 150.6
+     - 46.5
+     - 198.7
+     - 8.85
+
+Both ss points miss the 1.1 V peak and are 11% and 21% wide, while the current at ff -40 °C meets its mark. The peaks still pass the switch level by 0.25 V, so the VM mixes at every point. The four phases lag alike within 0.1 ps. The candidates with ratio 10 reach 1.03 to 1.09 V at ss 85 °C, but they draw 9.8 to 10.8 mA at ff -40 °C and stay above the level for 160 to 179 ps, and those with ratio 6 peak below 0.84 V. ``build/vm/sizing.json`` keeps the misses of every candidate. One bench run took 1.3 to 1.9 s of CPU, and the 27 runs of the search about 45 s.
 
 Predictions
 -----------
@@ -93,9 +154,9 @@ Predictions
    * - gate load of one LO phase
      - 327.8 fF (62 gates of 3.674 fF and 0.1 pF of wire)
    * - LO-driver widths (nmos, pmos)
-     - NAND 1.89 and 1.89 µm, inverters 3.87 and 7.73 µm and 11.6 and 23.2 µm, NOR 7.02 and 46.82 µm
+     - NAND 2.21 and 2.21 µm, inverters 4.52 and 9.05 µm and 13.57 and 27.15 µm, NOR 7.02 and 56.16 µm
    * - LO current at 2.4 GHz
-     - 6.33 mA (0.549 pF a phase)
+     - 8.85 mA from the driver bench at ff -40 °C, against 6.76 mA of C V f of the switched gates (0.587 pF a phase)
    * - decoder output resistance at ss 85 °C
      - 2.43 kΩ
    * - rotator gates on the 16-slice segment's select

@@ -51,10 +51,10 @@ def command_size_vm(args):
     spec = load_vm_spec(args.spec, slices=args.slices, lo_hz=args.lo)
     klayout_path(spec.kit)
     tables = sizing.load_tables(args.tables)
-    devices, predictions = sizing.size_vm(spec, tables, resistor.rppd(spec.kit))
+    devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, resistor.rppd(spec.kit), out / "driver")
     overrides = {key: value for key, value in (("slices", args.slices), ("lo_hz", args.lo)) if value is not None}
     generator = {"path": "plain", "reason": "the Hdl21 path is not built"}
-    record = sizing.record(spec, devices, predictions, tables, overrides, generator)
+    record = sizing.record(spec, devices, predictions, tables, overrides, generator, bench)
 
     # netlists first and the sizing last, so a failed run leaves no sizing
     for cell, path in netlists.items():

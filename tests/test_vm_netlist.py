@@ -18,10 +18,12 @@ def record():
 
 
 @pytest.mark.parametrize("cell", ["vm_slice", "vm"])
-def test_committed_netlist_equals_a_fresh_build(in_root, tmp_path, cell):
-    assert main(["size", "vm", "--lo", "2.4e9", "--slices", "31", "--spec", "specs/vm.toml",
-                 "--out", str(tmp_path)]) == 0
-    assert (tmp_path / f"{cell}.spice").read_text() == (in_root / "cells" / f"{cell}.spice").read_text()
+def test_committed_netlist_equals_the_build_and_its_sizing(in_root, tmp_path, cell):
+    # the build of make build ran herds size vm; the netlist command writes the same from its sizing
+    committed = (in_root / "cells" / f"{cell}.spice").read_text()
+    assert (in_root / "build" / "vm" / f"{cell}.spice").read_text() == committed
+    assert main(["netlist", cell, "--out", str(tmp_path / f"{cell}.spice")]) == 0
+    assert (tmp_path / f"{cell}.spice").read_text() == committed
 
 
 def test_slice_connections(record):

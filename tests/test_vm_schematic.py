@@ -31,6 +31,10 @@ def size(out, slices):
 
 @pytest.fixture(scope="module", params=[3, 31], ids=["3 slices", "31 slices"])
 def built(request, tmp_path_factory):
+    if request.param == 31:
+        folder = ROOT / "build" / "vm"
+        assert (folder / "sizing.json").is_file(), "run make build first: build/vm/sizing.json is missing"
+        return json.loads((folder / "sizing.json").read_text()), folder / "vm.spice"
     return size(tmp_path_factory.mktemp(f"vm{request.param}"), request.param)
 
 

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import json
 from pathlib import Path
 
@@ -18,18 +20,27 @@ def size(tmp_path, *extra, spec=ROOT / "specs" / "vm.toml"):
 
 
 @pytest.fixture(scope="module")
-def record(tmp_path_factory):
+def sized(tmp_path_factory):
     out = tmp_path_factory.mktemp("sized")
-    assert size(out, "--lo", "2.4e9", "--slices", "31") == 0
-    return json.loads((out / "sizing.json").read_text())
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        assert size(out, "--lo", "2.4e9", "--slices", "31") == 0
+    return out, printed.getvalue()
 
 
-def test_prediction_table_is_printed(tmp_path, capsys):
-    assert size(tmp_path, "--lo", "2.4e9", "--slices", "31") == 0
-    text = capsys.readouterr().out
+@pytest.fixture(scope="module")
+def record(sized):
+    return json.loads((sized[0] / "sizing.json").read_text())
+
+
+def test_prediction_and_driver_tables_are_printed(sized):
+    out, text = sized
+    lines = text.splitlines()
     for name in ("slice_ohm_tt", "lo_gate_load_f", "lo_current_a", "decoder_output_ohm", "select_time_constant_s"):
-        assert any(line.startswith(name) for line in text.splitlines()), name
-    assert (tmp_path / "vm.spice").is_file() and (tmp_path / "vm_slice.spice").is_file()
+        assert any(line.startswith(name) for line in lines), name
+    for point in ("ss_cold", "ss_hot", "ff_cold"):
+        assert any(line.startswith(point) for line in lines), point
+    assert (out / "vm.spice").is_file() and (out / "vm_slice.spice").is_file()
 
 
 def test_overrides_are_recorded(record):
@@ -61,12 +72,18 @@ def test_resistor_takes_the_rest_of_the_slice(record):
     assert predictions["rm_ohm"]["value"] == pytest.approx(rest, abs=1.5)
 
 
-def test_lo_current_is_c_v_f_of_the_switched_capacitance(record):
-    # 4 phases of 0.549 pF at 1.2 V and 2.4 GHz in the first build, 6.33 mA; the gate load alone is a lower bound
+def test_switched_capacitance_current_lies_above_the_loads_alone(record):
+    # C V f of the four phase loads alone, 4 x 327.8 fF x 1.2 V x 2.4 GHz = 3.78 mA, is a lower bound
     predictions = record["predictions"]
     load = predictions["lo_gate_load_f"]["value"]
-    assert predictions["lo_current_a"]["value"] > 4 * load * 1.2 * 2.4e9
-    assert predictions["lo_current_a"]["value"] < 3 * 4 * load * 1.2 * 2.4e9
+    assert predictions["lo_current_cvf_a"]["value"] > 4 * load * 1.2 * 2.4e9
+    assert predictions["lo_current_cvf_a"]["value"] < 3 * 4 * load * 1.2 * 2.4e9
+
+
+def test_lo_current_prediction_is_the_bench_at_ff_cold(record):
+    bench = record["lo_driver_bench"]
+    assert record["predictions"]["lo_current_a"]["value"] == bench["points"]["ff_cold"]["current_a"]
+    assert bench["runs"] == len(bench["candidates"]) * 3 == 27
 
 
 # refused inputs

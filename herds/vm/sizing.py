@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 from herds import gmid, output, resistor
+from herds.vm import driver
 from herds.errors import HerdsError
 from herds.spec import SUPPLY_V
 
@@ -115,15 +116,24 @@ def device(w_um, fingers=1, l_um=LENGTH_UM):
     return {"w_um": w_um, "l_um": l_um, "ng": fingers}
 
 
-def size_lo_driver(tables, spec, load_f, gate_nmos_f, gate_pmos_f):
-    """First-cut LO driver: a NAND with en, two inverters and the pulse NOR, tapered from the NOR."""
+def size_lo_driver(tables, spec, load_f, gate_nmos_f, gate_pmos_f, taper=TAPER, ratio=None):
+    """LO driver: a NAND with en, two inverters and the pulse NOR, tapered from the NOR.
+
+    The NOR's nmos meets the pull-down time constant at the worst corner. Without a ratio each pmos of
+    its stack meets half that resistance; with one it is ratio times the nmos.
+    """
     period = 1 / spec.lo_hz
     tau = period * EDGE_PERIOD_FRACTION
     pull_down = tau / load_f
     nor_n, n_fingers, n_ron, *_ = size_width(tables, "nmos", pull_down, SUPPLY_V, 0.0,
                                              finger_max_um=DRIVER_FINGER_UM)
-    nor_p, p_fingers, p_ron, *_ = size_width(tables, "pmos", pull_down / 2, 0.0, SUPPLY_V,
-                                             finger_max_um=DRIVER_FINGER_UM)
+    if ratio is None:
+        nor_p, p_fingers, p_ron, *_ = size_width(tables, "pmos", pull_down / 2, 0.0, SUPPLY_V,
+                                                 finger_max_um=DRIVER_FINGER_UM)
+    else:
+        nor_p = snap(ratio * nor_n)
+        p_fingers = max(1, math.ceil(nor_p / DRIVER_FINGER_UM - 1e-9))
+        p_ron = worst_ron_w(tables, "pmos", nor_p / p_fingers, LENGTH_UM, 0.0, SUPPLY_V)[0] / nor_p
     nor_input_f = nor_n * gate_nmos_f + nor_p * gate_pmos_f
 
     # each chain output drives its own NOR and the next phase's
@@ -131,7 +141,7 @@ def size_lo_driver(tables, spec, load_f, gate_nmos_f, gate_pmos_f):
     stages = []
     load = chain_load_f
     for name in ("inverter_2", "inverter_1", "nand"):
-        input_f = load / TAPER
+        input_f = load / taper
         unit = input_f / (gate_nmos_f + CHAIN_PN * gate_pmos_f)
         if name == "nand":
             # two nmos in series, so each is twice as wide for the same pull-down
@@ -152,6 +162,8 @@ def size_lo_driver(tables, spec, load_f, gate_nmos_f, gate_pmos_f):
     inputs = {name: capacitance for name, _, capacitance in stages}
     switched = load_f + chain_load_f + inputs["inverter_1"] + inputs["inverter_2"]
     return sizes, {
+        "taper": taper,
+        "ratio": nor_p / nor_n,
         "tau_s": tau,
         "nor_pull_down_ohm": n_ron,
         "nor_pull_up_ohm": 2 * p_ron,
@@ -161,7 +173,22 @@ def size_lo_driver(tables, spec, load_f, gate_nmos_f, gate_pmos_f):
     }
 
 
-def size_vm(spec, tables, rppd):
+def gate_loads(spec, tables, switch_w):
+    """Gate capacitance per um of a switch on at VCM and of gates in mid swing, and the load of one LO phase."""
+    vcm = spec.vcm_v
+    on_nmos = gate_capacitance_per_um(tables, "nmos", SUPPLY_V - vcm, 0.0, vcm)
+    mid_nmos = gate_capacitance_per_um(tables, "nmos", SUPPLY_V / 2, SUPPLY_V / 2)
+    mid_pmos = gate_capacitance_per_um(tables, "pmos", SUPPLY_V / 2, SUPPLY_V / 2)
+    lo_load = GATES_PER_SLICE * spec.slices * on_nmos * switch_w + LO_WIRE_F
+    return on_nmos, mid_nmos, mid_pmos, lo_load
+
+
+def switch_level(spec, tables, corner, temp):
+    """VCM plus the mixer switch's Vth at its on bias, the level that a pulse must pass."""
+    return spec.vcm_v + tables[corner].value("nmos", "vth", LENGTH_UM, SUPPLY_V - spec.vcm_v, 0.0, spec.vcm_v, temp)
+
+
+def size_vm(spec, tables, rppd, taper=TAPER, ratio=None):
     slice_ohm = spec.slice_ohm
     vcm = spec.vcm_v
 
@@ -187,12 +214,9 @@ def size_vm(spec, tables, rppd):
     slice_tt = rm_typ + switch_tt + rotator_tt
 
     # gate loads, the switches on with their channel at VCM
-    on_nmos = gate_capacitance_per_um(tables, "nmos", SUPPLY_V - vcm, 0.0, vcm)
-    mid_nmos = gate_capacitance_per_um(tables, "nmos", SUPPLY_V / 2, SUPPLY_V / 2)
-    mid_pmos = gate_capacitance_per_um(tables, "pmos", SUPPLY_V / 2, SUPPLY_V / 2)
+    on_nmos, mid_nmos, mid_pmos, lo_load = gate_loads(spec, tables, switch_w)
     mixer_gate = on_nmos * switch_w
-    lo_load = GATES_PER_SLICE * spec.slices * mixer_gate + LO_WIRE_F
-    driver, driver_figures = size_lo_driver(tables, spec, lo_load, mid_nmos, mid_pmos)
+    driver, driver_figures = size_lo_driver(tables, spec, lo_load, mid_nmos, mid_pmos, taper, ratio)
     lo_current = 4 * driver_figures["switched_f"] * SUPPLY_V * spec.lo_hz
 
     # decoder output against the rotator gates of the largest segment (finding D3)
@@ -235,11 +259,13 @@ def size_vm(spec, tables, rppd):
         "lo_edge_tau_s": figure(driver_figures["tau_s"], "s", "a twelfth of the LO period, the last stage's "
                                                               "pull-down into the phase load"),
         "lo_nor_pull_down_ohm": figure(driver_figures["nor_pull_down_ohm"], "Ohm", "ron table at the worst corner"),
-        "lo_nor_pull_up_ohm": figure(driver_figures["nor_pull_up_ohm"], "Ohm", "two series pmos, ron table at the "
-                                                                               "worst corner"),
+        "lo_nor_pull_up_ohm": figure(driver_figures["nor_pull_up_ohm"], "Ohm",
+                                     f"two series pmos of {driver_figures['ratio']:.3g} times the nmos width, ron "
+                                     "table at the worst corner"),
+        "lo_taper": figure(driver_figures["taper"], "", "fan-out of each chain stage, from the two NOR inputs back"),
         "lo_chain_load_f": figure(driver_figures["chain_load_f"], "F", "two NOR inputs, cgg table at tt 27 C, "
                                                                        "|VGS| and |VDS| 0.6 V"),
-        "lo_current_a": figure(lo_current, "A", f"C V f of four phases, each {driver_figures['switched_f'] * 1e12:.3f} pF "
+        "lo_current_cvf_a": figure(lo_current, "A", f"C V f of four phases, each {driver_figures['switched_f'] * 1e12:.3f} pF "
                                                 "of load, NOR inputs and chain gates; junctions and crowbar current "
                                                 "are left out"),
         "decoder_output_ohm": figure(decoder_out, "Ohm", f"two series pmos of {nor_p_w:g} um, ron table at "
@@ -251,7 +277,47 @@ def size_vm(spec, tables, rppd):
     return devices, predictions
 
 
-def record(spec, devices, predictions, tables, overrides, generator):
+def size_with_driver_bench(spec, tables, rppd, folder):
+    """Sizes the VM, then takes the LO driver's taper and P to N ratio from the driver bench's search."""
+    devices, predictions = size_vm(spec, tables, rppd)
+    load = predictions["lo_gate_load_f"]["value"]
+    _, mid_nmos, mid_pmos, _ = gate_loads(spec, tables, devices["mixer_switch"]["w_um"])
+    levels = {point: switch_level(spec, tables, corner.process, corner.temp) for point, corner in driver.POINTS.items()}
+
+    def sizes(taper, ratio):
+        return size_lo_driver(tables, spec, load, mid_nmos, mid_pmos, taper, ratio)[0]
+
+    outcomes, runs = driver.search(sizes, spec.lo_hz, load, levels, folder, spec.kit)
+    period = 1 / spec.lo_hz
+    best = driver.choose(outcomes, period)
+    devices, predictions = size_vm(spec, tables, rppd, best.taper, best.ratio)
+    current = best.figures[driver.CURRENT_POINT].current
+    predictions["lo_current_a"] = figure(current, "A", "driver bench at ff -40 C with best-case capacitance, four "
+                                                       "phases into their gate and wire load")
+    bench = {
+        "deck": str(driver.BENCH.relative_to(driver.BENCH.parents[1])),
+        "load_f": load,
+        "candidates": [{"taper": outcome.taper, "ratio": outcome.ratio, "shortfall": outcome.shortfall(period),
+                        "misses": outcome.misses(period)} for outcome in outcomes],
+        "runs": runs,
+        "chosen": {"taper": best.taper, "ratio": best.ratio},
+        "misses": best.misses(period),
+        "points": {point: point_record(best, point, levels[point], period) for point in driver.POINTS},
+    }
+    return devices, predictions, bench
+
+
+def point_record(outcome, point, level, period):
+    figures = outcome.figures.get(point)
+    if figures is None:
+        return {"level_v": level, "peak_v": outcome.peaks[point], "pulse": "no time above the level"}
+    pulses = figures.pulses
+    return {"level_v": level, "peak_v": driver.worst_peak(pulses), "width_s": driver.worst_width(pulses, period / 4),
+            "overlap_s": driver.worst_overlap(pulses), "centre_lag_s": [pulse.centre_lag for pulse in pulses],
+            "current_a": figures.current}
+
+
+def record(spec, devices, predictions, tables, overrides, generator, bench=None):
     return {
         "spec": str(spec.path),
         "design": {"kit": spec.kit, "slices": spec.slices, "segments": spec.segments, "lo_hz": spec.lo_hz,
@@ -263,6 +329,7 @@ def record(spec, devices, predictions, tables, overrides, generator):
         "generator": generator,
         "devices": devices,
         "predictions": predictions,
+        "lo_driver_bench": bench,
     }
 
 
@@ -295,6 +362,21 @@ def print_table(sizing):
     stages = ", ".join(f"{name} n {driver[name]['n']['w_um']:g} p {driver[name]['p']['w_um']:g}"
                        for name in ("nand", "inverter_1", "inverter_2", "nor"))
     print(f"LO driver W (um): {stages}")
+    bench = sizing.get("lo_driver_bench")
+    if bench:
+        print(f"LO driver bench ({bench['deck']}, {bench['runs']} runs): taper {bench['chosen']['taper']:g}, "
+              f"P to N {bench['chosen']['ratio']:g} of {len(bench['candidates'])} candidates")
+        print(f"{'point':<8} {'level':>7} {'peak':>7} {'width':>9} {'overlap':>9} {'lag':>9} {'spread':>8} {'current':>9}")
+        for point, item in bench["points"].items():
+            if "width_s" not in item:
+                print(f"{point:<8} {item['level_v']:7.3f} {item['peak_v']:7.3f} {item['pulse']}")
+                continue
+            lags = item["centre_lag_s"]
+            print(f"{point:<8} {item['level_v']:7.3f} {item['peak_v']:7.3f} {item['width_s'] * 1e12:6.1f} ps "
+                  f"{item['overlap_s'] * 1e12:6.1f} ps {lags[0] * 1e12:6.1f} ps {(max(lags) - min(lags)) * 1e12:5.2f} ps "
+                  f"{item['current_a'] * 1e3:6.2f} mA")
+        for miss in bench["misses"]:
+            print(f"miss: {miss}")
     width = max(len(name) for name in sizing["predictions"])
     print(f"{'prediction':<{width}}  {'value':>11}  basis")
     for name, item in sizing["predictions"].items():

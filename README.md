@@ -18,7 +18,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Part | State |
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
-| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, see `doc/vm_schematic.rst`; no layout |
+| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; no layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
@@ -58,6 +58,7 @@ A command that fails leaves none of its outputs behind, so a later step never re
 | `specs/` | the user specification of each block |
 | `herds/` | the tool: specification reader, SPICE writer, cell generators, layout scripts |
 | `cells/` | committed schematic netlists, written by `herds size vm` through `herds/vm/cells.py` |
+| `benches/` | ngspice decks: the LO driver bench that `herds size vm` runs |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 | `doc/` | reference manual and the design-review table |
