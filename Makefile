@@ -1,6 +1,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
+HDL21_VENV := .venv-hdl21
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
@@ -10,15 +11,28 @@ TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner).npz)
 
 .PHONY: install build tables test signoff run cells clean
 
-install: $(VENV)/installed
+install: $(VENV)/installed $(HDL21_VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q -e '.[test]'
 	touch $@
 
-build: install tables
+# the Hdl21 generators run in a venv of their own, started by herds size vm
+$(HDL21_VENV)/installed: requirements-hdl21.txt
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
+	touch $@
+
+VM_SOURCES := $(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py) specs/vm.toml benches/driver.sp
+
+build: install tables build/vm/sizing.json build/vm/vm_slice.gds
+
+# herds size vm writes sizing.json last, so the file stands for the whole set
+build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 	$(BIN)/herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml
+
+build/vm/vm_slice.gds: build/vm/sizing.json herds/vm/layout_slice.py | install
 	$(BIN)/herds layout vm_slice
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json

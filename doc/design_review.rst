@@ -36,7 +36,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The committed netlist named the generator path in its first line, so in a clone without the Hdl21 venv the fallback changed line 1 and the rebuilt check failed.
      - high
      - One SPICE writer prints both paths' device lists with sorted instances and one number format. The path taken goes into ``sizing.json`` and the log, never into the netlist.
-     - Partly covered. ``tests/test_spice_writer.py`` holds the writer deterministic with sorted instances, ``tests/test_vm_netlist.py`` holds ``cells/vm.spice`` and ``cells/vm_slice.spice`` equal to a fresh build, and signoff's rebuilt check does the same in every run. The Hdl21 path is not built (``unbuilt:netlist:hdl21``), so equality of the two paths is not covered yet.
+     - Covered. Both paths hand one device list to ``herds.netlist.spice``. ``tests/test_hdl21.py`` holds the Hdl21 and plain paths byte-equal for every cell at 3 and 31 slices. With the Hdl21 venv pointed elsewhere, ``herds size vm`` takes the plain path, names it and its reason in ``build/vm/sizing.json``, and writes netlists equal to ``cells/vm.spice`` and ``cells/vm_slice.spice``. Two deliberate test bugs applied to a copy, a generator that raises and one that prints half its output, fall back to the plain path with the reason. ``make build`` takes the Hdl21 path and prints which path ran, and signoff's rebuilt check holds the committed netlists equal to the build.
    * - D6
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high

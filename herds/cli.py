@@ -6,24 +6,31 @@ from pathlib import Path
 
 from herds.errors import HerdsError
 from herds.kit import klayout_path
-from herds.netlist import spice
+from herds.netlist import paths, spice
 from herds.spec import load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
 from herds.vm import sizing
-from herds.vm.cells import CELLS
 
 LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
+NETLISTS = ("vm", "vm_slice")
 
 
-def netlist_text(cell, record):
-    return spice.write(CELLS[cell](record), source=f"{record['spec']} by herds size vm")
+def netlist_texts(record):
+    """Both netlists from one device list, taken from the Hdl21 path or, where it fails, the plain one."""
+    cells, generator = paths.vm_cells(record)
+    by_name = {cell.name: cell for cell in cells}
+    source = f"{record['spec']} by herds size vm"
+    texts = {"vm_slice": spice.write([by_name["vm_slice"]], source=source), "vm": spice.write(cells, source=source)}
+    return texts, generator
 
 
 def command_netlist(args):
     out = output.clear(args.out or f"build/vm/{args.cell}.spice")
     record = sizing.read(args.sizing)
-    output.write_text(out, netlist_text(args.cell, record))
+    texts, generator = netlist_texts(record)
+    output.write_text(out, texts[args.cell])
+    print(f"netlist path: {generator['path']} ({generator['reason']})")
     print(f"{args.cell}: {out}")
 
 
@@ -47,20 +54,21 @@ def command_layout(args):
 def command_size_vm(args):
     out = Path(args.out)
     record_path = output.clear(out / "sizing.json")
-    netlists = {cell: output.clear(out / f"{cell}.spice") for cell in CELLS}
+    netlists = {cell: output.clear(out / f"{cell}.spice") for cell in NETLISTS}
     spec = load_vm_spec(args.spec, slices=args.slices, lo_hz=args.lo)
     klayout_path(spec.kit)
     tables = sizing.load_tables(args.tables)
     devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, resistor.rppd(spec.kit), out / "driver")
     overrides = {key: value for key, value in (("slices", args.slices), ("lo_hz", args.lo)) if value is not None}
-    generator = {"path": "plain", "reason": "the Hdl21 path is not built"}
-    record = sizing.record(spec, devices, predictions, tables, overrides, generator, bench)
+    record = sizing.record(spec, devices, predictions, tables, overrides, None, bench)
+    texts, record["generator"] = netlist_texts(record)
 
     # netlists first and the sizing last, so a failed run leaves no sizing
     for cell, path in netlists.items():
-        output.write_text(path, netlist_text(cell, record))
+        output.write_text(path, texts[cell])
     sizing.write(record_path, record)
     sizing.print_table(record)
+    print(f"netlist path: {record['generator']['path']} ({record['generator']['reason']})")
     print(f"netlists: {', '.join(str(path) for path in netlists.values())}")
     print(f"sizing: {record_path}")
 
@@ -117,7 +125,7 @@ def parser():
     vm.set_defaults(run=command_size_vm)
 
     netlist = commands.add_parser("netlist", help="write a cell's schematic netlist from a sizing")
-    netlist.add_argument("cell", choices=sorted(CELLS), help="cell to write, with the cells below it")
+    netlist.add_argument("cell", choices=NETLISTS, help="cell to write, with the cells below it")
     netlist.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     netlist.add_argument("--out", help="netlist file (default build/vm/CELL.spice)")
     netlist.set_defaults(run=command_netlist)

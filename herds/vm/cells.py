@@ -135,9 +135,3 @@ def vm_cells(record):
     segments = record["design"]["segments"]
     return [slice_cell(devices), rotator_cell(devices), unit_cell(), decoder_cell(devices),
             lo_driver_cell(devices), vm_cell(segments)]
-
-
-CELLS = {
-    "vm_slice": lambda record: [slice_cell(record["devices"])],
-    "vm": vm_cells,
-}

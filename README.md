@@ -9,7 +9,9 @@ make run     # installs, builds the netlists and layouts, and runs signoff on th
 make test    # installs and runs the tests
 ```
 
-Both install what they need into `.venv` on a fresh machine. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+Both install what they need into `.venv` on a fresh machine, and the Hdl21 generators into `.venv-hdl21` with the versions pinned in `requirements-hdl21.txt` (hdl21 7.0.0 and ihp-hdl21 7.0.0). The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+`herds size vm` builds the netlists with the Hdl21 generator (`herds/netlist/hdl21_vm.py`) in `.venv-hdl21`, or in `$HERDS_HDL21_VENV` where that is set. When the venv is missing or the generator fails or prints what cannot be read, the plain generator (`herds/vm/cells.py`) builds the same circuit. Both hand one device list to one SPICE writer, so the netlists are equal byte for byte. `build/vm/sizing.json` and the printed report say which path ran and why.
 
 The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, ngspice and `signoff`. `signoff` is the project's sign-off command. It runs DRC, LVS, extraction and the specification's rows, and its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
 
