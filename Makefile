@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 CORNERS := tt ff ss
 TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner).npz)
 
-.PHONY: install build tables test signoff run cells clean
+.PHONY: install build tables test signoff run cells clean reference
 
 install: $(VENV)/installed $(HDL21_VENV)/installed
 
@@ -26,7 +26,7 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 
 VM_SOURCES := $(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py) specs/vm.toml benches/driver.sp
 
-build: install tables build/vm/sizing.json build/vm/vm_slice.gds
+build: install tables build/vm/sizing.json build/vm/vm_slice.gds build/benches/weights.sp
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
@@ -34,6 +34,9 @@ build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 
 build/vm/vm_slice.gds: build/vm/sizing.json herds/vm/layout_slice.py | install
 	$(BIN)/herds layout vm_slice
+
+build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py | install
+	$(BIN)/herds benches
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
 
@@ -55,6 +58,11 @@ run: install build signoff
 cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
+	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp benches/
 
 clean:
 	rm -rf build
+
+# reference runs outside CI, recorded in the reference manual
+reference: build
+	$(BIN)/herds reference weights

@@ -10,7 +10,7 @@ from herds.netlist import paths, spice
 from herds.spec import load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
-from herds.vm import sizing
+from herds.vm import sizing, weights
 
 LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
 NETLISTS = ("vm", "vm_slice")
@@ -73,6 +73,21 @@ def command_size_vm(args):
     print(f"sizing: {record_path}")
 
 
+def command_benches(args):
+    out = Path(args.out)
+    written = {name: output.clear(out / name) for name in weights.DECK_NAMES}
+    record = sizing.read(args.sizing)
+    for name, text in weights.decks(record["design"]["segments"]).items():
+        output.write_text(written[name], text)
+        print(f"{name}: {written[name]}")
+
+
+def command_reference_weights(args):
+    from herds.vm import reference
+
+    reference.command(args)
+
+
 def command_sic(args):
     try:
         slices = int(args.slices)
@@ -129,6 +144,19 @@ def parser():
     netlist.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     netlist.add_argument("--out", help="netlist file (default build/vm/CELL.spice)")
     netlist.set_defaults(run=command_netlist)
+
+    benches = commands.add_parser("benches", help="write the generated bench decks of the VM")
+    benches.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
+    benches.add_argument("--out", default="build/benches", help="folder of the decks (default %(default)s)")
+    benches.set_defaults(run=command_benches)
+
+    reference = commands.add_parser("reference", help="reference runs outside signoff")
+    runs = reference.add_subparsers(dest="reference", required=True)
+    transient = runs.add_parser("weights", help="transient weights of the schematic at tt 27 C against the static ones")
+    transient.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
+    transient.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
+    transient.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
+    transient.set_defaults(run=command_reference_weights)
 
     layout = commands.add_parser("layout", help="draw a cell's layout in KLayout from a sizing")
     layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")

@@ -146,7 +146,10 @@ def read_table(path, columns):
     with path.open() as handle, warnings.catch_warnings():
         warnings.simplefilter("ignore", UserWarning)
         header = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SpiceError(f"table {path} holds a line that is not numbers: {error}") from None
     if data.shape[0] == 0 or data.shape[1] != len(header):
         raise SpiceError(f"table {path} is empty or ragged")
     if not np.all(np.isfinite(data)):

@@ -41,3 +41,22 @@ def run_klayout(script, **variables):
     result = subprocess.run(command, env=kit_env(), capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return result
+
+
+# three slices of the 31-slice VM's own slice, since a 3-slice VM of 50 Ohm needs switches the kit
+# cannot draw in one finger
+THREE_SLICES = CASES / "spec_three_slices.toml"
+
+
+@pytest.fixture(scope="session")
+def three_slice_vm(tmp_path_factory):
+    """A 3-slice VM sized once for the session: its sizing record and netlist."""
+    import json
+
+    from herds.cli import main
+
+    out = tmp_path_factory.mktemp("vm3")
+    status = main(["size", "vm", "--slices", "3", "--spec", str(THREE_SLICES),
+                   "--tables", str(ROOT / "build" / "gmid"), "--out", str(out)])
+    assert status == 0
+    return json.loads((out / "sizing.json").read_text()), out / "vm.spice"

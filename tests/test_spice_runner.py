@@ -95,6 +95,10 @@ def test_table_errors(tmp_path):
     empty.write_text(" time v(a)\n")
     with pytest.raises(SpiceError):
         spice.read_table(empty, ["time"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(a)\n 0 1\n 1 2x\n")
+    with pytest.raises(SpiceError, match="not numbers"):
+        spice.read_table(garbled, ["time"])
     broken = tmp_path / "broken.txt"
     broken.write_text(" time v(a)\n 0 nan\n")
     with pytest.raises(SpiceError, match="not finite"):

@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from herds import spice
-from herds.cli import main
 from herds.constellation import SELECT
 from herds.vm.cells import VIRTUAL_GROUNDS
 from vm_decks import CORNERS, SUPPLY, VCM, deck, expected_names, vm_bench, vm_setting
@@ -17,25 +16,13 @@ GROUND_NAMES = ("ip", "qp", "in", "qn")
 CURRENTS = {f"i_{name}": f"i(v{ground})" for name, ground in zip(GROUND_NAMES, VIRTUAL_GROUNDS)}
 
 
-# three slices of the 31-slice VM's own slice, since a 3-slice VM of 50 Ohm needs switches the kit
-# cannot draw in one finger
-SPECS = {3: ROOT / "tests" / "cases" / "spec_three_slices.toml", 31: ROOT / "specs" / "vm.toml"}
-
-
-def size(out, slices):
-    status = main(["size", "vm", "--slices", str(slices), "--spec", str(SPECS[slices]),
-                   "--tables", str(ROOT / "build" / "gmid"), "--out", str(out)])
-    assert status == 0
-    return json.loads((out / "sizing.json").read_text()), out / "vm.spice"
-
-
 @pytest.fixture(scope="module", params=[3, 31], ids=["3 slices", "31 slices"])
-def built(request, tmp_path_factory):
-    if request.param == 31:
-        folder = ROOT / "build" / "vm"
-        assert (folder / "sizing.json").is_file(), "run make build first: build/vm/sizing.json is missing"
-        return json.loads((folder / "sizing.json").read_text()), folder / "vm.spice"
-    return size(tmp_path_factory.mktemp(f"vm{request.param}"), request.param)
+def built(request):
+    if request.param == 3:
+        return request.getfixturevalue("three_slice_vm")
+    folder = ROOT / "build" / "vm"
+    assert (folder / "sizing.json").is_file(), "run make build first: build/vm/sizing.json is missing"
+    return json.loads((folder / "sizing.json").read_text()), folder / "vm.spice"
 
 
 def run_vm(record, netlist, settings, folder):

@@ -47,3 +47,9 @@ def vm_setting(segments, phase, code_i, code_q, differential):
     values["vrfp"] = VCM + differential / 2
     values["vrfn"] = VCM - differential / 2
     return values
+
+
+def as_signoff_runs(text, netlist, corner):
+    """A bench deck with what signoff puts before it: the models, the supply parameter and the cells."""
+    title, *rest = text.split("\n")
+    return "\n".join([title, *spice.model_lines(corner), f".param vdd={SUPPLY:g}", f".include {netlist}", *rest])

@@ -1,0 +1,155 @@
+import json
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from herds import output, spice
+from herds.errors import HerdsError
+from herds.vm import weights
+from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
+from herds.vm.driver import workers
+
+PHASES = 4
+AMPLITUDE_V = 0.01
+EDGE_S = 20e-12
+STEP_S = 1e-12
+MAX_STEP_S = 2e-12
+
+# from a fresh operating point the LO chains and the slices took four LO cycles to settle in a tt run at
+# 27 C (the first two off by 1.2 LSB), so the fifth and sixth cycles are compared, not the second and third
+COMPARED = (5, 6)
+CYCLES = COMPARED[-1]
+SUPPLY_V = 1.2
+CONVERGED_LSB = 0.01
+AGREED_LSB = 0.02
+
+
+def reference_settings(segments):
+    """The identifying code settings of the weights bench and the four full codes, as selects."""
+    found = []
+    for segment in range(segments):
+        for select in range(PHASES):
+            selects = [(select - 1) % PHASES] * segments
+            selects[segment] = select
+            found.append(tuple(selects))
+    found += [(select,) * segments for select in range(PHASES)]
+    return found
+
+
+def deck(netlist, segments, selects, flo, corner):
+    """One setting: a fresh operating point, then the LO running with one RF tone at exactly f_LO."""
+    period = 1 / flo
+    ports = vm_ports(segments)
+    lines = ["* transient reference of the VM weights: one code, one tone at f_LO", *spice.model_lines(corner),
+             f".param vdd={SUPPLY_V:g} vcm={weights.VCM_V:g}", f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(ports)} vm", "vvdd vdd 0 {vdd}", "vvdd_lo vdd_lo 0 {vdd}", "vvss vss 0 0",
+             "ven en 0 {vdd}",
+             f"vrfp rf_p 0 sin({weights.VCM_V:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 90)",
+             f"vrfn rf_n 0 sin({weights.VCM_V:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 270)"]
+    lines += [f"v{ground} {ground} 0 {{vcm}}" for ground in VIRTUAL_GROUNDS]
+    high = period / 2 - EDGE_S
+    for phase, name in enumerate(LO_INPUTS):
+        lines.append(f"v{name} {name} 0 pulse(0 {{vdd}} {phase * period / 4:.6g} {EDGE_S:g} {EDGE_S:g} "
+                     f"{high:.6g} {period:.6g})")
+    for bit, select in enumerate(selects):
+        code_i, code_q = weights.BITS[select]
+        lines += [f"vcode_i{bit} code_i{bit} 0 {code_i * SUPPLY_V:g}", f"vcode_q{bit} code_q{bit} 0 {code_q * SUPPLY_V:g}"]
+    lines += [".control", "option klu rshunt=1e12", f"tran {STEP_S:g} {CYCLES * period:.9g} 0 {MAX_STEP_S:g}"]
+    for cycle in COMPARED:
+        start, stop = (cycle - 1) * period, cycle * period
+        for name, ground in zip(("ip", "qp", "in", "qn"), VIRTUAL_GROUNDS):
+            lines.append(f"meas tran c{cycle}_{name} avg i(v{ground}) from={start:.9g} to={stop:.9g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def total(figures, cycle):
+    """Code total per volt: twice the complex baseband current over the tone's amplitude (plan, Topology)."""
+    currents = [figures[f"c{cycle}_{name}"] for name in ("ip", "qp", "in", "qn")]
+    return 2 * sum(1j ** ground * current for ground, current in enumerate(currents)) / AMPLITUDE_V
+
+
+def static_total(weight_table, selects):
+    return sum(weight_table[bit, select] for bit, select in enumerate(selects))
+
+
+def compare(static, transient_runs, segments):
+    """Each setting's transient total against its static one, after one common complex gain, because the
+    cancellation loop divides out what is common to every code."""
+    unit = abs(sum(static[bit, 0] for bit in range(segments))) / (2 ** segments - 1)
+    chosen = reference_settings(segments)
+    predicted = np.array([static_total(static, selects) for selects in chosen])
+    if len(transient_runs) != len(chosen):
+        raise HerdsError(f"{len(transient_runs)} transient runs for {len(chosen)} settings")
+    earlier = np.array([run[0] for run in transient_runs])
+    later = np.array([run[1] for run in transient_runs])
+    if not (np.all(np.isfinite(earlier)) and np.all(np.isfinite(later))):
+        raise HerdsError("a transient total is not a finite number")
+    gains = []
+    for totals in (earlier, later):
+        gain = complex(np.vdot(predicted, totals) / np.vdot(predicted, predicted).real)
+        if abs(gain) == 0:
+            raise HerdsError("the transient totals have no common gain with the static ones")
+        gains.append(gain)
+    early_gain, gain = gains
+
+    # a drift of the common gain between the cycles is divided out like the gain itself
+    rows = []
+    for selects, expected, early, late in zip(chosen, predicted, earlier, later):
+        rows.append({"selects": list(selects), "static": [expected.real, expected.imag],
+                     "transient": [late.real, late.imag],
+                     "cycles_lsb": abs(early / early_gain - late / gain) / unit,
+                     "difference_lsb": abs(late / gain - expected) / unit})
+    return {"gain": [gain.real, gain.imag], "earlier_gain": [early_gain.real, early_gain.imag], "unit": unit,
+            "rows": rows,
+            "worst_cycles_lsb": max(row["cycles_lsb"] for row in rows),
+            "worst_difference_lsb": max(row["difference_lsb"] for row in rows)}
+
+
+def command(args):
+    out = Path(args.out)
+    report = output.clear(out / "weights_transient.json")
+    record = json.loads(Path(args.sizing).read_text())
+    segments = record["design"]["segments"]
+    flo = record["design"]["lo_hz"]
+    corner = spice.Corner()
+    start = os.times()
+
+    # static weights of the same netlist at the same corner
+    static_deck = weights.weights_deck(segments).split("\n")
+    text = "\n".join([static_deck[0], *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}",
+                      f".include {Path(args.netlist).resolve()}", *static_deck[1:]])
+    spice.run(text, out / "static", expect=["segments"])
+    static = weights.segment_weights(*weights.read_currents(out / "static", weights.settings))
+
+    chosen = reference_settings(segments)
+    expect = [f"c{cycle}_{name}" for cycle in COMPARED for name in ("ip", "qp", "in", "qn")]
+
+    def run(job):
+        number, selects = job
+        figures = spice.run(deck(args.netlist, segments, selects, flo, corner), out / f"setting_{number:02d}",
+                            expect=expect)
+        return total(figures, COMPARED[0]), total(figures, COMPARED[1])
+
+    with ThreadPoolExecutor(max_workers=min(workers(), len(chosen))) as pool:
+        runs = list(pool.map(run, enumerate(chosen)))
+    spent = os.times()
+    result = compare(static, runs, segments)
+    result["generator"] = "herds reference weights, by make reference"
+    result["cpu_s"] = spent.children_user + spent.children_system - start.children_user - start.children_system
+    result["run"] = {"netlist": str(args.netlist), "corner": "tt 27 C", "lo_hz": flo, "amplitude_v": AMPLITUDE_V,
+                     "compared_cycles": list(COMPARED), "step_s": STEP_S, "max_step_s": MAX_STEP_S,
+                     "ngspice": spice.version()}
+    output.write_text(report, json.dumps(result, indent=1) + "\n")
+    print(f"transient reference of the weights, tt 27 C, {len(chosen)} settings, {result['cpu_s']:.0f} s of CPU")
+    for name, key in ((f"cycle {COMPARED[0]}", "earlier_gain"), (f"cycle {COMPARED[1]}", "gain")):
+        gain = complex(*result[key])
+        print(f"common gain of the transient over the static totals, {name}: {abs(gain):.5f} at "
+              f"{math.degrees(math.atan2(gain.imag, gain.real)):.3f} degrees")
+    print(f"LO cycle {COMPARED[0]} against {COMPARED[1]}: {result['worst_cycles_lsb']:.2g} LSB at most "
+          f"(limit {CONVERGED_LSB:g})")
+    print(f"static against transient: {result['worst_difference_lsb']:.2g} LSB at most (limit {AGREED_LSB:g})")
+    print(f"written: {report}")

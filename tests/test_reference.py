@@ -1,0 +1,73 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from herds.constellation import ideal_weights
+from herds.errors import HerdsError
+from herds.vm import reference
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT = ROOT / "doc" / "reference" / "weights_transient.json"
+
+
+def runs_from(static, gain=0.95 * np.exp(2.1j), shifts=None):
+    """Transient totals that are the static ones times a common gain, with some settings moved in LSB."""
+    chosen = reference.reference_settings(static.shape[0])
+    unit = abs(static[:, 0].sum()) / (2 ** static.shape[0] - 1)
+    runs = []
+    for number, selects in enumerate(chosen):
+        value = gain * reference.static_total(static, selects)
+        moved = value + (shifts or {}).get(number, 0) * unit * gain
+        runs.append((value, moved))
+    return runs
+
+
+def test_a_common_gain_is_divided_out():
+    static = ideal_weights(5, 1e-3)
+    result = reference.compare(static, runs_from(static), 5)
+    assert result["worst_difference_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["worst_cycles_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert abs(complex(*result["gain"])) == pytest.approx(0.95, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(3, 17), (17, 3)])
+def test_the_worst_setting_is_found_in_either_order(order):
+    static = ideal_weights(5, 1e-3)
+    shifts = {order[0]: 0.005, order[1]: 0.021}
+    result = reference.compare(static, runs_from(static, shifts=shifts), 5)
+    # the gain fit takes a share of the moves, so the worst stays within 0.001 LSB of its own move
+    assert result["worst_difference_lsb"] == pytest.approx(0.021, abs=0.001)
+    assert result["worst_cycles_lsb"] == pytest.approx(0.021, abs=0.001)
+    worst = max(result["rows"], key=lambda row: row["difference_lsb"])
+    assert result["rows"].index(worst) == order[1]
+
+
+# the gain fit takes about 5% of a move of setting 5, so these read 0.0195 and 0.0205 LSB
+@pytest.mark.parametrize("shift, beyond", [(0.0205, False), (0.0215, True)])
+def test_difference_just_either_side_of_the_limit(shift, beyond):
+    static = ideal_weights(5, 1e-3)
+    result = reference.compare(static, runs_from(static, shifts={5: shift}), 5)
+    assert bool(result["worst_difference_lsb"] > reference.AGREED_LSB) is beyond
+
+
+def test_missing_or_broken_runs_are_refused():
+    static = ideal_weights(5, 1e-3)
+    runs = runs_from(static)
+    with pytest.raises(HerdsError, match="runs for"):
+        reference.compare(static, runs[:-1], 5)
+    runs[4] = (complex(float("nan"), 0), runs[4][1])
+    with pytest.raises(HerdsError, match="finite"):
+        reference.compare(static, runs, 5)
+
+
+def test_pending_lists_exactly_the_reference_misses():
+    assert REPORT.is_file(), f"{REPORT} is missing; make reference writes it"
+    result = json.loads(REPORT.read_text())
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    listed = [line for line in lines if line.startswith("herds:accuracy:weights_static")]
+    if result["worst_difference_lsb"] > reference.AGREED_LSB or result["worst_cycles_lsb"] > reference.CONVERGED_LSB:
+        assert len(listed) == 1 and f"{result['worst_difference_lsb']:.3f} LSB" in listed[0]
+    else:
+        assert listed == []
