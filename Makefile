@@ -35,7 +35,7 @@ build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 build/vm/vm_slice.gds: build/vm/sizing.json herds/vm/layout_slice.py | install
 	$(BIN)/herds layout vm_slice
 
-build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py | install
+build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py herds/vm/twotone.py | install
 	$(BIN)/herds benches
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
@@ -58,7 +58,7 @@ run: install build signoff
 cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
-	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp benches/
+	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high
      - The sideband convention is stated once, and the twotone bench reads the bins where the wanted tones and their third-order products land.
-     - Not covered yet (``unbuilt:bench:twotone``). The slice schematic follows the convention (phase k closes m_p onto bb_k and m_n onto bb_(k+2)), which ``tests/test_vm_netlist.py`` checks, and ``tests/test_vm_schematic.py`` finds the current of each held phase in the virtual grounds that the convention names.
+     - Covered on the schematic. The twotone bench reads the wanted tones at -2δ and -3δ and their products at -δ and -4δ. On a deck of ideal switches the wanted bins stand at least 40 dB above their images and the gain lies within 1 dB of the hand value, and with lo_90 and lo_270 exchanged the tones land in the image bins and the post script fails (``tests/test_twotone.py``). On the schematic the image rejection is 114 to 129 dB at the nine points.
    * - D7
      - Sixteen readings of the totals cannot identify twenty complex segment weights, so a half slice moved between segments 3 and 4 goes unseen.
      - medium

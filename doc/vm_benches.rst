@@ -1,9 +1,9 @@
 VM benches
 ==========
 
-The weights, mismatch and noise benches are plain ngspice decks in ``benches/``, each with a post script that turns what the deck wrote into figures. ``herds benches`` writes the three decks from the segment count of ``build/vm/sizing.json``, and signoff's rebuilt check holds the committed decks equal to that build. signoff runs them on the schematic of the whole VM (``cells/vm.spice``) while its layout is missing, and judges each row there as the item ROW/schematic.
+The weights, mismatch, noise and twotone benches are plain ngspice decks in ``benches/``, each with a post script that turns what the deck wrote into figures. ``herds benches`` writes the four decks from the segment count and LO frequency of ``build/vm/sizing.json``, and signoff's rebuilt check holds the committed decks equal to that build. signoff runs them on the schematic of the whole VM (``cells/vm.spice``) while its layout is missing, and judges each row there as the item ROW/schematic.
 
-Every deck holds the LO phases, code bits and RF inputs at DC, with the virtual grounds as ideal sources at VCM (0.2 V) and the supplies at the corner's vdd. The settings are the steps of one DC sweep of an index source, which drives every input through a piecewise-linear source. Each operating point therefore starts from the last one, which took about 0.2 s a setting on the 31-slice VM against 0.6 s or more for a fresh operating point. Ramps between settings that stopped near the logic threshold each needed gmin stepping, so the sweep jumps from setting to setting.
+The weights, mismatch and noise decks hold the LO phases, code bits and RF inputs at DC, with the virtual grounds as ideal sources at VCM (0.2 V) and the supplies at the corner's vdd. The settings are the steps of one DC sweep of an index source, which drives every input through a piecewise-linear source. Each operating point therefore starts from the last one, which took about 0.2 s a setting on the 31-slice VM against 0.6 s or more for a fresh operating point. Ramps between settings that stopped near the logic threshold each needed gmin stepping, so the sweep jumps from setting to setting.
 
 Weights bench
 -------------
@@ -21,6 +21,31 @@ Noise bench
 -----------
 
 Phase 0 is held on at full code, and the deck prints the resistance of each side of the VM. The post script puts the larger into the noise model of the receiver study as Rm2 + Rsw2, with the paper's own values for the rest, and prints ``added_nf_db``.
+
+Twotone bench
+-------------
+
+The VM runs at full code in select 0 with its own LO drivers, clocked by ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges, and en high. Two tones at f_LO + 2δ and f_LO + 3δ (δ = f_LO/16) come from a 100 Ω differential source, each with -10 dBm of available power. The virtual grounds are ideal sources at VCM. The transient runs three settling LO cycles and one period of δ, 19 LO cycles. The clocks are piecewise-linear sources whose corners all lie on one quarter-period grid, because PULSE sources put the fall of lo_270 and the rise of lo_90 a rounding apart, where ngspice stopped with a time step too small. ngspice steps up to four samples of T/256, and the record is linearized onto that grid.
+
+The post script takes the complex baseband current (i_ip - i_in) + j (i_qp - i_qn) over the period of δ and reads the bins at multiples of δ. With lo_90 lagging lo_0 the wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ, and the images at +2δ and +3δ (finding D6). It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``iip3_dbm``
+     - input power of one tone plus half the ratio of each product to its neighbouring wanted tone, the worse side, referred to the available power of the source
+   * - ``gain_db``
+     - the wanted tone's baseband current over the source's short-circuit current at that tone
+   * - ``image_rejection_db``
+     - the smaller ratio of a wanted tone to its image
+   * - ``lo_current_ma``
+     - the vdd_lo current, averaged over the same 16 whole LO cycles
+
+The script refuses a record whose wanted tones do not stand 20 dB above their images, an input less than 15 dB below the result, and a product within 20 dB of the numerical floor. The floor is read at bins that neither the tones, their products up to the fifth order nor their images reach (-8, -7, -6, +1 and +4 δ). The bins at +5 to +8 δ held -127 to -155 dB components in a tt run at 27 °C and are left out of it.
+
+On a deck of ideal switches behind the VM's ports (``tests/cases/vm_ideal_switches.spice``) the wanted bins stand at least 40 dB above their images, and the gain lies within 1 dB of the hand value, 0.9003 × 50/96, while the same deck with lo_90 and lo_270 exchanged puts the tones in the image bins and the post script fails. On the schematic at tt 27 °C, 6 dB less input moved the wanted tones by 6 ± 0.2 dB and the products by 18 ± 1 dB (``tests/test_twotone.py``).
 
 Results on the schematic
 ------------------------
@@ -48,6 +73,64 @@ Results on the schematic
    * - ``noise.added_nf_db``
      - 3.33 dB (ss 85 °C, 52.8 Ω a side)
      - 3.65 dB (ff -40 °C, 41.4 Ω a side)
+
+``signoff sim signoff/vm.toml twotone --schematic``, at the nine points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - IIP3 (dBm)
+     - Gain (dB)
+     - Image rejection (dB)
+     - LO current (mA)
+   * - tt -40 °C
+     - 18.53
+     - -6.96
+     - 124.2
+     - 7.24
+   * - tt 27 °C
+     - 19.24
+     - -7.08
+     - 121.2
+     - 7.20
+   * - tt 85 °C
+     - 19.28
+     - -7.32
+     - 115.7
+     - 7.18
+   * - ss -40 °C
+     - 15.57
+     - -7.58
+     - 118.8
+     - 6.84
+   * - ss 27 °C
+     - 16.32
+     - -7.70
+     - 122.5
+     - 6.77
+   * - ss 85 °C
+     - 16.41
+     - -7.94
+     - 113.9
+     - 6.72
+   * - ff -40 °C
+     - 20.94
+     - -6.43
+     - 127.5
+     - 7.58
+   * - ff 27 °C
+     - 21.41
+     - -6.57
+     - 122.4
+     - 7.56
+   * - ff 85 °C
+     - 21.26
+     - -6.80
+     - 129.3
+     - 7.58
+
+The binding rows hold on the schematic: the IIP3 by 5.6 dB at ss -40 °C and the LO current by 2.4 mA. The +20 dBm stretch row is missed at six points, by up to 4.4 dB at ss -40 °C. The driver bench predicted 8.18 mA at tt 27 °C, 13.6% above the twotone bench's 7.20 mA, within the 25% of the tool-accuracy table; its lumped load holds the 0.1 pF of first-cut LO wire that the schematic lacks. A twotone run took about 30 s of CPU, 4.6 core-minutes for the nine points.
 
 The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about.
 

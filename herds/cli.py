@@ -10,10 +10,11 @@ from herds.netlist import paths, spice
 from herds.spec import load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
-from herds.vm import sizing, weights
+from herds.vm import sizing, twotone, weights
 
 LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
 NETLISTS = ("vm", "vm_slice")
+BENCH_DECKS = ("weights.sp", "mismatch.sp", "noise.sp", "twotone.sp")
 
 
 def netlist_texts(record):
@@ -73,11 +74,16 @@ def command_size_vm(args):
     print(f"sizing: {record_path}")
 
 
+def generated_decks(record):
+    segments = record["design"]["segments"]
+    return {**weights.decks(segments), "twotone.sp": twotone.deck(segments, record["design"]["lo_hz"])}
+
+
 def command_benches(args):
     out = Path(args.out)
-    written = {name: output.clear(out / name) for name in weights.DECK_NAMES}
+    written = {name: output.clear(out / name) for name in BENCH_DECKS}
     record = sizing.read(args.sizing)
-    for name, text in weights.decks(record["design"]["segments"]).items():
+    for name, text in generated_decks(record).items():
         output.write_text(written[name], text)
         print(f"{name}: {written[name]}")
 

@@ -260,6 +260,13 @@ def workers():
         return max(1, os.cpu_count() or 1)
 
 
+def write_candidate(folder, taper, ratio, sizes):
+    netlist = Path(folder) / f"taper{taper:g}_ratio{ratio:g}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(writer.write([lo_driver_cell({"lo_driver": sizes})], source="the driver search of herds size vm"))
+    return netlist
+
+
 def search(driver_sizes, flo, cload, levels, folder, kit="ihp-sg13g2"):
     """Runs the bench for every taper and ratio at every point; driver_sizes(taper, ratio) gives the sizes."""
     folder = Path(folder)
@@ -268,9 +275,7 @@ def search(driver_sizes, flo, cload, levels, folder, kit="ihp-sg13g2"):
     jobs = []
     for taper, ratio in candidates:
         tag = f"taper{taper:g}_ratio{ratio:g}"
-        netlist = folder / f"{tag}.spice"
-        netlist.write_text(writer.write([lo_driver_cell({"lo_driver": driver_sizes(taper, ratio)})],
-                                        source="the driver search of herds size vm"))
+        netlist = write_candidate(folder, taper, ratio, driver_sizes(taper, ratio))
         for point, corner in POINTS.items():
             jobs.append(((taper, ratio), point, netlist, corner, folder / f"{tag}_{point}"))
 

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from herds import gmid, output, resistor
+from herds import gmid, output, resistor, spice
 from herds.vm import driver
 from herds.errors import HerdsError
 from herds.spec import SUPPLY_V
@@ -292,6 +292,13 @@ def size_with_driver_bench(spec, tables, rppd, folder):
     best = driver.choose(outcomes, period)
     devices, predictions = size_vm(spec, tables, rppd, best.taper, best.ratio)
     current = best.figures[driver.CURRENT_POINT].current
+
+    # the chosen driver once more at tt 27 C, the prediction that the twotone bench is held to
+    typical_level = switch_level(spec, tables, "tt", 27.0)
+    typical = driver.run_point(driver.write_candidate(folder, best.taper, best.ratio, devices["lo_driver"]),
+                               spice.Corner(), spec.lo_hz, load, typical_level, Path(folder) / "chosen_tt", kit=spec.kit)
+    predictions["lo_current_tt_a"] = figure(typical.current, "A", "driver bench at tt 27 C with typical capacitance, "
+                                                                  "four phases into their gate and wire load")
     predictions["lo_current_a"] = figure(current, "A", "driver bench at ff -40 C with best-case capacitance, four "
                                                        "phases into their gate and wire load")
     bench = {
@@ -303,6 +310,8 @@ def size_with_driver_bench(spec, tables, rppd, folder):
         "chosen": {"taper": best.taper, "ratio": best.ratio},
         "misses": best.misses(period),
         "points": {point: point_record(best, point, levels[point], period) for point in driver.POINTS},
+        "typical": {"level_v": typical_level, "peak_v": driver.worst_peak(typical.pulses),
+                    "width_s": driver.worst_width(typical.pulses, period / 4), "current_a": typical.current},
     }
     return devices, predictions, bench
 

@@ -293,9 +293,6 @@ def mismatch_figures(folder):
     return [f"weight_error_lsb = {constellation.weight_error_lsb(weights):.6g}"]
 
 
-DECK_NAMES = ("weights.sp", "mismatch.sp", "noise.sp")
-
-
 def decks(segments):
     """Every generated bench deck of the VM, by file name."""
     return {"weights.sp": weights_deck(segments), "mismatch.sp": mismatch_deck(segments), "noise.sp": noise_deck(segments)}

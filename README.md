@@ -32,7 +32,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
 | `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
-| `herds benches` | writes the weights, mismatch and noise decks into `build/benches/`, see `doc/vm_benches.rst` |
+| `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
@@ -40,7 +40,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice` and `cells/vm_slice.spice` and the generated decks `benches/weights.sp`, `mismatch.sp` and `noise.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice` and `cells/vm_slice.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp` and `twotone.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
 
 ## VM ports
 
@@ -62,7 +62,7 @@ A command that fails leaves none of its outputs behind, so a later step never re
 | `specs/` | the user specification of each block |
 | `herds/` | the tool: specification reader, SPICE writer, cell generators, layout scripts |
 | `cells/` | committed schematic netlists, written by `herds size vm` through `herds/vm/cells.py` |
-| `benches/` | ngspice decks and their post scripts: the LO driver bench that `herds size vm` runs, and the weights, mismatch and noise benches that signoff runs |
+| `benches/` | ngspice decks and their post scripts: the LO driver bench that `herds size vm` runs, and the weights, mismatch, noise and twotone benches that signoff runs |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 | `doc/` | reference manual and the design-review table |
