@@ -66,3 +66,5 @@ clean:
 # reference runs outside CI, recorded in the reference manual
 reference: build
 	$(BIN)/herds reference weights
+	$(BIN)/herds reference iip3
+	cp build/reference/weights_transient.json build/reference/iip3_in_band.json doc/reference/

@@ -1,7 +1,7 @@
 * twotone bench of the VM: IIP3, gain, image rejection and LO current at full code
 * written by herds benches for 5 segments and 2.4e+09 Hz; rebuild instead of editing
 
-.param vcm=0.2 half=0.141421356
+.param vcm=0.15 half=0.141421356
 
 xdut rf_p rf_n lo_0 lo_90 lo_180 lo_270 en code_i0 code_i1 code_i2 code_i3 code_i4 code_q0 code_q1 code_q2 code_q3 code_q4 vg_ip vg_qp vg_in vg_qn vdd_lo vdd vss vm
 vvdd vdd 0 {vdd}
@@ -46,5 +46,7 @@ let tone_dbm = -10
 print tone_dbm
 let source_ohm = 100
 print source_ohm
+let delta_divider = 16
+print delta_divider
 .endc
 .end

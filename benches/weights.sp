@@ -1,7 +1,7 @@
 * weights bench of the VM: static currents into the virtual grounds
 * written by herds benches for 5 segments; rebuild instead of editing
 
-.param vcm=0.2 swing=0.01
+.param vcm=0.15 swing=0.01
 
 xdut rf_p rf_n lo_0 lo_90 lo_180 lo_270 en code_i0 code_i1 code_i2 code_i3 code_i4 code_q0 code_q1 code_q2 code_q3 code_q4 vg_ip vg_qp vg_in vg_qn vdd_lo vdd vss vm
 vvdd vdd 0 {vdd}

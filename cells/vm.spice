@@ -67,50 +67,50 @@ xps3b sel_3 q s3_mid vdd sg13_lv_pmos w=2u l=130n ng=1 m=1
 .ends vm_decoder
 
 .subckt vm_lo_driver lo en nlo_prev nlo ph vdd_lo vss
-xnbuffer lo_buffered lo_b vss vss sg13_lv_nmos w=4.52u l=130n ng=1 m=1
-xngatea lo_b lo gate_mid vss sg13_lv_nmos w=2.21u l=130n ng=1 m=1
-xngateb gate_mid en vss vss sg13_lv_nmos w=2.21u l=130n ng=1 m=1
-xnline nlo lo_buffered vss vss sg13_lv_nmos w=13.57u l=130n ng=3 m=1
-xnpulsea ph nlo_prev vss vss sg13_lv_nmos w=7.02u l=130n ng=2 m=1
-xnpulseb ph nlo vss vss sg13_lv_nmos w=7.02u l=130n ng=2 m=1
-xpbuffer lo_buffered lo_b vdd_lo vdd_lo sg13_lv_pmos w=9.05u l=130n ng=2 m=1
-xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=2.21u l=130n ng=1 m=1
-xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=2.21u l=130n ng=1 m=1
-xpline nlo lo_buffered vdd_lo vdd_lo sg13_lv_pmos w=27.15u l=130n ng=6 m=1
-xppulsea pulse_mid nlo_prev vdd_lo vdd_lo sg13_lv_pmos w=56.16u l=130n ng=12 m=1
-xppulseb ph nlo pulse_mid vdd_lo sg13_lv_pmos w=56.16u l=130n ng=12 m=1
+xnbuffer lo_buffered lo_b vss vss sg13_lv_nmos w=3.69u l=130n ng=1 m=1
+xngatea lo_b lo gate_mid vss sg13_lv_nmos w=1.54u l=130n ng=1 m=1
+xngateb gate_mid en vss vss sg13_lv_nmos w=1.54u l=130n ng=1 m=1
+xnline nlo lo_buffered vss vss sg13_lv_nmos w=12.91u l=130n ng=3 m=1
+xnpulsea ph nlo_prev vss vss sg13_lv_nmos w=7.79u l=130n ng=2 m=1
+xnpulseb ph nlo vss vss sg13_lv_nmos w=7.79u l=130n ng=2 m=1
+xpbuffer lo_buffered lo_b vdd_lo vdd_lo sg13_lv_pmos w=7.38u l=130n ng=2 m=1
+xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=1.54u l=130n ng=1 m=1
+xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=1.54u l=130n ng=1 m=1
+xpline nlo lo_buffered vdd_lo vdd_lo sg13_lv_pmos w=25.82u l=130n ng=6 m=1
+xppulsea pulse_mid nlo_prev vdd_lo vdd_lo sg13_lv_pmos w=62.32u l=130n ng=13 m=1
+xppulseb ph nlo pulse_mid vdd_lo sg13_lv_pmos w=62.32u l=130n ng=13 m=1
 .ends vm_lo_driver
 
 .subckt vm_rotator bb_0 bb_1 bb_2 bb_3 sel_0 sel_1 sel_2 sel_3 vg_0 vg_1 vg_2 vg_3 vss
-xr00 vg_0 sel_0 bb_0 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr01 vg_1 sel_0 bb_1 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr02 vg_2 sel_0 bb_2 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr03 vg_3 sel_0 bb_3 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr10 vg_1 sel_1 bb_0 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr11 vg_2 sel_1 bb_1 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr12 vg_3 sel_1 bb_2 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr13 vg_0 sel_1 bb_3 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr20 vg_2 sel_2 bb_0 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr21 vg_3 sel_2 bb_1 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr22 vg_0 sel_2 bb_2 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr23 vg_1 sel_2 bb_3 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr30 vg_3 sel_3 bb_0 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr31 vg_0 sel_3 bb_1 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr32 vg_1 sel_3 bb_2 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
-xr33 vg_2 sel_3 bb_3 vss sg13_lv_nmos w=13.24u l=130n ng=2 m=1
+xr00 vg_0 sel_0 bb_0 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr01 vg_1 sel_0 bb_1 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr02 vg_2 sel_0 bb_2 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr03 vg_3 sel_0 bb_3 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr10 vg_1 sel_1 bb_0 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr11 vg_2 sel_1 bb_1 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr12 vg_3 sel_1 bb_2 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr13 vg_0 sel_1 bb_3 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr20 vg_2 sel_2 bb_0 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr21 vg_3 sel_2 bb_1 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr22 vg_0 sel_2 bb_2 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr23 vg_1 sel_2 bb_3 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr30 vg_3 sel_3 bb_0 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr31 vg_0 sel_3 bb_1 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr32 vg_1 sel_3 bb_2 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
+xr33 vg_2 sel_3 bb_3 vss sg13_lv_nmos w=11.96u l=130n ng=2 m=1
 .ends vm_rotator
 
 .subckt vm_slice rf_p rf_n ph_0 ph_1 ph_2 ph_3 bb_0 bb_1 bb_2 bb_3 vss
-xmn0 bb_2 ph_0 m_n vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmn1 bb_3 ph_1 m_n vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmn2 bb_0 ph_2 m_n vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmn3 bb_1 ph_3 m_n vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmp0 bb_0 ph_0 m_p vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmp1 bb_1 ph_1 m_p vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmp2 bb_2 ph_2 m_p vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xmp3 bb_3 ph_3 m_p vss sg13_lv_nmos w=1.87u l=130n ng=1 m=1
-xrn rf_n m_n vss rppd w=1u l=3.05u b=0 m=1
-xrp rf_p m_p vss rppd w=1u l=3.05u b=0 m=1
+xmn0 bb_2 ph_0 m_n vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmn1 bb_3 ph_1 m_n vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmn2 bb_0 ph_2 m_n vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmn3 bb_1 ph_3 m_n vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmp0 bb_0 ph_0 m_p vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmp1 bb_1 ph_1 m_p vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmp2 bb_2 ph_2 m_p vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xmp3 bb_3 ph_3 m_p vss sg13_lv_nmos w=2.18u l=130n ng=1 m=1
+xrn rf_n m_n vss rppd w=1u l=3.65u b=0 m=1
+xrp rf_p m_p vss rppd w=1u l=3.65u b=0 m=1
 .ends vm_slice
 
 .subckt vm_unit rf_p rf_n ph_0 ph_1 ph_2 ph_3 sel_0 sel_1 sel_2 sel_3 vg_0 vg_1 vg_2 vg_3 vss

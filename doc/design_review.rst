@@ -16,7 +16,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - A 25% pulse buffered through a tapered LO chain peaked at 0.54 V (ss 85 °C) and 0.75 V (ss -40 °C), below VCM plus Vth, so the VM stopped mixing. A fan-out-3 chain passed but drew 8.6 to 9.7 mA and widened the pulse to 128 to 144 ps.
      - high
      - The chains carry 50% quadrature clocks and the 25% pulse is formed only in the last stage. VCM drops to 0.2 V, which lowers the switch resistance and the gate load. The driver is sized from a transient driver bench, and the LO-current prediction comes from that bench.
-     - Partly covered. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR. ``herds size vm`` chooses their taper and P to N ratio with the driver bench (``benches/driver.sp``) at ss -40 °C and ss 85 °C with worst-case capacitance and at ff -40 °C with best-case capacitance, and ``tests/test_lo_driver.py`` holds en low off and the bench current between C V f of the switched gates and twice that. No candidate meets every mark: the best peaks at 0.98 and 0.93 V at the ss points, and its current at ff -40 °C is 8.85 mA (``herds:accuracy:lo_driver``). The bench drives a lumped load, not the extracted one, and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``).
+     - Partly covered. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR. ``herds size vm`` chooses their taper and P to N ratio with the driver bench (``benches/driver.sp``) at ss -40 °C and ss 85 °C with worst-case capacitance and at ff -40 °C with best-case capacitance, and ``tests/test_lo_driver.py`` holds en low off and the bench current between C V f of the switched gates and twice that. No candidate meets every mark: at the chosen design point the best peaks at 0.94 and 0.89 V at the ss points, and its current at ff -40 °C is 9.43 mA (``herds:accuracy:lo_driver``). The twotone bench on the schematic reads at most 8.21 mA at ff -40 °C. The bench drives a lumped load, not the extracted one, and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``).
    * - D2
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
@@ -26,7 +26,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
      - The signed-off weights come from static operating points. The transient reference run starts every setting from a fresh operating point and fails if its second and third averaged LO cycles differ by more than 0.01 LSB.
-     - Covered on the schematic. The signed-off weights come from the static weights bench (``benches/weights.sp``). ``make reference`` runs the transient reference at tt 27 °C with every setting from its own operating point, and its fifth and sixth LO cycles agree within 0.00001 LSB after their common gains (``doc/vm_benches.rst``). ``herds size vm`` records the select time constant in ``build/vm/sizing.json`` as ``select_time_constant_s``: 2.43 kΩ of decoder output at ss 85 °C against 1.665 pF of rotator gates on a select of the 16-slice segment, 4.04 ns. ``tests/test_vm_schematic.py`` compares the output resistance with an operating point (2.47 kΩ).
+     - Covered on the schematic. The signed-off weights come from the static weights bench (``benches/weights.sp``). ``make reference`` runs the transient reference at tt 27 °C with every setting from its own operating point, and its fifth and sixth LO cycles agree within 0.00001 LSB after their common gains (``doc/vm_benches.rst``). ``herds size vm`` records the select time constant in ``build/vm/sizing.json`` as ``select_time_constant_s``: 2.43 kΩ of decoder output at ss 85 °C against 1.511 pF of rotator gates on a select of the 16-slice segment, 3.67 ns. ``tests/test_vm_schematic.py`` compares the output resistance with an operating point (2.47 kΩ).
    * - D4
      - Crossing the I and Q selects in every slice only relabels the quadrants, so the gain spread keeps its clean value, and the cancellation loop's common gain falls to about 1e-17 and raises.
      - high
@@ -51,7 +51,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The first-cut half circuit met the binding +10 dBm by about 4 dB and missed the +20 dBm stretch by about 6 dB. Sizes that met the stretch row either needed 12 to 14 mA of LO current or left the quarter-width fault uncaught.
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
-     - Not covered yet (``unbuilt:command:size-vm``, ``unbuilt:fault:switch_w_quarter``).
+     - Partly covered. ``herds size vm --sweep`` runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V and a switch share of 0.3, which meets the binding rows with margin and the +20 dBm stretch row at every point on the schematic. Its quarter-width copy reads +11.3 dBm, so switch_w_quarter would not be caught, and the design is kept: the point that catches it gives up 2.7 dB of IIP3. The fault is not written yet (``unbuilt:fault:switch_w_quarter``).
    * - D9
      - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
      - high

@@ -3,7 +3,7 @@ VM benches
 
 The weights, mismatch, noise and twotone benches are plain ngspice decks in ``benches/``, each with a post script that turns what the deck wrote into figures. ``herds benches`` writes the four decks from the segment count and LO frequency of ``build/vm/sizing.json``, and signoff's rebuilt check holds the committed decks equal to that build. signoff runs them on the schematic of the whole VM (``cells/vm.spice``) while its layout is missing, and judges each row there as the item ROW/schematic.
 
-The weights, mismatch and noise decks hold the LO phases, code bits and RF inputs at DC, with the virtual grounds as ideal sources at VCM (0.2 V) and the supplies at the corner's vdd. The settings are the steps of one DC sweep of an index source, which drives every input through a piecewise-linear source. Each operating point therefore starts from the last one, which took about 0.2 s a setting on the 31-slice VM against 0.6 s or more for a fresh operating point. Ramps between settings that stopped near the logic threshold each needed gmin stepping, so the sweep jumps from setting to setting.
+The weights, mismatch and noise decks hold the LO phases, code bits and RF inputs at DC, with the virtual grounds as ideal sources at the design's VCM (0.15 V) and the supplies at the corner's vdd. The settings are the steps of one DC sweep of an index source, which drives every input through a piecewise-linear source. Each operating point therefore starts from the last one, which took about 0.2 s a setting on the 31-slice VM against 0.6 s or more for a fresh operating point. Ramps between settings that stopped near the logic threshold each needed gmin stepping, so the sweep jumps from setting to setting.
 
 Weights bench
 -------------
@@ -50,7 +50,7 @@ On a deck of ideal switches behind the VM's ports (``tests/cases/vm_ideal_switch
 Results on the schematic
 ------------------------
 
-``signoff run signoff/vm.toml``, at the nine points of the specification:
+``signoff run signoff/vm.toml`` at the design point VCM 0.15 V and switch share 0.3, at the nine points of the specification:
 
 .. list-table::
    :header-rows: 1
@@ -63,18 +63,16 @@ Results on the schematic
      - 27.093 dB
    * - ``weights.gain_spread_db``
      - below 0.0001 dB
-     - 0.00002 dB
+     - 0.00001 dB
    * - ``weights.superposition_error_lsb``
      - below 0.0001 LSB
-     - 0.0023 LSB (tt -40 °C)
+     - 0.0009 LSB (ff 27 °C)
    * - ``mismatch.weight_error_lsb``, 120 samples
-     - 0.0021 LSB
-     - 0.030 LSB (tt -40 °C, sample 9)
+     - 0.0045 LSB
+     - 0.027 LSB (tt 85 °C, sample 15)
    * - ``noise.added_nf_db``
-     - 3.33 dB (ss 85 °C, 52.8 Ω a side)
-     - 3.65 dB (ff -40 °C, 41.4 Ω a side)
-
-``signoff sim signoff/vm.toml twotone --schematic``, at the nine points:
+     - 3.32 dB (ss 85 °C, 53.3 Ω a side)
+     - 3.63 dB (ff -40 °C, 42.3 Ω a side)
 
 .. list-table::
    :header-rows: 1
@@ -85,65 +83,65 @@ Results on the schematic
      - Image rejection (dB)
      - LO current (mA)
    * - tt -40 °C
-     - 18.53
-     - -6.96
-     - 124.2
-     - 7.24
+     - 23.03
+     - -7.06
+     - 128.4
+     - 7.78
    * - tt 27 °C
-     - 19.24
-     - -7.08
-     - 121.2
-     - 7.20
+     - 23.64
+     - -7.23
+     - 130.5
+     - 7.72
    * - tt 85 °C
-     - 19.28
-     - -7.32
-     - 115.7
-     - 7.18
+     - 23.44
+     - -7.49
+     - 122.9
+     - 7.69
    * - ss -40 °C
-     - 15.57
-     - -7.58
-     - 118.8
-     - 6.84
+     - 20.25
+     - -7.59
+     - 104.0
+     - 7.26
    * - ss 27 °C
-     - 16.32
-     - -7.70
-     - 122.5
-     - 6.77
+     - 21.09
+     - -7.77
+     - 99.5
+     - 7.17
    * - ss 85 °C
-     - 16.41
-     - -7.94
-     - 113.9
-     - 6.72
+     - 20.83
+     - -8.03
+     - 94.3
+     - 7.11
    * - ff -40 °C
-     - 20.94
-     - -6.43
-     - 127.5
-     - 7.58
+     - 25.09
+     - -6.55
+     - 112.4
+     - 8.21
    * - ff 27 °C
-     - 21.41
-     - -6.57
-     - 122.4
-     - 7.56
+     - 25.39
+     - -6.74
+     - 128.5
+     - 8.18
    * - ff 85 °C
-     - 21.26
-     - -6.80
-     - 129.3
-     - 7.58
+     - 24.95
+     - -7.00
+     - 120.8
+     - 8.19
 
-The binding rows hold on the schematic: the IIP3 by 5.6 dB at ss -40 °C and the LO current by 2.4 mA. The +20 dBm stretch row is missed at six points, by up to 4.4 dB at ss -40 °C. The driver bench predicted 8.18 mA at tt 27 °C, 13.6% above the twotone bench's 7.20 mA, within the 25% of the tool-accuracy table; its lumped load holds the 0.1 pF of first-cut LO wire that the schematic lacks. A twotone run took about 30 s of CPU, 4.6 core-minutes for the nine points.
+The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about. The binding rows hold with margin: the IIP3 by 10.2 dB at ss -40 °C and the LO current by 1.8 mA at ff -40 °C, and the +20 dBm stretch row is met at every point, by 0.25 dB at ss -40 °C. The driver bench predicted 8.64 mA at tt 27 °C, 11.8% above the twotone bench's 7.72 mA, within the 25% of the tool-accuracy table; its lumped load holds the 0.1 pF of first-cut LO wire that the schematic lacks.
 
-The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about.
+The first design point, VCM 0.2 V with a switch share of 0.4, read +15.6 dBm at ss -40 °C and 7.58 mA at ff -40 °C in the same benches, which the sweep of ``doc/vm_sizing.rst`` repeated.
 
-On eight cores the whole spec check took 28 core-minutes of CPU. A weights run took 25 to 30 s, a mismatch sample 8 to 12 s and a noise run about 3 s, so the 120 samples of the mismatch row are about 16 core-minutes, against the 12 that the plan aimed at.
+The whole spec check took 184 s on six cores, so at most 18 core-minutes. A weights run took 25 to 30 s, a mismatch sample 8 to 12 s, a noise run about 3 s and a twotone run about 30 s, so the 120 samples of the mismatch row are about 16 core-minutes, against the 12 that the plan aimed at, and the nine twotone runs about 4.6.
 
 Transient reference of the weights
 ----------------------------------
 
 ``make reference`` runs ``herds reference weights`` outside CI. At tt 27 °C on ``cells/vm.spice`` it runs each identifying code setting (one segment at select r, the others at r - 1) and the four full codes as a transient with the LO drivers clocked by ideal quadrature clocks (20 ps edges) and one RF tone of 10 mV at exactly f_LO. Every setting starts from its own operating point, so the selects have settled before the LO starts (finding D3). Twice the complex baseband current over the tone's amplitude is the code's total, which the static weights predict as the sum of the segments' weights. One common complex gain between the transient and static totals is divided out, as the cancellation loop does.
 
-From a fresh operating point the LO chains and the slices took four LO cycles to settle in a scratch run of one setting, with the first two cycles 1.2 LSB apart, so the run compares the fifth and sixth cycles instead of the second and third. Their common gain drifted by 0.2% between the two cycles, and that drift is divided out too.
+From a fresh operating point the LO chains and the slices took four LO cycles to settle in a scratch run of one setting at the first design point, with the first two cycles 1.2 LSB apart, so the run compares the fifth and sixth cycles instead of the second and third. Their common gain drifted by 0.3% between the two cycles, and that drift is divided out too.
 
-The run of ``make reference`` (``doc/reference/weights_transient.json``, written by ``herds reference weights``) gave:
+The run of ``make reference`` at the chosen design point (``doc/reference/weights_transient.json``, written by ``herds reference weights``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +150,16 @@ The run of ``make reference`` (``doc/reference/weights_transient.json``, written
      - Value
      - Limit
    * - common gain of the transient totals over the static ones
-     - 0.949 at 174.4°
+     - 0.945 at 154.9°
      -
    * - fifth against sixth LO cycle
      - below 0.00001 LSB
      - 0.01 LSB
    * - transient against static total, worst of 24 settings
-     - 0.00002 LSB
+     - below 0.00001 LSB
      - 0.02 LSB
    * - CPU time
-     - 634 s
+     - 540 s
      -
 
 The transient totals of the schematic are the static ones times one gain, because every slice sees the same LO and the same paths. What the static method leaves out, skew and buses across the array, needs the extracted layout.

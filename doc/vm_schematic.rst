@@ -31,7 +31,7 @@ Cells
      - 954 devices for 31 slices
      - the port table of the README; the units of segment b share sel{b}_0 to sel{b}_3
 
-Phase k is high while lo_(90k) and the LO 90° before it are both high, so driver k takes the nlo of driver k - 1. In its NOR the pmos gated by the previous phase sits at the supply, because that clock is already high when the pulse starts, and the pmos of its own clock switches at the output. With en low every chain holds nlo high, so every phase stays low. The generators take the slice count, so a VM of 3, 7, 15, 31 or 63 slices builds. The tests simulate a 3-slice VM whose slice is the 31-slice VM's own (``tests/cases/spec_three_slices.toml``), because a 3-slice VM of 50 Ω needs switches wider than one finger of the kit's nmos.
+Phase k is high while lo_(90k) and the LO 90° before it are both high, so driver k takes the nlo of driver k - 1. In its NOR the pmos gated by the previous phase sits at the supply, because that clock is already high when the pulse starts, and the pmos of its own clock switches at the output. With en low every chain holds nlo high, so every phase stays low. The generators take the slice count, so a VM of 3, 7, 15, 31 or 63 slices builds. The tests simulate a 3-slice VM whose slice is the 31-slice VM's own (``tests/cases/spec_three_slices.toml``, at the same design point), because a 3-slice VM of 50 Ω needs switches wider than one finger of the kit's nmos.
 
 Design point
 ------------
@@ -49,19 +49,19 @@ Design point
      - 2.4e9
      - LO frequency
    * - vcm_v
-     - 0.2
+     - 0.15
      - common mode of the virtual grounds and so the switches' channel level
    * - r_total_ohm
      - 50
      - resistance of the whole VM per side at full code
    * - switch_share
-     - 0.4
+     - 0.3
      - share of the slice resistance in the mixer switch at its worst corner
    * - rotator_share
      - 0.05
      - share of the slice resistance in the rotator switch at its worst corner
 
-``--slices`` and ``--lo`` override the file, and sizing.json records the overrides.
+``--slices`` and ``--lo`` override the file, and sizing.json records the overrides. ``herds size vm --sweep`` chose VCM and the switch share (``doc/vm_sizing.rst``).
 
 Sizing rules
 ------------
@@ -97,7 +97,7 @@ The search runs every pair of taper (2.5, 3 and 3.5) and P to N ratio (6, 8 and 
 
 A candidate that meets every mark with the least current is taken. Where none does, the one with the least shortfall is taken, the sum of each mark's relative miss, and its misses are printed and listed as ``herds:accuracy:lo_driver``. A phase that never crosses the level has no width, and counts as a whole miss of its width.
 
-The run ``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` found no candidate that meets every mark, and took taper 3 and ratio 8:
+The run ``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` at the chosen design point found no candidate that meets every mark, and took taper 3.5 and ratio 8:
 
 .. list-table::
    :header-rows: 1
@@ -110,28 +110,28 @@ The run ``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` found no c
      - Lag (ps)
      - Current (mA)
    * - ss_cold
-     - 0.723
-     - 0.977
-     - 115.4
-     - 11.3
-     - 256.8
-     - 7.54
+     - 0.669
+     - 0.939
+     - 126.4
+     - 22.2
+     - 279.2
+     - 7.86
    * - ss_hot
-     - 0.680
-     - 0.925
-     - 125.6
-     - 21.4
-     - 271.7
-     - 7.30
+     - 0.625
+     - 0.894
+     - 139.6
+     - 35.4
+     - 293.7
+     - 7.61
    * - ff_cold
-     - 0.627
-     - 1.158
-     - 150.6
-     - 46.5
-     - 198.7
-     - 8.85
+     - 0.572
+     - 1.143
+     - 160.7
+     - 56.5
+     - 217.6
+     - 9.43
 
-Both ss points miss the 1.1 V peak and are 11% and 21% wide, while the current at ff -40 °C meets its mark. The peaks still pass the switch level by 0.25 V, so the VM mixes at every point. The four phases lag alike within 0.1 ps. The candidates with ratio 10 reach 1.03 to 1.09 V at ss 85 °C, but they draw 9.8 to 10.8 mA at ff -40 °C and stay above the level for 160 to 179 ps, and those with ratio 6 peak below 0.84 V. ``build/vm/sizing.json`` keeps the misses of every candidate. One bench run took 1.3 to 1.9 s of CPU, and the 27 runs of the search about 45 s.
+Both ss points miss the 1.1 V peak and are 21% and 34% wide, and the current at ff -40 °C is 5% above its mark. The peaks still pass the switch level by 0.27 V, so the VM mixes at every point. The four phases lag alike within 0.2 ps. The candidates with ratio 10 reach 1.03 to 1.07 V at ss 85 °C, but they draw 10.9 to 11.9 mA at ff -40 °C and stay above the level for 177 to 190 ps, and those with ratio 6 peak below 0.79 V. ``build/vm/sizing.json`` keeps the misses of every candidate. One bench run took 1.3 to 1.9 s of CPU, and the 27 runs of the search about 45 s. The chosen driver drew 8.64 mA at tt 27 °C with typical capacitance, the prediction that the twotone bench is held to.
 
 Predictions
 -----------
@@ -144,29 +144,29 @@ Predictions
    * - Quantity
      - Value
    * - rppd l at w 1 µm
-     - 3.05 µm, 853.6 Ω
+     - 3.65 µm, 1,008 Ω
    * - mixer switch W, ron at ss 85 °C and tt 27 °C
-     - 1.87 µm, 621.6 Ω and 520.5 Ω
+     - 2.18 µm, 464.9 Ω and 391.8 Ω
    * - rotator switch W, ron at ss 85 °C and tt 27 °C
-     - 13.24 µm in two fingers, 77.5 Ω and 65.3 Ω
+     - 11.96 µm in two fingers, 77.5 Ω and 65.6 Ω
    * - slice resistance per side at tt 27 °C
-     - 1,439 Ω, so 46.4 Ω for the whole VM
+     - 1,465 Ω, so 47.3 Ω for the whole VM
    * - gate load of one LO phase
-     - 327.8 fF (62 gates of 3.674 fF and 0.1 pF of wire)
+     - 366.7 fF (62 gates of 4.302 fF and 0.1 pF of wire)
    * - LO-driver widths (nmos, pmos)
-     - NAND 2.21 and 2.21 µm, inverters 4.52 and 9.05 µm and 13.57 and 27.15 µm, NOR 7.02 and 56.16 µm
+     - NAND 1.54 and 1.54 µm, inverters 3.69 and 7.38 µm and 12.91 and 25.82 µm, NOR 7.79 and 62.32 µm
    * - LO current at 2.4 GHz
-     - 8.85 mA from the driver bench at ff -40 °C, against 6.76 mA of C V f of the switched gates (0.587 pF a phase)
+     - 9.43 mA from the driver bench at ff -40 °C, against 7.36 mA of C V f of the switched gates (0.639 pF a phase)
    * - decoder output resistance at ss 85 °C
      - 2.43 kΩ
    * - rotator gates on the 16-slice segment's select
-     - 1.665 pF
+     - 1.511 pF
    * - select time constant
-     - 4.04 ns
+     - 3.67 ns
 
 Checks
 ------
 
-``tests/test_vm_schematic.py`` simulates the schematic at tt 27 °C for 3 and 31 slices. With one LO phase held on at DC, full code and 10 mV between rf_p and rf_n, the currents into the four virtual grounds are the second source of the slice-resistance prediction of the tool-accuracy table, with a tolerance of 5%. For every phase the measured current differed from the prediction by -0.07% on the rf_p side and +0.13% on the rf_n side, at both slice counts, so there is no ``herds:accuracy:slice_resistance`` row. The codes (0, 31) and (31, 0) move the current to vg_qp and vg_qn in the senses that selects 1 and 3 name. The decoder gives exactly the select of the table for all four input pairs at tt 27 °C and ss 85 °C, with levels within 10% of the rails, and the rotator sends a current into bb_k to vg_(k+r) alone for every select and branch.
+``tests/test_vm_schematic.py`` simulates the schematic at tt 27 °C for 3 and 31 slices. With one LO phase held on at DC, full code and 10 mV between rf_p and rf_n, the currents into the four virtual grounds are the second source of the slice-resistance prediction of the tool-accuracy table, with a tolerance of 5%. For every phase the measured current differed from the prediction by -0.03% on the rf_p side and +0.07% on the rf_n side, at both slice counts, so there is no ``herds:accuracy:slice_resistance`` row. The codes (0, 31) and (31, 0) move the current to vg_qp and vg_qn in the senses that selects 1 and 3 name. The decoder gives exactly the select of the table for all four input pairs at tt 27 °C and ss 85 °C, with levels within 10% of the rails, and the rotator sends a current into bb_k to vg_(k+r) alone for every select and branch.
 
-The other predictions each have a second source at one point. An AC run of one mixer switch at its on bias gave 3.679 fF against the table's 3.674 fF, and a 10 µA load on a decoder output at ss 85 °C gave 2.47 kΩ against the predicted 2.43 kΩ. The rppd model is compared with an operating point of the kit's rppd at the typical and worst-case corners.
+The other predictions each have a second source at one point. An AC run of one mixer switch at its on bias gave 4.307 fF against the table's 4.302 fF, and a 10 µA load on a decoder output at ss 85 °C gave 2.47 kΩ against the predicted 2.43 kΩ. The rppd model is compared with an operating point of the kit's rppd at the typical and worst-case corners.

@@ -59,6 +59,11 @@ def command_size_vm(args):
     spec = load_vm_spec(args.spec, slices=args.slices, lo_hz=args.lo)
     klayout_path(spec.kit)
     tables = sizing.load_tables(args.tables)
+    if args.sweep:
+        from herds.vm import sweep
+
+        sweep.command(args, spec, tables, resistor.rppd(spec.kit))
+        return
     devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, resistor.rppd(spec.kit), out / "driver")
     overrides = {key: value for key, value in (("slices", args.slices), ("lo_hz", args.lo)) if value is not None}
     record = sizing.record(spec, devices, predictions, tables, overrides, None, bench)
@@ -75,8 +80,9 @@ def command_size_vm(args):
 
 
 def generated_decks(record):
-    segments = record["design"]["segments"]
-    return {**weights.decks(segments), "twotone.sp": twotone.deck(segments, record["design"]["lo_hz"])}
+    design = record["design"]
+    segments, vcm = design["segments"], design["vcm_v"]
+    return {**weights.decks(segments, vcm), "twotone.sp": twotone.deck(segments, design["lo_hz"], vcm)}
 
 
 def command_benches(args):
@@ -92,6 +98,12 @@ def command_reference_weights(args):
     from herds.vm import reference
 
     reference.command(args)
+
+
+def command_reference_iip3(args):
+    from herds.vm import reference
+
+    reference.iip3_command(args)
 
 
 def command_sic(args):
@@ -143,6 +155,10 @@ def parser():
     vm.add_argument("--slices", type=int, metavar="N", help="slice count 2^k - 1, overriding the spec")
     vm.add_argument("--tables", default="build/gmid", help="device tables of herds gmid build (default %(default)s)")
     vm.add_argument("--out", default="build/vm", help="folder of sizing.json and the netlists (default %(default)s)")
+    vm.add_argument("--sweep", action="store_true",
+                    help="sweep VCM and the switch share, choose the point and write it into the spec")
+    vm.add_argument("--grid", type=int, default=3, metavar="N",
+                    help="points a swept axis, N x N in all, 1 to 5 (default %(default)s, about 25 core-minutes)")
     vm.set_defaults(run=command_size_vm)
 
     netlist = commands.add_parser("netlist", help="write a cell's schematic netlist from a sizing")
@@ -163,6 +179,11 @@ def parser():
     transient.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
     transient.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     transient.set_defaults(run=command_reference_weights)
+    in_band = runs.add_parser("iip3", help="twotone IIP3 at tt 27 C with both tones inside the band, beside delta = f_LO/16")
+    in_band.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
+    in_band.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
+    in_band.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
+    in_band.set_defaults(run=command_reference_iip3)
 
     layout = commands.add_parser("layout", help="draw a cell's layout in KLayout from a sizing")
     layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")

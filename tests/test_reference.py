@@ -71,3 +71,16 @@ def test_pending_lists_exactly_the_reference_misses():
         assert len(listed) == 1 and f"{result['worst_difference_lsb']:.3f} LSB" in listed[0]
     else:
         assert listed == []
+
+
+def test_pending_lists_exactly_the_in_band_miss():
+    report = ROOT / "doc" / "reference" / "iip3_in_band.json"
+    assert report.is_file(), f"{report} is missing; make reference writes it"
+    result = json.loads(report.read_text())
+    assert result["in_band"]["tones_hz"][-1] <= 16.25e6
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    listed = [line for line in lines if line.startswith("herds:accuracy:iip3_in_band")]
+    if abs(result["difference_db"]) > reference.IN_BAND_AGREED_DB:
+        assert len(listed) == 1 and f"{result['in_band']['iip3_dbm']:.2f} dBm" in listed[0]
+    else:
+        assert listed == []

@@ -70,3 +70,11 @@ def test_layout_script_fails_when_a_pcell_clamps_a_size(cases, tmp_path):
     assert result.returncode != 0
     assert "rppd" in result.stderr and "Width < 0.5" in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["sizing_slice_narrow.json", "sizing_slice_wide.json"])
+def test_slice_is_drc_clean_at_the_ends_of_the_sweep(cases, tmp_path, case):
+    # the narrowest switch with the shortest resistor and the widest with the longest of the sweep's grid
+    out = tmp_path / "vm_slice.gds"
+    assert main(["layout", "vm_slice", "--sizing", str(cases / case), "--out", str(out)]) == 0
+    assert drc_violations(out, "vm_slice", tmp_path / "drc") == []

@@ -89,7 +89,7 @@ def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(two_l
     pin, full, less = two_levels
     step = 20 * np.log10(full / less)
 
-    # a tt run at 27 C moved the IM3 by 17.97 dB, 0.09 dB below a pure cube, and the
+    # a tt run at 27 C with VCM 0.2 V moved the IM3 by 17.97 dB, 0.09 dB below a pure cube, and the
     # 0.5 dB tolerance leaves room for a larger fifth-order rest in other corners
     for tone in switch_iip3.TONE_BINS:
         assert step[tone] == pytest.approx(SIX_DB, abs=0.05)
@@ -102,7 +102,7 @@ def test_six_db_less_input_moves_the_fundamental_by_6_and_the_im3_by_18_db(two_l
 def test_no_dc_flows_into_the_virtual_ground(two_levels):
     # a source whose sine offset overrides its dc level drives about 2 mA into the virtual ground.
     # what remains is the switch's second-order rectification, 2.05 uA at the sweep's input level
-    # and a quarter of it 6 dB lower in a tt run at 27 C, so the bound is taken 6 dB lower
+    # and a quarter of it 6 dB lower in a tt run at 27 C with VCM 0.2 V, so the bound is taken 6 dB lower
     _, full, less = two_levels
     assert less[0] < 1e-6
     assert full[0] / less[0] == pytest.approx(4.0, rel=0.1)
@@ -118,9 +118,9 @@ def test_command_prints_relation_power_reference_and_bulk(tmp_path, capsys):
     assert float(row[3]) == pytest.approx(25.0, rel=1e-3)
     assert all(math.isfinite(float(value)) for value in row)
 
-    # VCM 0.2 V + Vth about 0.415 V + VOD 0.8 V
+    # the gate is VCM + Vth + VOD, 1.415 V with VCM 0.2 V and 1.36 V with 0.15 V
     note = next(line for line in text.splitlines() if line.startswith("note:"))
-    assert "1.2 V rating" in note and "1.41" in note
+    assert "1.2 V rating" in note and f"{float(row[5]):.3f} V" in note and float(row[5]) > 1.3
 
 
 def test_no_rating_note_below_the_rating(tmp_path, capsys):

@@ -16,8 +16,12 @@ IDEAL = ROOT / "tests" / "cases" / "vm_ideal_switches.spice"
 PERIOD = 1 / 2.4e9
 
 
+def design_vcm():
+    return json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
+
+
 def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False):
-    text = twotone.deck(5, 2.4e9, power_dbm)
+    text = twotone.deck(5, 2.4e9, design_vcm(), power_dbm)
     if swap:
         # lo_90 and lo_270 exchanged, so that lo_90 leads lo_0
         text = text.replace("vlo_90 lo_90 ", "vlo_90 lo_swap ").replace("vlo_270 lo_270 ", "vlo_270 lo_90 ")

@@ -7,7 +7,7 @@ import pytest
 from herds import spice
 from herds.constellation import SELECT
 from herds.vm.cells import VIRTUAL_GROUNDS
-from vm_decks import CORNERS, SUPPLY, VCM, deck, expected_names, vm_bench, vm_setting
+from vm_decks import CORNERS, SUPPLY, deck, expected_names, vm_bench, vm_setting
 
 ROOT = Path(__file__).resolve().parents[1]
 DIFFERENTIAL = 0.01
@@ -26,9 +26,9 @@ def built(request):
 
 
 def run_vm(record, netlist, settings, folder):
-    segments = record["design"]["segments"]
-    lines = vm_bench(segments)
-    tagged = [(tag, vm_setting(segments, *setting, DIFFERENTIAL)) for tag, setting in settings]
+    segments, vcm = record["design"]["segments"], record["design"]["vcm_v"]
+    lines = vm_bench(segments, vcm)
+    tagged = [(tag, vm_setting(segments, *setting, DIFFERENTIAL, vcm)) for tag, setting in settings]
     figures = spice.run(deck(netlist, CORNERS["tt"], lines, tagged, CURRENTS), folder,
                         expect=expected_names(tagged, CURRENTS))
     return {tag: [figures[f"{name}_{tag}"] for name in CURRENTS] for tag, _ in settings}
@@ -106,10 +106,11 @@ def test_decoder_gives_exactly_the_select_of_the_table(built, tmp_path, corner):
 
 
 def test_rotator_sends_each_branch_to_its_select_ground(built, tmp_path):
-    _, netlist = built
+    record, netlist = built
+    vcm = record["design"]["vcm_v"]
     lines = ["xrot bb_0 bb_1 bb_2 bb_3 sel_0 sel_1 sel_2 sel_3 vg_0 vg_1 vg_2 vg_3 vss vm_rotator", "vvss vss 0 0"]
     lines += [f"vsel{select} sel_{select} 0 0" for select in range(4)]
-    lines += [f"vg{ground} vg_{ground} 0 {VCM:g}" for ground in range(4)]
+    lines += [f"vg{ground} vg_{ground} 0 {vcm:g}" for ground in range(4)]
     lines += [f"ibb{branch} 0 bb_{branch} dc 0" for branch in range(4)]
     injected = 10e-6
     settings = []
@@ -133,9 +134,9 @@ def test_rotator_sends_each_branch_to_its_select_ground(built, tmp_path):
 
 def test_mixer_gate_capacitance_against_an_ac_run(built, tmp_path):
     record, netlist = built
-    switch = record["devices"]["mixer_switch"]
+    switch, vcm = record["devices"]["mixer_switch"], record["design"]["vcm_v"]
     lines = [f"xm d g s 0 sg13_lv_nmos w={switch['w_um']:g}u l={switch['l_um']:g}u ng=1 m=1",
-             f"vg g 0 dc {SUPPLY:g} ac 1", f"vd d 0 {VCM:g}", f"vs s 0 {VCM:g}"]
+             f"vg g 0 dc {SUPPLY:g} ac 1", f"vd d 0 {vcm:g}", f"vs s 0 {vcm:g}"]
     text = "\n".join(["* mixer gate", *spice.model_lines(CORNERS["tt"]), *lines, ".control", "ac lin 1 1e8 1e8",
                       "let cin = imag(-i(vg)) / (2 * pi * 1e8)", "print cin", ".endc", ".end", ""])
     figures = spice.run(text, tmp_path / "run", expect=["cin"])

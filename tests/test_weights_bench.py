@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import subprocess
@@ -143,15 +144,15 @@ def test_noise_without_both_sides_fails(tmp_path, text):
 
 # the decks on the schematic
 
-def run_weights(netlist, folder, segments):
-    text = as_signoff_runs(weights.weights_deck(segments), netlist, CORNERS["tt"])
+def run_weights(netlist, folder, segments, vcm):
+    text = as_signoff_runs(weights.weights_deck(segments, vcm), netlist, CORNERS["tt"])
     spice.run(text, folder, expect=["segments"])
     return weights.segment_weights(*weights.read_currents(folder, weights.settings))
 
 
 def test_three_slice_weights_against_the_sizes(three_slice_vm, tmp_path):
     record, netlist = three_slice_vm
-    found = run_weights(netlist, tmp_path / "run", 2)
+    found = run_weights(netlist, tmp_path / "run", 2, record["design"]["vcm_v"])
     conductance = 1 / record["predictions"]["slice_ohm_tt"]["value"]
     for segment in range(2):
         for select in range(4):
@@ -160,9 +161,10 @@ def test_three_slice_weights_against_the_sizes(three_slice_vm, tmp_path):
 
 
 def test_mismatch_deck_without_mismatch_agrees_with_the_weights_deck(three_slice_vm, tmp_path):
-    _, netlist = three_slice_vm
-    direct = run_weights(netlist, tmp_path / "weights", 2)
-    text = as_signoff_runs(weights.mismatch_deck(2), netlist, CORNERS["tt"])
+    record, netlist = three_slice_vm
+    vcm = record["design"]["vcm_v"]
+    direct = run_weights(netlist, tmp_path / "weights", 2, vcm)
+    text = as_signoff_runs(weights.mismatch_deck(2, vcm), netlist, CORNERS["tt"])
     spice.run(text, tmp_path / "mismatch", expect=["segments"])
     spread = weights.spread_weights(*weights.read_currents(tmp_path / "mismatch", weights.spread_settings))
     unit = abs(direct[:, 0].sum()) / 3
@@ -186,9 +188,10 @@ def test_half_a_slice_moved_between_segments_reads_half_an_lsb(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "vm_unit m=500m" in moved.read_text()
 
+    vcm = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clean, shifted = pool.map(lambda job: run_weights(*job, 5), [(ROOT / "cells" / "vm.spice", tmp_path / "clean"),
-                                                                      (moved, tmp_path / "moved")])
+        clean, shifted = pool.map(lambda job: run_weights(*job, 5, vcm), [(ROOT / "cells" / "vm.spice", tmp_path / "clean"),
+                                                                           (moved, tmp_path / "moved")])
     assert constellation.weight_error_lsb(clean) < 0.01
     assert constellation.weight_error_lsb(shifted) == pytest.approx(0.5, abs=0.02)
 

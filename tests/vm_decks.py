@@ -26,17 +26,17 @@ def expected_names(settings, prints):
     return [f"{name}_{tag}" for tag, _ in settings for name in prints]
 
 
-def vm_bench(segments):
+def vm_bench(segments, vcm=VCM):
     """The whole VM with every input on a DC source and ideal virtual grounds at VCM."""
     ports = vm_ports(segments)
-    lines = [f"xvm {' '.join(ports)} vm", f"vrfp rf_p 0 {VCM:g}", f"vrfn rf_n 0 {VCM:g}"]
+    lines = [f"xvm {' '.join(ports)} vm", f"vrfp rf_p 0 {vcm:g}", f"vrfn rf_n 0 {vcm:g}"]
     lines += [f"v{port} {port} 0 0" for port in ports if port.startswith(("lo_", "code_"))]
     lines += [f"ven en 0 {SUPPLY:g}", f"vvdd_lo vdd_lo 0 {SUPPLY:g}", f"vvdd vdd 0 {SUPPLY:g}", "vvss vss 0 0"]
-    lines += [f"v{ground} {ground} 0 {VCM:g}" for ground in VIRTUAL_GROUNDS]
+    lines += [f"v{ground} {ground} 0 {vcm:g}" for ground in VIRTUAL_GROUNDS]
     return lines
 
 
-def vm_setting(segments, phase, code_i, code_q, differential):
+def vm_setting(segments, phase, code_i, code_q, differential, vcm=VCM):
     """Sources that hold phase on at DC, put the codes on the bits and drive rf_p and rf_n apart."""
     lo = ("lo_0", "lo_90", "lo_180", "lo_270")
     high = {lo[phase], lo[(phase - 1) % 4]}
@@ -44,8 +44,8 @@ def vm_setting(segments, phase, code_i, code_q, differential):
     for bit in range(segments):
         values[f"vcode_i{bit}"] = SUPPLY * ((code_i >> bit) & 1)
         values[f"vcode_q{bit}"] = SUPPLY * ((code_q >> bit) & 1)
-    values["vrfp"] = VCM + differential / 2
-    values["vrfn"] = VCM - differential / 2
+    values["vrfp"] = vcm + differential / 2
+    values["vrfn"] = vcm - differential / 2
     return values
 
 

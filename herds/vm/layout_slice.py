@@ -237,16 +237,17 @@ def build(sizes):
         canvas.label(METAL3, METAL3_PIN, METAL3_TEXT, f"bb_{column}",
                      x - STRIP_WIDTH / 2, EDGE, x + STRIP_WIDTH / 2, height - EDGE)
 
-    # m_p and m_n bars
-    bar_p_left = x0 + left_sd.left
-    bar_p_right = x0 + 3 * pitch + left_sd.right
+    # m_p and m_n bars, reaching over the whole m head of the resistor, which a longer resistor moves left
+    res_x = head_x - (head_right.left + head_right.right) / 2
+    head_span = (head_left.left + res_x, head_left.right + res_x)
+    bar_p_left = min(x0 + left_sd.left, head_span[0])
+    bar_p_right = max(x0 + 3 * pitch + left_sd.right, head_span[1])
     canvas.box(METAL1, bar_p_left, bar_p[0], bar_p_right, bar_p[1])
-    bar_n_left = x0 + shift + right_sd.left
-    bar_n_right = x0 + 3 * pitch + shift + right_sd.right
+    bar_n_left = min(x0 + shift + right_sd.left, head_span[0])
+    bar_n_right = max(x0 + 3 * pitch + shift + right_sd.right, head_span[1])
     canvas.box(METAL1, bar_n_left, bar_n[0], bar_n_right, bar_n[1])
 
     # resistors: rf head under the rf strips, m head onto the bar
-    res_x = head_x - (head_right.left + head_right.right) / 2
     res_y_p = snap(2 * y_mid - res_shift - (res_extent.top + res_extent.bottom))
     for name, y_shift, bar, strip_x in (("n", res_shift, bar_n, rf_n_x), ("p", res_y_p, bar_p, rf_p_x)):
         canvas.place(resistor, db.DTrans(db.DVector(snap(res_x), snap(y_shift))) * turn)

@@ -8,7 +8,7 @@ import numpy as np
 
 from herds import output, spice
 from herds.errors import HerdsError
-from herds.vm import weights
+from herds.vm import twotone, weights
 from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
 from herds.vm.driver import workers
 
@@ -39,16 +39,16 @@ def reference_settings(segments):
     return found
 
 
-def deck(netlist, segments, selects, flo, corner):
+def deck(netlist, segments, selects, flo, corner, vcm):
     """One setting: a fresh operating point, then the LO running with one RF tone at exactly f_LO."""
     period = 1 / flo
     ports = vm_ports(segments)
     lines = ["* transient reference of the VM weights: one code, one tone at f_LO", *spice.model_lines(corner),
-             f".param vdd={SUPPLY_V:g} vcm={weights.VCM_V:g}", f".include {Path(netlist).resolve()}",
+             f".param vdd={SUPPLY_V:g} vcm={vcm:g}", f".include {Path(netlist).resolve()}",
              f"xdut {' '.join(ports)} vm", "vvdd vdd 0 {vdd}", "vvdd_lo vdd_lo 0 {vdd}", "vvss vss 0 0",
              "ven en 0 {vdd}",
-             f"vrfp rf_p 0 sin({weights.VCM_V:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 90)",
-             f"vrfn rf_n 0 sin({weights.VCM_V:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 270)"]
+             f"vrfp rf_p 0 sin({vcm:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 90)",
+             f"vrfn rf_n 0 sin({vcm:g} {AMPLITUDE_V / 2:g} {flo:g} 0 0 270)"]
     lines += [f"v{ground} {ground} 0 {{vcm}}" for ground in VIRTUAL_GROUNDS]
     high = period / 2 - EDGE_S
     for phase, name in enumerate(LO_INPUTS):
@@ -119,7 +119,8 @@ def command(args):
     start = os.times()
 
     # static weights of the same netlist at the same corner
-    static_deck = weights.weights_deck(segments).split("\n")
+    vcm = record["design"]["vcm_v"]
+    static_deck = weights.weights_deck(segments, vcm).split("\n")
     text = "\n".join([static_deck[0], *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}",
                       f".include {Path(args.netlist).resolve()}", *static_deck[1:]])
     spice.run(text, out / "static", expect=["segments"])
@@ -130,7 +131,7 @@ def command(args):
 
     def run(job):
         number, selects = job
-        figures = spice.run(deck(args.netlist, segments, selects, flo, corner), out / f"setting_{number:02d}",
+        figures = spice.run(deck(args.netlist, segments, selects, flo, corner, vcm), out / f"setting_{number:02d}",
                             expect=expect)
         return total(figures, COMPARED[0]), total(figures, COMPARED[1])
 
@@ -152,4 +153,45 @@ def command(args):
     print(f"LO cycle {COMPARED[0]} against {COMPARED[1]}: {result['worst_cycles_lsb']:.2g} LSB at most "
           f"(limit {CONVERGED_LSB:g})")
     print(f"static against transient: {result['worst_difference_lsb']:.2g} LSB at most (limit {AGREED_LSB:g})")
+    print(f"written: {report}")
+
+
+IN_BAND_DIVIDER = 480
+IN_BAND_AGREED_DB = 1.0
+
+
+def iip3_command(args):
+    """The twotone bench with both tones inside the band (delta = f_LO/480) beside the usual f_LO/16."""
+    out = Path(args.out)
+    report = output.clear(out / "iip3_in_band.json")
+    record = json.loads(Path(args.sizing).read_text())
+    design = record["design"]
+    corner = spice.Corner()
+    start = os.times()
+
+    def run(divider):
+        text = twotone.deck(design["segments"], design["lo_hz"], design["vcm_v"], divider=divider)
+        title, *rest = text.split("\n")
+        header = [title, *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}", f".include {Path(args.netlist).resolve()}"]
+        folder = out / f"twotone_{divider}"
+        spice.run("\n".join(header + rest), folder, expect=["lo_hz", "delta_divider"])
+        return spice.parse_figures("\n".join(twotone.figures(folder)))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        usual, in_band = pool.map(run, (twotone.DELTA_DIVIDER, IN_BAND_DIVIDER))
+    spent = os.times()
+    delta = design["lo_hz"] / IN_BAND_DIVIDER
+    result = {
+        "generator": "herds reference iip3, by make reference",
+        "netlist": str(args.netlist), "corner": "tt 27 C",
+        "usual": {"delta_hz": design["lo_hz"] / twotone.DELTA_DIVIDER, **usual},
+        "in_band": {"delta_hz": delta, "tones_hz": [2 * delta, 3 * delta], **in_band},
+        "difference_db": in_band["iip3_dbm"] - usual["iip3_dbm"],
+        "cpu_s": spent.children_user + spent.children_system - start.children_user - start.children_system,
+        "ngspice": spice.version(),
+    }
+    output.write_text(report, json.dumps(result, indent=1) + "\n")
+    print(f"IIP3 at tt 27 C: {usual['iip3_dbm']:.2f} dBm with delta = f_LO/{twotone.DELTA_DIVIDER}, "
+          f"{in_band['iip3_dbm']:.2f} dBm with both tones within {3 * delta / 1e6:g} MHz; "
+          f"{result['difference_db']:+.2f} dB (limit {IN_BAND_AGREED_DB:g}), {result['cpu_s'] / 60:.1f} core-minutes")
     print(f"written: {report}")

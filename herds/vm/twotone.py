@@ -7,7 +7,6 @@ from herds import spice
 from herds.errors import HerdsError
 from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
 
-VCM_V = 0.2
 SOURCE_OHM = 100.0
 TONE_DBM = -10.0
 DELTA_DIVIDER = 16
@@ -41,17 +40,18 @@ def available_dbm(amplitude, source_ohm=SOURCE_OHM):
     return 10 * math.log10(amplitude ** 2 / (8 * source_ohm) / 1e-3)
 
 
-def deck(segments, lo_hz, power_dbm=TONE_DBM):
-    """Full code in select 0, the LO from ideal quadrature clocks, two tones from a 100 Ohm source."""
+def deck(segments, lo_hz, vcm, power_dbm=TONE_DBM, divider=DELTA_DIVIDER):
+    """Full code in select 0, the LO from ideal quadrature clocks, two tones from a 100 Ohm source at
+    f_LO + 2 and 3 delta, with delta = f_LO / divider."""
     period = 1 / lo_hz
-    delta = lo_hz / DELTA_DIVIDER
+    delta = lo_hz / divider
     step = period / SAMPLES_PER_CYCLE
-    stop = (SETTLE_CYCLES + DELTA_DIVIDER) * period
+    stop = (SETTLE_CYCLES + divider) * period
     amplitude = tone_amplitude(power_dbm)
     ports = vm_ports(segments)
     lines = ["* twotone bench of the VM: IIP3, gain, image rejection and LO current at full code",
              f"* written by herds benches for {segments} segments and {lo_hz:g} Hz; rebuild instead of editing", "",
-             f".param vcm={VCM_V:g} half={amplitude / 2:.9g}", "",
+             f".param vcm={vcm:g} half={amplitude / 2:.9g}", "",
              f"xdut {' '.join(ports)} vm", "vvdd vdd 0 {vdd}", "vvdd_lo vdd_lo 0 {vdd}", "vvss vss 0 0",
              "ven en 0 {vdd}"]
     lines += [f"vcode_{axis}{bit} code_{axis}{bit} 0 {{vdd}}" for bit in range(segments) for axis in "iq"]
@@ -69,7 +69,7 @@ def deck(segments, lo_hz, power_dbm=TONE_DBM):
               f"tran {step:.9g} {stop:.9g} 0 {MAX_STEP_SAMPLES * step:.9g}", f"linearize {' '.join(COLUMNS)}",
               f"wrdata wave.txt {' '.join(COLUMNS)}", f"let lo_hz = {lo_hz:.9g}", "print lo_hz",
               f"let tone_dbm = {power_dbm:.9g}", "print tone_dbm", f"let source_ohm = {SOURCE_OHM:g}",
-              "print source_ohm", ".endc", ".end", ""]
+              "print source_ohm", f"let delta_divider = {divider}", "print delta_divider", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -94,12 +94,12 @@ def lo_corners(phase, period, stop):
     return " ".join(f"{time!r} {{{level:g} * vdd}}" for time, level in seen)
 
 
-def spectrum(time, currents, lo_hz):
+def spectrum(time, currents, lo_hz, divider=DELTA_DIVIDER):
     """Complex baseband current (i_ip - i_in) + j (i_qp - i_qn) over one period of delta after settling,
     as the amplitude of each multiple of delta, and the mean supply current over the same whole cycles."""
     period = 1 / lo_hz
     step = period / SAMPLES_PER_CYCLE
-    count = DELTA_DIVIDER * SAMPLES_PER_CYCLE
+    count = divider * SAMPLES_PER_CYCLE
     time = np.asarray(time, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if currents.ndim != 2 or currents.shape != (time.size, len(COLUMNS)):
@@ -163,7 +163,7 @@ def read(folder):
     if not log.is_file():
         raise HerdsError(f"{folder} holds no run.log")
     figures = spice.parse_figures(log.read_text())
-    missing = [name for name in ("lo_hz", "tone_dbm", "source_ohm") if name not in figures]
+    missing = [name for name in ("lo_hz", "tone_dbm", "source_ohm", "delta_divider") if name not in figures]
     if missing:
         raise HerdsError(f"{log} gives no {', '.join(missing)}")
     table = spice.read_table(folder / "wave.txt", ["time"] + COLUMNS)
@@ -173,7 +173,7 @@ def read(folder):
 
 def figures(folder):
     settings, time, currents = read(folder)
-    amplitudes, supply = spectrum(time, currents, settings["lo_hz"])
+    amplitudes, supply = spectrum(time, currents, settings["lo_hz"], int(settings["delta_divider"]))
     rejection = image_rejection_db(amplitudes)
     result = iip3_dbm(amplitudes, settings["tone_dbm"])
     lines = [f"iip3_dbm = {result:.6g}", f"gain_db = {gain_db(amplitudes, settings['tone_dbm'], settings['source_ohm']):.6g}",

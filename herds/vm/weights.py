@@ -11,7 +11,6 @@ from herds.errors import HerdsError
 from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
 
 PHASES = 4
-VCM_V = 0.2
 DIFFERENTIAL_V = 0.01
 COLUMNS = [f"i(v{ground})" for ground in VIRTUAL_GROUNDS]
 BITS = {select: bits for bits, select in SELECT.items()}
@@ -120,12 +119,12 @@ def pwl(levels):
     return f"pwl(v(step), {points})"
 
 
-def deck(chosen, segments, title):
+def deck(chosen, segments, title, vcm):
     """The bench deck: every setting a step of one DC sweep, so that each operating point starts from the
     last one. A fresh operating point for each setting took about four times as long."""
     ports = vm_ports(segments)
     lines = [f"* {title}", f"* written by herds benches for {segments} segments; rebuild instead of editing", "",
-             f".param vcm={VCM_V:g} swing={DIFFERENTIAL_V:g}", "",
+             f".param vcm={vcm:g} swing={DIFFERENTIAL_V:g}", "",
              f"xdut {' '.join(ports)} vm", "vvdd vdd 0 {vdd}", "vvdd_lo vdd_lo 0 {vdd}", "vvss vss 0 0",
              "ven en 0 {vdd}"]
     lines += [f"v{ground} {ground} 0 {{vcm}}" for ground in VIRTUAL_GROUNDS]
@@ -150,23 +149,23 @@ def deck(chosen, segments, title):
     return "\n".join(lines)
 
 
-def weights_deck(segments):
-    return deck(settings(segments), segments, "weights bench of the VM: static currents into the virtual grounds")
+def weights_deck(segments, vcm):
+    return deck(settings(segments), segments, "weights bench of the VM: static currents into the virtual grounds", vcm)
 
 
-def mismatch_deck(segments):
+def mismatch_deck(segments, vcm):
     return deck(spread_settings(segments), segments,
-                "mismatch bench of the VM: one Monte Carlo sample, each side of the input alone")
+                "mismatch bench of the VM: one Monte Carlo sample, each side of the input alone", vcm)
 
 
-def noise_deck(segments):
+def noise_deck(segments, vcm):
     """Full code in select 0 with phase 0 held on: the DC resistance of one side of the whole VM."""
     ports = vm_ports(segments)
     # phase 0 is on while lo_0 and lo_270 are high
     levels = {name: int(0 in (index, (index + 1) % PHASES)) for index, name in enumerate(LO_INPUTS)}
     lines = ["* noise bench of the VM: DC resistance per side at full code, for the receiver's noise model",
              f"* written by herds benches for {segments} segments; rebuild instead of editing", "",
-             f".param vcm={VCM_V:g} swing={DIFFERENTIAL_V:g}", "",
+             f".param vcm={vcm:g} swing={DIFFERENTIAL_V:g}", "",
              f"xdut {' '.join(ports)} vm", "vvdd vdd 0 {vdd}", "vvdd_lo vdd_lo 0 {vdd}", "vvss vss 0 0",
              "ven en 0 {vdd}", "vrf_p rf_p 0 {vcm + swing / 2}", "vrf_n rf_n 0 {vcm - swing / 2}"]
     lines += [f"v{ground} {ground} 0 {{vcm}}" for ground in VIRTUAL_GROUNDS]
@@ -293,6 +292,7 @@ def mismatch_figures(folder):
     return [f"weight_error_lsb = {constellation.weight_error_lsb(weights):.6g}"]
 
 
-def decks(segments):
-    """Every generated bench deck of the VM, by file name."""
-    return {"weights.sp": weights_deck(segments), "mismatch.sp": mismatch_deck(segments), "noise.sp": noise_deck(segments)}
+def decks(segments, vcm):
+    """The generated static bench decks of the VM, by file name."""
+    return {"weights.sp": weights_deck(segments, vcm), "mismatch.sp": mismatch_deck(segments, vcm),
+            "noise.sp": noise_deck(segments, vcm)}

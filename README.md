@@ -30,10 +30,12 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Command | Does |
 | --- | --- |
 | `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
+| `herds size vm --sweep [--grid N]` | sweeps VCM and the switch share with the driver and twotone benches, chooses the design point and writes it into `specs/vm.toml`, see `doc/vm_sizing.rst` |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
 | `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
+| `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one, run by `make reference` outside CI |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
 | `herds iip3 --rs R --rtotal R --vod V --sweep-rsw` | square-law switch IIP3 beside one-switch two-tone ngspice runs |
