@@ -26,7 +26,7 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 
 VM_SOURCES := $(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py) specs/vm.toml benches/driver.sp
 
-build: install tables build/vm/sizing.json build/vm/vm_slice.gds build/benches/weights.sp
+build: install tables build/vm/sizing.json build/vm/vm_slice.gds build/benches/weights.sp build/flash/sizing.json
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
@@ -34,6 +34,9 @@ build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 
 build/vm/vm_slice.gds: build/vm/sizing.json herds/vm/layout_slice.py | install
 	$(BIN)/herds layout vm_slice
+
+build/flash/sizing.json: specs/flash.toml $(wildcard herds/flash/*.py) herds/spec.py build/gmid/accuracy_ron.json build/gmid/pelgrom.json | install
+	$(BIN)/herds size flash
 
 build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py herds/vm/twotone.py | install
 	$(BIN)/herds benches
@@ -51,6 +54,7 @@ test: build
 
 signoff: build
 	signoff run signoff/vm.toml
+	signoff run signoff/flash.toml
 
 run: install build signoff
 
@@ -59,6 +63,8 @@ cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
+	cp build/flash/flash.spice cells/flash.spice
+	cp build/flash/offset.sp benches/offset.sp
 
 clean:
 	rm -rf build

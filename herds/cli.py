@@ -7,7 +7,7 @@ from pathlib import Path
 from herds.errors import HerdsError
 from herds.kit import klayout_path
 from herds.netlist import paths, spice
-from herds.spec import load_vm_spec
+from herds.spec import load_flash_spec, load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
 from herds.vm import sizing, twotone, weights
@@ -24,6 +24,33 @@ def netlist_texts(record):
     source = f"{record['spec']} by herds size vm"
     texts = {"vm_slice": spice.write([by_name["vm_slice"]], source=source), "vm": spice.write(cells, source=source)}
     return texts, generator
+
+
+def command_size_flash(args):
+    from herds.flash import cells as flash_cells
+    from herds.flash import offset, sizing as flash_sizing
+
+    out = Path(args.out)
+    record_path = output.clear(out / "sizing.json")
+    netlist_path = output.clear(out / "flash.spice")
+    deck_path = output.clear(out / "offset.sp")
+    spec = load_flash_spec(args.spec, bits=args.bits, fs_hz=args.fs)
+    klayout_path(spec.kit)
+    tables = sizing.load_tables(args.tables)
+    pelgrom = flash_sizing.read_pelgrom(Path(args.tables) / "pelgrom.json")
+    devices, predictions = flash_sizing.size_flash(spec, tables, pelgrom, resistor.rppd(spec.kit))
+    record = flash_sizing.record(spec, devices, predictions, tables, pelgrom)
+
+    # netlist and deck first and the sizing last, so a failed run leaves no sizing
+    output.write_text(netlist_path, spice.write(flash_cells.flash_cells(record), source=f"{spec.path} by herds size flash"))
+    output.write_text(deck_path, offset.deck(record))
+    sizing.write(record_path, record)
+    print(f"flash sizing: {spec.bits} bits, {spec.comparators} comparators, {spec.fs_hz / 1e6:g} MS/s, "
+          f"full scale {spec.full_scale_v:g} V, LSB {spec.lsb_v * 1e3:g} mV")
+    width = max(len(name) for name in predictions)
+    for name, item in predictions.items():
+        print(f"{name:<{width}}  {sizing.scaled(item['value'], item['unit']):>11}  {item['basis']}")
+    print(f"written: {netlist_path}, {deck_path}, {record_path}")
 
 
 def command_netlist(args):
@@ -160,6 +187,14 @@ def parser():
     vm.add_argument("--grid", type=int, default=3, metavar="N",
                     help="points a swept axis, N x N in all, 1 to 5 (default %(default)s, about 25 core-minutes)")
     vm.set_defaults(run=command_size_vm)
+
+    flash = blocks.add_parser("flash", help="the flash ADC: sizing.json, its netlist, the offset deck and the prediction table")
+    flash.add_argument("--spec", default="specs/flash.toml", help="flash design point (default %(default)s)")
+    flash.add_argument("--bits", type=int, metavar="B", help="bit count, overriding the spec")
+    flash.add_argument("--fs", type=float, metavar="HZ", help="sample rate, overriding the spec")
+    flash.add_argument("--tables", default="build/gmid", help="device tables and Pelgrom fits (default %(default)s)")
+    flash.add_argument("--out", default="build/flash", help="folder of sizing.json, the netlist and the deck (default %(default)s)")
+    flash.set_defaults(run=command_size_flash)
 
     netlist = commands.add_parser("netlist", help="write a cell's schematic netlist from a sizing")
     netlist.add_argument("cell", choices=NETLISTS, help="cell to write, with the cells below it")

@@ -113,3 +113,56 @@ def load_vm_spec(path="specs/vm.toml", slices=None, lo_hz=None):
             raise SpecError(path, "--lo", f"{lo_hz!r} Hz must be positive")
         spec = replace(spec, lo_hz=float(lo_hz))
     return check(spec)
+
+
+BITS = range(2, 7)
+
+
+@dataclass(frozen=True)
+class FlashSpec:
+    path: Path
+    kit: str
+    bits: int
+    fs_hz: float
+    full_scale_v: float
+    vcm_v: float
+    vdd_v: float
+
+    @property
+    def lsb_v(self):
+        return self.full_scale_v / 2 ** self.bits
+
+    @property
+    def comparators(self):
+        return 2 ** self.bits - 1
+
+
+def load_flash_spec(path="specs/flash.toml", bits=None, fs_hz=None):
+    """Reads the flash ADC's design point; bits and fs_hz, where given, override the file."""
+    path = Path(path)
+    data = read_toml(path)
+    spec = FlashSpec(
+        path=path,
+        kit=_take(data, "kit", path, str),
+        bits=_take(data, "bits", path, int),
+        fs_hz=_take(data, "fs_hz", path, float),
+        full_scale_v=_take(data, "full_scale_v", path, float),
+        vcm_v=_take(data, "vcm_v", path, float),
+        vdd_v=_take(data, "vdd_v", path, float),
+    )
+    if bits is not None:
+        spec = replace(spec, bits=bits)
+    if fs_hz is not None:
+        spec = replace(spec, fs_hz=fs_hz)
+    if isinstance(spec.bits, bool) or spec.bits not in BITS:
+        raise SpecError(path, "bits", f"{spec.bits!r} lies outside {BITS[0]} to {BITS[-1]}")
+    for key in ("fs_hz", "full_scale_v", "vdd_v"):
+        value = getattr(spec, key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SpecError(path, key, f"{value!r} must be positive")
+    if not 0 < spec.vcm_v < spec.vdd_v:
+        raise SpecError(path, "vcm_v", f"{spec.vcm_v:g} V must lie between 0 and vdd_v {spec.vdd_v:g} V")
+    if not spec.full_scale_v / 2 < min(spec.vcm_v, spec.vdd_v - spec.vcm_v):
+        raise SpecError(path, "full_scale_v", f"{spec.full_scale_v:g} V swings beyond the rails around vcm_v "
+                                              f"{spec.vcm_v:g} V")
+    return spec

@@ -12,6 +12,7 @@ from herds.cli import main
 
 COMMANDS = {
     "size vm": ["size", "vm"],
+    "size flash": ["size", "flash"],
     "netlist": ["netlist", "vm_slice"],
     "layout": ["layout", "vm_slice"],
     "sic": ["sic", "--slices", "31"],
@@ -29,7 +30,7 @@ def interrupt(*args, **kwargs):
 @pytest.mark.parametrize("name", sorted(COMMANDS))
 def test_interrupt_gives_one_line_and_no_traceback(in_root, tmp_path, monkeypatch, capsys, name):
     for target in (cli, theory, sizing):
-        for function in ("load_vm_spec", "sic_db", "group_delay_s", "read"):
+        for function in ("load_vm_spec", "load_flash_spec", "sic_db", "group_delay_s", "read"):
             if hasattr(target, function):
                 monkeypatch.setattr(target, function, interrupt)
     monkeypatch.setattr(spice, "run", interrupt)

@@ -1,0 +1,6 @@
+kit = "nokit"
+bits = 4
+fs_hz = 500e6
+full_scale_v = 0.8
+vcm_v = 0.7
+vdd_v = 1.2

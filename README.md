@@ -5,7 +5,7 @@ HERDS sizes the baseband of a mixer-first receiver that cancels its own transmit
 ## Set-up
 
 ```
-make run     # installs, builds the netlists and layouts, and runs signoff on the VM
+make run     # installs, builds the netlists and layouts, and runs signoff on the VM and the flash ADC
 make test    # installs and runs the tests
 ```
 
@@ -21,6 +21,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; no layout |
+| flash_comparator and flash, the comparators of the flash ADC | schematic from `herds size flash` with the offset bench, see `doc/flash.rst`; no ladder, encoder or layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
@@ -31,6 +32,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | --- | --- |
 | `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
 | `herds size vm --sweep [--grid N]` | sweeps VCM and the switch share with the driver and twotone benches, chooses the design point and writes it into `specs/vm.toml`, see `doc/vm_sizing.rst` |
+| `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, writes `build/flash/sizing.json`, `flash.spice` and `offset.sp`, and prints the prediction table |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
 | `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
@@ -42,7 +44,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice` and `cells/vm_slice.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp` and `twotone.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp` and `offset.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
 
 ## VM ports
 
