@@ -64,7 +64,7 @@ cells: build
 	cp build/vm/vm.spice cells/vm.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 	cp build/flash/flash.spice cells/flash.spice
-	cp build/flash/offset.sp benches/offset.sp
+	cp build/flash/offset.sp build/flash/transfer.sp benches/
 
 clean:
 	rm -rf build

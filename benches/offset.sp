@@ -1,12 +1,14 @@
 * offset bench of the flash comparator: trip point by bisection of clocked decisions
 * written by herds size flash; rebuild instead of editing
 
-.param vcm=0.7 vbias=0.305498
+.param vcm=0.7 ibias=7.14979e-06
 
 xdut vin_p vin_n vref_p vref_n clk vbias q qb vdd vss flash_comparator
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vvbias vbias 0 {vbias}
+* the tails' mirror input, as in the flash cell, on a bias current
+xbias vbias vbias vss vss sg13_lv_nmos w=7.46u l=2u ng=1 m=1
+ivbias vdd vbias {ibias}
 vvref_p vref_p 0 {vcm}
 vvref_n vref_n 0 {vcm}
 vvin_p vin_p 0 {vcm}

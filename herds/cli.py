@@ -27,30 +27,51 @@ def netlist_texts(record):
 
 
 def command_size_flash(args):
+    from herds import spice as ngspice
     from herds.flash import cells as flash_cells
-    from herds.flash import offset, sizing as flash_sizing
+    from herds.flash import ladder, offset, sizing as flash_sizing, transfer
 
     out = Path(args.out)
     record_path = output.clear(out / "sizing.json")
     netlist_path = output.clear(out / "flash.spice")
     deck_path = output.clear(out / "offset.sp")
+    transfer_path = output.clear(out / "transfer.sp")
     spec = load_flash_spec(args.spec, bits=args.bits, fs_hz=args.fs)
     klayout_path(spec.kit)
     tables = sizing.load_tables(args.tables)
     pelgrom = flash_sizing.read_pelgrom(Path(args.tables) / "pelgrom.json")
-    devices, predictions = flash_sizing.size_flash(spec, tables, pelgrom, resistor.rppd(spec.kit))
+    rppd = resistor.rppd(spec.kit)
+    devices, predictions = flash_sizing.size_flash(spec, tables, pelgrom, rppd)
+
+    # the ladder is sized on the kick of one comparator, simulated at tt between ideal references with its
+    # input above and below the threshold
+    comparator = flash_sizing.record(spec, devices, predictions, tables, pelgrom)
+    cell = [line for line in spice.write([flash_cells.comparator_cell(devices)], source="").splitlines()
+            if not line.startswith("*")]
+    positive, negative = {}, {}
+    for decision, sign in ((1, 1), (0, -1)):
+        kick_folder = out / f"kick_{decision}"
+        title, *rest = ladder.kick_deck(comparator, sign).split("\n")
+        ngspice.run("\n".join([title, *ngspice.model_lines(ngspice.Corner(), kit=spec.kit),
+                               f".param vdd={spec.vdd_v:g}", *cell, *rest]),
+                    kick_folder, expect=["period", "tap_cap"], kit=spec.kit)
+        time, positive[decision], negative[decision] = ladder.kick_current(kick_folder)
+    devices["ladder"], ladder_predictions = flash_sizing.size_ladder(spec, rppd, time, positive, negative,
+                                                                     ladder.tap_cap(kick_folder))
+    predictions.update(ladder_predictions)
     record = flash_sizing.record(spec, devices, predictions, tables, pelgrom)
 
-    # netlist and deck first and the sizing last, so a failed run leaves no sizing
+    # netlist and decks first and the sizing last, so a failed run leaves no sizing
     output.write_text(netlist_path, spice.write(flash_cells.flash_cells(record), source=f"{spec.path} by herds size flash"))
     output.write_text(deck_path, offset.deck(record))
+    output.write_text(transfer_path, transfer.deck(record))
     sizing.write(record_path, record)
     print(f"flash sizing: {spec.bits} bits, {spec.comparators} comparators, {spec.fs_hz / 1e6:g} MS/s, "
           f"full scale {spec.full_scale_v:g} V, LSB {spec.lsb_v * 1e3:g} mV")
     width = max(len(name) for name in predictions)
     for name, item in predictions.items():
         print(f"{name:<{width}}  {sizing.scaled(item['value'], item['unit']):>11}  {item['basis']}")
-    print(f"written: {netlist_path}, {deck_path}, {record_path}")
+    print(f"written: {netlist_path}, {deck_path}, {transfer_path}, {record_path}")
 
 
 def command_netlist(args):

@@ -5,6 +5,7 @@ import numpy as np
 
 from herds import spice
 from herds.errors import HerdsError
+from herds.flash import cells
 
 DECISIONS = 12
 RANGE_LSB = 2.0
@@ -21,13 +22,15 @@ def deck(record, title="offset bench of the flash comparator: trip point by bise
     design = record["design"]
     period = 1 / design["fs_hz"]
     half = design["full_scale_v"] / 2 ** design["bits"] * RANGE_LSB
-    vbias = record["predictions"]["vbias_v"]["value"]
+    ibias = record["predictions"]["bias_current_a"]["value"]
     vcm = design["vcm_v"]
     decide_at = period / 2 + period * DECIDE_FRACTION
     lines = [f"* {title}", "* written by herds size flash; rebuild instead of editing", "",
-             f".param vcm={vcm:g} vbias={vbias:.6g}", "",
+             f".param vcm={vcm:g} ibias={ibias:.6g}", "",
              "xdut vin_p vin_n vref_p vref_n clk vbias q qb vdd vss flash_comparator",
-             "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvbias vbias 0 {vbias}",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             "* the tails' mirror input, as in the flash cell, on a bias current",
+             cells.bias_line(record["devices"]), "ivbias vdd vbias {ibias}",
              "vvref_p vref_p 0 {vcm}", "vvref_n vref_n 0 {vcm}", "vvin_p vin_p 0 {vcm}", "vvin_n vin_n 0 {vcm}",
              f"vclk clk 0 pulse(0 {{vdd}} {period / 2:.6g} {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:.6g} {period:.6g})",
 

@@ -3,7 +3,8 @@ import math
 from pathlib import Path
 
 from herds.errors import HerdsError
-from herds.vm.sizing import figure, snap
+from herds.flash import ladder
+from herds.vm.sizing import GRID_UM, figure, snap
 
 LENGTH_UM = 0.13
 LOAD_WIDTH_UM = 0.5
@@ -33,6 +34,14 @@ HOLD = {"n": {"w_um": 0.5, "l_um": LENGTH_UM, "ng": 1}, "p": {"w_um": 1.0, "l_um
 # the latch resolves a 1 mV input, amplified by the preamp, to a full swing within a quarter period,
 # the other quarter of the evaluation half being left to its integration and the holding latch
 RESOLVE_INPUT_V = 1e-3
+
+# encoder gates, static logic
+ENCODER = {"n": {"w_um": 0.5, "l_um": LENGTH_UM, "ng": 1}, "p": {"w_um": 1.0, "l_um": LENGTH_UM, "ng": 1}}
+
+# ladder: after each clock edge every tap settles to a sixteenth of an LSB, the transfer bench's
+# resolution, within a quarter of the sample period
+LADDER_WIDTH_UM = 2.0
+SETTLE_FRACTION = 1 / 16
 
 
 def read_pelgrom(path):
@@ -145,6 +154,7 @@ def size_flash(spec, tables, pelgrom, rppd):
                    "load": {"w_um": LOAD_WIDTH_UM, "l_um": load_length, "b": 0}},
         "latch": LATCH,
         "hold": HOLD,
+        "encoder": ENCODER,
     }
     predictions = {
         "lsb_v": figure(spec.lsb_v, "V", f"full scale {spec.full_scale_v:g} V over 2^{spec.bits}"),
@@ -158,6 +168,8 @@ def size_flash(spec, tables, pelgrom, rppd):
         "drain_current_a": figure(drain_current, "A", f"id_w table at gm/ID {GM_ID:g}, L {length:g} um, VGS "
                                                       f"{vgs:.3f} V, VDS {vds:.3f} V, VSB {vsb:.3f} V, tt 27 C"),
         "vbias_v": figure(vbias, "V", "id_w table of the tails at the pairs' current density, VDS at the pairs' sources"),
+        "bias_current_a": figure(2 * drain_current, "A", "the current a bench puts into vbias: one tail's, the mirror "
+                                                         "input being a tail's size"),
         "load_ohm": figure(resistance, "Ohm", f"rppd w {LOAD_WIDTH_UM:g} um, l {load_length:g} um, typ"),
         "preamp_gain": figure(gain, "", f"gm {gm * 1e6:.4g} uS times the load"),
         "preamp_tau_s": figure(tau, "s", f"load against {load_cap * 1e15:.3g} fF of latch input gate; target "
@@ -168,6 +180,49 @@ def size_flash(spec, tables, pelgrom, rppd):
                                           f"half the supply; {period / 4 * 1e12:.4g} ps allowed"),
     }
     return devices, predictions
+
+
+def size_ladder(spec, rppd, time, positive, negative, tap_cap):
+    """The rppd segment of the ladder from the kick of one comparator (time over one period from a rising
+    edge; the currents into its positive and negative reference, each a map from its decision, 1 or 0, to
+    a waveform; the capacitance of its reference gates) and the settling it predicts, the worst over every
+    output code."""
+    period = 1 / spec.fs_hz
+    segments = spec.comparators + 1
+    epsilon = spec.lsb_v * SETTLE_FRACTION
+    allowed = period / 4
+    current = [ladder.tap_currents(positive, negative, spec.comparators, code)
+               for code in range(spec.comparators + 1)]
+    largest = ladder.size_segment(tap_cap, segments, time, current, epsilon, allowed)
+    # rounded down to the grid, so that the ladder stays within its settling
+    length = math.floor(rppd.length_um(LADDER_WIDTH_UM, largest) / GRID_UM) * GRID_UM
+    if length <= 0:
+        raise HerdsError(f"a {largest:.3g} Ohm segment is below one grid step of rppd {LADDER_WIDTH_UM:g} um wide")
+    segment_ohm = rppd.resistance(LADDER_WIDTH_UM, length)
+    settle = ladder.predicted_settle(segment_ohm, tap_cap, segments, time, current, epsilon)
+    step = time[1] - time[0]
+    half = len(time) // 2
+    kick = max(abs(float(wave[part].sum())) * step for decision in (0, 1)
+               for wave in (positive[decision] + negative[decision],) for part in (slice(0, half), slice(half, None)))
+    reference_span = spec.full_scale_v / 2
+    device = {"w_um": LADDER_WIDTH_UM, "l_um": length, "b": 0}
+    predictions = {
+        "reference_span_v": figure(reference_span, "V", "vrefp - vrefn, half the full scale, so that comparator k "
+                                                         "trips at (k - 8) LSB"),
+        "kick_charge_c": figure(kick, "C", "charge one comparator drives into its two reference nodes in one half "
+                                           "period, the larger half and decision, from tt transients with ideal "
+                                           "references"),
+        "tap_cap_f": figure(tap_cap, "F", "both reference gates of one comparator to a common-mode move, ac at "
+                                          f"{ladder.CAP_FREQUENCY_FRACTION * spec.fs_hz / 1e6:g} MHz"),
+        "ladder_segment_ohm": figure(segment_ohm, "Ohm", f"rppd w {LADDER_WIDTH_UM:g} um, l {length:g} um, typ; the "
+                                                         f"largest that settles in time is {largest:.4g} Ohm"),
+        "ladder_current_a": figure(reference_span / (segments * segment_ohm), "A",
+                                   f"{segments} segments across the span"),
+        "ladder_settle_s": figure(settle, "s", f"every tap to {SETTLE_FRACTION:g} LSB of its level at the next edge, "
+                                               f"the chain of {segments} segments driven at every tap by the kicks of its "
+                                               f"two comparators, the worst output code; {allowed * 1e12:.4g} ps allowed"),
+    }
+    return device, predictions
 
 
 def record(spec, devices, predictions, tables, pelgrom):

@@ -347,7 +347,7 @@ def write(path, sizing):
 
 
 SCALES = {"Ohm": ((1e3, "kOhm"), (1.0, "Ohm")), "F": ((1e-12, "pF"), (1e-15, "fF")),
-          "A": ((1e-3, "mA"), (1e-6, "uA")), "s": ((1e-9, "ns"), (1e-12, "ps"))}
+          "A": ((1e-3, "mA"), (1e-6, "uA")), "s": ((1e-9, "ns"), (1e-12, "ps")), "C": ((1e-15, "fC"),)}
 
 
 def scaled(value, unit):

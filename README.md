@@ -21,7 +21,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; no layout |
-| flash_comparator and flash, the comparators of the flash ADC | schematic from `herds size flash` with the offset bench, see `doc/flash.rst`; no ladder, encoder or layout |
+| flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
@@ -32,7 +32,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | --- | --- |
 | `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
 | `herds size vm --sweep [--grid N]` | sweeps VCM and the switch share with the driver and twotone benches, chooses the design point and writes it into `specs/vm.toml`, see `doc/vm_sizing.rst` |
-| `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, writes `build/flash/sizing.json`, `flash.spice` and `offset.sp`, and prints the prediction table |
+| `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, and the ladder from the kick of one comparator in two tt runs of ngspice; writes `build/flash/sizing.json`, `flash.spice`, `offset.sp` and `transfer.sp`, and prints the prediction table |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
 | `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
@@ -44,7 +44,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp` and `offset.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp`, `offset.sp` and `transfer.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
 
 ## VM ports
 
