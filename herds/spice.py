@@ -95,6 +95,19 @@ def parse_figures(text):
     return figures
 
 
+def log_figures(folder, names=()):
+    """The figures a run printed into the run.log of its folder; a missing log or a missing named figure
+    raises SpiceError."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SpiceError(f"{folder} holds no run.log")
+    figures = parse_figures(log.read_text())
+    missing = [name for name in names if name.lower() not in figures]
+    if missing:
+        raise SpiceError(f"{log} gives no {', '.join(missing)}")
+    return figures
+
+
 def run(deck, folder, expect=(), kit="ihp-sg13g2"):
     """Runs one ngspice deck in its own folder and returns the figures it printed.
 

@@ -1,13 +1,7 @@
-from herds.netlist.spice import Instance, Subcircuit, _instance_line
+from herds.netlist.spice import Instance, Subcircuit, instance_line
 from herds.vm.cells import NMOS, PMOS, inverter, mos, nand2, nor2
 
 COMPARATOR_PORTS = ("vin_p", "vin_n", "vref_p", "vref_n", "clk", "vbias", "q", "qb", "vdd", "vss")
-
-
-def flash_ports(comparators):
-    taps = [f"tap_{number}" for number in range(1, comparators + 1)]
-    codes = [f"d_{number}" for number in range(1, comparators + 1)]
-    return ("vin_p", "vin_n", *taps, "clk", "vbias", *codes, "vdd", "vss")
 
 
 def bias_device(devices):
@@ -18,7 +12,7 @@ def bias_device(devices):
 
 def bias_line(devices):
     """The mirror input as a line of a deck, for the benches of a comparator alone."""
-    return _instance_line(bias_device(devices))
+    return instance_line(bias_device(devices))
 
 
 def comparator_cell(devices):
@@ -135,30 +129,25 @@ def ladder(cell, comparators, segment):
         cell.instances.append(Instance(f"xrl{number:02d}", (taps[number + 1], taps[number], "vss"), "rppd", params))
 
 
-def flash_cell(comparators, devices=None, bits=None):
-    """Comparator k takes tap k against tap (n + 1 - k) as its reference. With devices and bits the cell is
-    the whole ADC, with the ladder between vrefp and vrefn, the tails' mirror input on vbias, which takes a
-    current, and the encoder; without, the comparators alone."""
-    whole = devices is not None
-    ports = (("vin_p", "vin_n", "vrefp", "vrefn", "clk", "vbias", *[f"b_{bit}" for bit in range(bits)], "vdd", "vss")
-             if whole else flash_ports(comparators))
+def flash_cell(comparators, devices, bits):
+    """The whole ADC. Comparator k takes tap k against tap (n + 1 - k) as its reference; the ladder runs
+    between vrefp and vrefn, the tails' mirror input sits on vbias, which takes a current, and the encoder
+    gives the bits."""
+    ports = ("vin_p", "vin_n", "vrefp", "vrefn", "clk", "vbias", *[f"b_{bit}" for bit in range(bits)], "vdd", "vss")
     cell = Subcircuit("flash", ports)
     for number in range(1, comparators + 1):
         mirror = comparators + 1 - number
         cell.instances.append(Instance(f"xcmp{number:02d}", ("vin_p", "vin_n", f"tap_{number}", f"tap_{mirror}", "clk",
                                                              "vbias", f"d_{number}", f"db_{number}", "vdd", "vss"),
                                        "flash_comparator"))
-    if whole:
-        cell.instances.append(bias_device(devices))
-        ladder(cell, comparators, devices["ladder"])
-        cell.instances.append(Instance("xenc", (*[f"d_{number}" for number in range(1, comparators + 1)],
-                                                *[f"b_{bit}" for bit in range(bits)], "vdd", "vss"), "flash_encoder"))
+    cell.instances.append(bias_device(devices))
+    ladder(cell, comparators, devices["ladder"])
+    cell.instances.append(Instance("xenc", (*[f"d_{number}" for number in range(1, comparators + 1)],
+                                            *[f"b_{bit}" for bit in range(bits)], "vdd", "vss"), "flash_encoder"))
     return cell
 
 
 def flash_cells(record):
     devices, design = record["devices"], record["design"]
-    if "ladder" not in devices:
-        return [comparator_cell(devices), flash_cell(design["comparators"])]
     return [comparator_cell(devices), encoder_cell(design["bits"], devices["encoder"]),
             flash_cell(design["comparators"], devices, design["bits"])]

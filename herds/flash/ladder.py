@@ -58,12 +58,9 @@ def kick_deck(record, sign=1, title="kickback of one flash comparator into ideal
 
 
 def tap_cap(folder):
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    value = spice.parse_figures(log.read_text()).get("tap_cap")
-    if value is None or not value > 0:
-        raise HerdsError(f"{log} gives no positive tap_cap")
+    value = spice.log_figures(folder, ("tap_cap",))["tap_cap"]
+    if not value > 0:
+        raise HerdsError(f"{Path(folder) / 'run.log'} gives no positive tap_cap")
     return value
 
 
@@ -72,12 +69,7 @@ def kick_current(folder):
     positive and its negative reference node, the current an ideal source takes in being the current the
     gates push out."""
     folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    period = spice.parse_figures(log.read_text()).get("period")
-    if period is None:
-        raise HerdsError(f"{log} gives no period")
+    period = spice.log_figures(folder, ("period",))["period"]
     table = spice.read_table(folder / "kick.txt", ["time", "i(vvref_p)", "i(vvref_n)"])
     time = table["time"]
     start = period / 2 + (KICK_PERIODS - 2) * period
@@ -225,12 +217,7 @@ def settle_deck(record, title="ladder settling of the whole flash ADC at a stead
 def simulated_settle(folder, epsilon):
     """Settling of the taps over the last full period of the settle deck's record."""
     folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    settings = spice.parse_figures(log.read_text())
-    if "period" not in settings or "comparators" not in settings:
-        raise HerdsError(f"{log} gives no period or comparators")
+    settings = spice.log_figures(folder, ("period", "comparators"))
     period, comparators = settings["period"], int(settings["comparators"])
     names = [f"v(xdut.tap_{number})" for number in range(1, comparators + 1)]
     table = spice.read_table(folder / "taps.txt", ["time", *names])

@@ -73,10 +73,7 @@ def trip_lsb(figures):
 
 
 def offset_figures(folder):
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    return [f"offset_lsb = {trip_lsb(spice.parse_figures(log.read_text())):.6g}"]
+    return [f"offset_lsb = {trip_lsb(spice.log_figures(folder)):.6g}"]
 
 
 def regeneration_tau(time, difference, low=0.02, high=0.3):

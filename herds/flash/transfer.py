@@ -108,14 +108,7 @@ def linearity(codes, inputs, bits):
 
 def figures(folder):
     folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    settings = spice.parse_figures(log.read_text())
-    missing = [name for name in ("supply", "period", "ramp_start", "ramp_step", "samples", "lsb", "bits")
-               if name not in settings]
-    if missing:
-        raise HerdsError(f"{log} gives no {', '.join(missing)}")
+    settings = spice.log_figures(folder, ("supply", "period", "ramp_start", "ramp_step", "samples", "lsb", "bits"))
     bits, samples = int(settings["bits"]), int(settings["samples"])
     table = spice.read_table(folder / "codes.txt", ["time"] + [f"v(b_{bit})" for bit in range(bits)])
     codes = codes_from(table["time"], [table[f"v(b_{bit})"] for bit in range(bits)], settings["period"], samples,

@@ -43,7 +43,7 @@ def format_number(value):
     return mantissa + suffix
 
 
-def _instance_line(instance):
+def instance_line(instance):
     words = [instance.name, *instance.nets, instance.model]
     words += [f"{key}={format_number(value)}" for key, value in instance.params]
     return " ".join(words)
@@ -61,6 +61,6 @@ def write(cells, source):
         lines.append("")
         lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
         for instance in sorted(cell.instances, key=lambda instance: instance.name.lower()):
-            lines.append(_instance_line(instance))
+            lines.append(instance_line(instance))
         lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"

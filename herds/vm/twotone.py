@@ -159,13 +159,7 @@ def gain_db(amplitudes, tone_dbm, source_ohm):
 
 def read(folder):
     folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    figures = spice.parse_figures(log.read_text())
-    missing = [name for name in ("lo_hz", "tone_dbm", "source_ohm", "delta_divider") if name not in figures]
-    if missing:
-        raise HerdsError(f"{log} gives no {', '.join(missing)}")
+    figures = spice.log_figures(folder, ("lo_hz", "tone_dbm", "source_ohm", "delta_divider"))
     table = spice.read_table(folder / "wave.txt", ["time"] + COLUMNS)
     currents = np.column_stack([table[column] for column in COLUMNS])
     return figures, table["time"], currents

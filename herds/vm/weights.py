@@ -105,12 +105,9 @@ def settings(segments, codes=True):
 
 def segments_of(folder):
     """The segment count that the deck printed into its log."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    count = spice.parse_figures(log.read_text()).get("segments")
+    count = spice.log_figures(folder).get("segments")
     if count is None or count != int(count) or not 1 <= count <= 8:
-        raise HerdsError(f"{log} gives no segment count")
+        raise HerdsError(f"{Path(folder) / 'run.log'} gives no segment count")
     return int(count)
 
 
@@ -180,13 +177,10 @@ def noise_deck(segments, vcm):
 
 def noise_figures(folder):
     """added_nf_db from the larger of the two sides' resistance, in the noise model of the receiver study."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise HerdsError(f"{folder} holds no run.log")
-    figures = spice.parse_figures(log.read_text())
+    figures = spice.log_figures(folder)
     sides = [figures.get(name) for name in ("side_ohm", "other_side_ohm")]
     if any(side is None or not math.isfinite(side) or side <= 0 for side in sides):
-        raise HerdsError(f"{log} gives no positive resistance of both sides: {sides}")
+        raise HerdsError(f"{Path(folder) / 'run.log'} gives no positive resistance of both sides: {sides}")
     series = max(sides)
     return [f"vm_series_ohm = {series:.6g}", f"added_nf_db = {theory.added_nf_db(vm_series=series):.6g}"]
 
