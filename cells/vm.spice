@@ -6,10 +6,10 @@ xdec1 code_i1 code_q1 sel1_0 sel1_1 sel1_2 sel1_3 vdd vss vm_decoder
 xdec2 code_i2 code_q2 sel2_0 sel2_1 sel2_2 sel2_3 vdd vss vm_decoder
 xdec3 code_i3 code_q3 sel3_0 sel3_1 sel3_2 sel3_3 vdd vss vm_decoder
 xdec4 code_i4 code_q4 sel4_0 sel4_1 sel4_2 sel4_3 vdd vss vm_decoder
-xlo0 lo_0 en nlo_3 nlo_0 ph_0 vdd_lo vss vm_lo_driver
-xlo1 lo_90 en nlo_0 nlo_1 ph_1 vdd_lo vss vm_lo_driver
-xlo2 lo_180 en nlo_1 nlo_2 ph_2 vdd_lo vss vm_lo_driver
-xlo3 lo_270 en nlo_2 nlo_3 ph_3 vdd_lo vss vm_lo_driver
+xlo0 lo_0 en clock_3 clock_0 ph_0 vdd_lo vss vm_lo_driver
+xlo1 lo_90 en clock_0 clock_1 ph_1 vdd_lo vss vm_lo_driver
+xlo2 lo_180 en clock_1 clock_2 ph_2 vdd_lo vss vm_lo_driver
+xlo3 lo_270 en clock_2 clock_3 ph_3 vdd_lo vss vm_lo_driver
 xu0_00 rf_p rf_n ph_0 ph_1 ph_2 ph_3 sel0_0 sel0_1 sel0_2 sel0_3 vg_ip vg_qp vg_in vg_qn vss vm_unit
 xu1_00 rf_p rf_n ph_0 ph_1 ph_2 ph_3 sel1_0 sel1_1 sel1_2 sel1_3 vg_ip vg_qp vg_in vg_qn vss vm_unit
 xu1_01 rf_p rf_n ph_0 ph_1 ph_2 ph_3 sel1_0 sel1_1 sel1_2 sel1_3 vg_ip vg_qp vg_in vg_qn vss vm_unit
@@ -66,19 +66,23 @@ xps3a s3_mid i_b vdd vdd sg13_lv_pmos w=2u l=130n ng=1 m=1
 xps3b sel_3 q s3_mid vdd sg13_lv_pmos w=2u l=130n ng=1 m=1
 .ends vm_decoder
 
-.subckt vm_lo_driver lo en nlo_prev nlo ph vdd_lo vss
-xnbuffer lo_buffered lo_b vss vss sg13_lv_nmos w=3.69u l=130n ng=1 m=1
-xngatea lo_b lo gate_mid vss sg13_lv_nmos w=1.54u l=130n ng=1 m=1
-xngateb gate_mid en vss vss sg13_lv_nmos w=1.54u l=130n ng=1 m=1
-xnline nlo lo_buffered vss vss sg13_lv_nmos w=12.91u l=130n ng=3 m=1
-xnpulsea ph nlo_prev vss vss sg13_lv_nmos w=7.79u l=130n ng=2 m=1
-xnpulseb ph nlo vss vss sg13_lv_nmos w=7.79u l=130n ng=2 m=1
-xpbuffer lo_buffered lo_b vdd_lo vdd_lo sg13_lv_pmos w=7.38u l=130n ng=2 m=1
-xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=1.54u l=130n ng=1 m=1
-xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=1.54u l=130n ng=1 m=1
-xpline nlo lo_buffered vdd_lo vdd_lo sg13_lv_pmos w=25.82u l=130n ng=6 m=1
-xppulsea pulse_mid nlo_prev vdd_lo vdd_lo sg13_lv_pmos w=62.32u l=130n ng=13 m=1
-xppulseb ph nlo pulse_mid vdd_lo sg13_lv_pmos w=62.32u l=130n ng=13 m=1
+.subckt vm_lo_driver lo en clock_prev clock ph vdd_lo vss
+xnclock0 clock lo_b vss vss sg13_lv_nmos w=2.55u l=130n ng=1 m=1
+xngatea lo_b lo gate_mid vss sg13_lv_nmos w=2.6u l=130n ng=1 m=1
+xngateb gate_mid en vss vss sg13_lv_nmos w=2.6u l=130n ng=1 m=1
+xnpulsea pulse clock pulse_mid vss sg13_lv_nmos w=5.56u l=130n ng=2 m=1
+xnpulseb pulse_mid clock_prev vss vss sg13_lv_nmos w=5.56u l=130n ng=2 m=1
+xnstage0 stage_0 pulse vss vss sg13_lv_nmos w=4.48u l=130n ng=1 m=1
+xnstage1 stage_1 stage_0 vss vss sg13_lv_nmos w=9.33u l=130n ng=2 m=1
+xnstage2 ph stage_1 vss vss sg13_lv_nmos w=32u l=130n ng=7 m=1
+xpclock0 clock lo_b vdd_lo vdd_lo sg13_lv_pmos w=6.12u l=130n ng=2 m=1
+xpgatea lo_b lo vdd_lo vdd_lo sg13_lv_pmos w=3.9u l=130n ng=1 m=1
+xpgateb lo_b en vdd_lo vdd_lo sg13_lv_pmos w=3.9u l=130n ng=1 m=1
+xppulsea pulse clock vdd_lo vdd_lo sg13_lv_pmos w=5.28u l=130n ng=2 m=1
+xppulseb pulse clock_prev vdd_lo vdd_lo sg13_lv_pmos w=5.28u l=130n ng=2 m=1
+xpstage0 stage_0 pulse vdd_lo vdd_lo sg13_lv_pmos w=8.96u l=130n ng=2 m=1
+xpstage1 stage_1 stage_0 vdd_lo vdd_lo sg13_lv_pmos w=24.27u l=130n ng=5 m=1
+xpstage2 ph stage_1 vdd_lo vdd_lo sg13_lv_pmos w=52u l=130n ng=11 m=1
 .ends vm_lo_driver
 
 .subckt vm_rotator bb_0 bb_1 bb_2 bb_3 sel_0 sel_1 sel_2 sel_3 vg_0 vg_1 vg_2 vg_3 vss

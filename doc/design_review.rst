@@ -16,7 +16,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - A 25% pulse buffered through a tapered LO chain peaked at 0.54 V (ss 85 °C) and 0.75 V (ss -40 °C), below VCM plus Vth, so the VM stopped mixing. A fan-out-3 chain passed but drew 8.6 to 9.7 mA and widened the pulse to 128 to 144 ps.
      - high
      - The chains carry 50% quadrature clocks and the 25% pulse is formed only in the last stage. VCM drops to 0.2 V, which lowers the switch resistance and the gate load. The driver is sized from a transient driver bench, and the LO-current prediction comes from that bench.
-     - Partly covered. The LO drivers of ``cells/vm.spice`` carry the 50% clocks and form the pulse in the last NOR. ``herds size vm`` chooses their taper and P to N ratio with the driver bench (``benches/driver.sp``) at ss -40 °C and ss 85 °C with worst-case capacitance and at ff -40 °C with best-case capacitance, and ``tests/test_lo_driver.py`` holds en low off and the bench current between C V f of the switched gates and twice that. No candidate meets every mark: at the chosen design point the best peaks at 0.94 and 0.89 V at the ss points, and its current at ff -40 °C is 9.43 mA (``herds:accuracy:lo_driver``). The twotone bench on the schematic reads at most 8.21 mA at ff -40 °C. The bench drives a lumped load, not the extracted one, and ``twotone.lo_current_ma`` is not measured (``vm:spec:lo_current``).
+     - Covered on the schematic, and replaced in part by D14 and D18. The LO drivers of ``cells/vm.spice`` carry the 50% clocks, and a small NAND2 forms each pulse ahead of three inverters into the mixer gates. The driver bench (``benches/driver.sp``) loads each phase with the real switches and 0.1 pF of wire and runs at the nine points: the chosen driver keeps the narrowest phase at 21.1% at least (ss 85 °C, a peak of 1.04 V) and draws 8.82 mA at ff -40 °C. The twotone bench on the schematic reads 6.55 to 7.71 mA over the nine points. The extracted load is not drawn yet (``unbuilt:cell:lo_driver``).
    * - D2
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
@@ -77,3 +77,18 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - medium
      - The 1-slice segment is checked together with the inner dummy, and the four larger segments exactly.
      - Not covered yet (``unbuilt:layout:vm-check``).
+   * - D14
+     - The twotone deck of the schematic, probed at ph_0 to ph_3, showed every phase above 0.6 V for 174 to 181 ps of the 417 ps period and adjacent phases overlapping for 70 to 77 ps, because the pulse-forming NOR drove the 62 gates of its phase itself.
+     - high
+     - Two binding rows hold the pulses, lo_duty (the narrowest phase at least 20% above half the supply) and lo_overlap (at most 4 ps), printed by the twotone bench from the VM's own phases. The pulse is formed at a node with a small load.
+     - Covered on the schematic. The twotone bench prints ``lo_duty_pct`` and ``lo_overlap_ps`` from ``v(xdut.ph_0)`` to ``v(xdut.ph_3)`` (``doc/vm_benches.rst``), and signoff judges both rows on the schematic at the nine points: 23.0 to 24.5% and 0 ps (``signoff run signoff/vm.toml``). ``tests/test_lo_phases.py`` holds the two figures on pulses drawn 1 ps either side of each limit, in every order. After extraction the rows are open with the layout (``vm:spec:lo_duty``, ``vm:spec:lo_overlap``).
+   * - D15
+     - The driver bench loaded each phase with a linear capacitor, the same at all three of its points, and gave 0.894 V and 139.6 ps at ss 85 °C where the VM itself with the same wire gave 1.003 V and 168 ps with 64 ps of overlap.
+     - high
+     - The bench loads each phase with one nmos of the mixer switch's size with m = 62, its channel at VCM, and the phase's wire. Its duty and current at tt 27 °C are held against the twotone bench.
+     - Covered on the schematic. ``benches/driver.sp`` drives the real switch load. At ss 85 °C with 0.1 pF of wire on the VM's phases, the bench's peak and duty lie within 0.05 V and 1.5 points of a short run of the twotone deck with its tones at zero (``tests/test_lo_driver.py``). At tt 27 °C the bench predicts 23.63% and 8.22 mA against the twotone bench's 24.49% and 7.25 mA on the schematic, which lacks the wire, within the 1.5 points and 25% of the tool-accuracy table (``tests/test_twotone.py``).
+   * - D18
+     - A NOR and two inverters into the real load spread by 17 to 26 ps over the nine points within 9 mA, and the widest pulse came at a typical point that a three-point bench never saw.
+     - high
+     - lo_duty is 20%, the driver bench runs all nine points, and the former is chosen by its spread at the nine points before it is sized. A NAND2 of the buffered clocks and three tapered inverters is tried first.
+     - Covered on the schematic. ``herds size vm --sweep`` runs five candidates at the nine points (``doc/vm_sizing.rst``, ``doc/vm_schematic.rst``): a NOR2 and two inverters overlapped its phases by up to 3.4 ps at 10.3 mA, a NAND2 and one inverter met the pulse marks only at 9.2 to 10.3 mA, and the NAND2 and three inverters kept 88.0 to 98.9 ps above 0.6 V at 8.82 mA. ``herds size vm`` runs the chosen driver at the nine points in every build.

@@ -42,6 +42,12 @@ The post script takes the complex baseband current (i_ip - i_in) + j (i_qp - i_q
      - the smaller ratio of a wanted tone to its image
    * - ``lo_current_ma``
      - the vdd_lo current, averaged over the same 16 whole LO cycles
+   * - ``lo_duty_pct``
+     - the share of those cycles that the narrowest of ph_0 to ph_3 spends above half the supply; a phase that never crosses reads 0%
+   * - ``lo_overlap_ps``
+     - the longest time within one LO period that two adjacent phases (ph_3 with ph_0 too) stand above half the supply together
+
+The deck probes the mixer gates inside the VM as ``v(xdut.ph_0)`` to ``v(xdut.ph_3)``, the nets that the LO drivers drive, and records ``v(vdd_lo)``, whose mean over the cycles halved is the level. The name is the instance ``xdut`` and the net as the top cell names it, so the same deck reads the schematic and the extracted netlist, where ph_0 to ph_3 are labelled on metal in the top cell and keep their names. Each crossing of the level is interpolated between the samples, and a stretch of overlap is counted whole in the period that holds its middle, so a period boundary never splits it.
 
 The script refuses a record whose wanted tones do not stand 20 dB above their images, an input less than 15 dB below the result, and a product within 20 dB of the numerical floor. The floor is read at bins that neither the tones, their products up to the fifth order nor their images reach (-8, -7, -6, +1 and +4 δ). The bins at +5 to +8 δ held -127 to -155 dB components in a tt run at 27 °C and are left out of it.
 
@@ -50,7 +56,7 @@ On a deck of ideal switches behind the VM's ports (``tests/cases/vm_ideal_switch
 Results on the schematic
 ------------------------
 
-``signoff run signoff/vm.toml`` at the design point VCM 0.15 V and switch share 0.3, at the nine points of the specification:
+``signoff run signoff/vm.toml`` at the design point VCM 0.15 V, switch share 0.3 and LO driver nand2_3, at the nine points of the specification:
 
 .. list-table::
    :header-rows: 1
@@ -63,13 +69,13 @@ Results on the schematic
      - 27.093 dB
    * - ``weights.gain_spread_db``
      - below 0.0001 dB
-     - 0.00001 dB
+     - below 0.0001 dB
    * - ``weights.superposition_error_lsb``
      - below 0.0001 LSB
-     - 0.0009 LSB (ff 27 °C)
+     - 0.00013 LSB (tt 27 °C)
    * - ``mismatch.weight_error_lsb``, 120 samples
-     - 0.0045 LSB
-     - 0.027 LSB (tt 85 °C, sample 15)
+     - 0.0050 LSB
+     - 0.036 LSB (tt 85 °C, sample 27)
    * - ``noise.added_nf_db``
      - 3.32 dB (ss 85 °C, 53.3 Ω a side)
      - 3.63 dB (ff -40 °C, 42.3 Ω a side)
@@ -82,57 +88,77 @@ Results on the schematic
      - Gain (dB)
      - Image rejection (dB)
      - LO current (mA)
+     - Duty (%)
+     - Overlap (ps)
    * - tt -40 °C
-     - 23.03
-     - -7.06
-     - 128.4
-     - 7.78
+     - 17.95
+     - -7.55
+     - 113.0
+     - 7.31
+     - 24.44
+     - 0
    * - tt 27 °C
-     - 23.64
-     - -7.23
-     - 130.5
-     - 7.72
+     - 17.93
+     - -7.60
+     - 112.7
+     - 7.25
+     - 24.49
+     - 0
    * - tt 85 °C
-     - 23.44
-     - -7.49
-     - 122.9
-     - 7.69
+     - 17.51
+     - -7.83
+     - 114.2
+     - 7.20
+     - 23.99
+     - 0
    * - ss -40 °C
-     - 20.25
-     - -7.59
-     - 104.0
-     - 7.26
+     - 15.97
+     - -8.36
+     - 112.1
+     - 6.83
+     - 24.38
+     - 0
    * - ss 27 °C
-     - 21.09
-     - -7.77
-     - 99.5
-     - 7.17
+     - 15.66
+     - -8.53
+     - 110.7
+     - 6.71
+     - 24.11
+     - 0
    * - ss 85 °C
-     - 20.83
-     - -8.03
-     - 94.3
-     - 7.11
+     - 15.20
+     - -9.04
+     - 96.4
+     - 6.55
+     - 23.00
+     - 0
    * - ff -40 °C
-     - 25.09
-     - -6.55
-     - 112.4
-     - 8.21
+     - 19.38
+     - -6.96
+     - 116.5
+     - 7.71
+     - 23.93
+     - 0
    * - ff 27 °C
-     - 25.39
-     - -6.74
-     - 128.5
-     - 8.18
+     - 19.43
+     - -7.04
+     - 119.8
+     - 7.68
+     - 23.83
+     - 0
    * - ff 85 °C
-     - 24.95
-     - -7.00
-     - 120.8
-     - 8.19
+     - 19.02
+     - -7.24
+     - 126.9
+     - 7.67
+     - 23.48
+     - 0
 
-The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about. The binding rows hold with margin: the IIP3 by 10.2 dB at ss -40 °C and the LO current by 1.8 mA at ff -40 °C, and the +20 dBm stretch row is met at every point, by 0.25 dB at ss -40 °C. The driver bench predicted 8.64 mA at tt 27 °C, 11.8% above the twotone bench's 7.72 mA, within the 25% of the tool-accuracy table; its lumped load holds the 0.1 pF of first-cut LO wire that the schematic lacks.
+The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about. The binding rows hold with margin: the IIP3 by 5.2 dB at ss 85 °C, the LO current by 2.3 mA at ff -40 °C, the narrowest phase by 3.0 points at ss 85 °C, and no two phases overlap at any point. The +20 dBm stretch row is missed at every point, by 0.6 dB at ff 27 °C and by 4.8 dB at ss 85 °C (``doc/vm_sizing.rst`` gives the cause). The mismatch samples differ from the earlier build's, because the drivers' four more devices a phase move the random draws of every device after them.
 
-The first design point, VCM 0.2 V with a switch share of 0.4, read +15.6 dBm at ss -40 °C and 7.58 mA at ff -40 °C in the same benches, which the sweep of ``doc/vm_sizing.rst`` repeated.
+The driver bench predicted 23.63% of duty and 8.22 mA at tt 27 °C (``doc/vm_schematic.rst``), against the twotone bench's 24.49% and 7.25 mA. Both lie within the tool-accuracy table's tolerances, 0.86 points against 1.5 and 13% against 25%. The bench carries the 0.1 pF of first-cut LO wire that the schematic lacks, which accounts for most of the difference.
 
-The whole spec check took 184 s on six cores, so at most 18 core-minutes. A weights run took 25 to 30 s, a mismatch sample 8 to 12 s, a noise run about 3 s and a twotone run about 30 s, so the 120 samples of the mismatch row are about 16 core-minutes, against the 12 that the plan aimed at, and the nine twotone runs about 4.6.
+The whole spec check took 593 s on eight cores shared with other work, 73 core-minutes of CPU in all (``time signoff run signoff/vm.toml``). The nine twotone runs took 12 core-minutes in ``signoff sim signoff/vm.toml twotone --schematic``, about 80 s a run.
 
 Transient reference of the weights
 ----------------------------------

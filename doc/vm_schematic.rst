@@ -25,13 +25,13 @@ Cells
      - two inverters and four NOR2, from vdd
      - code bits (i, q) of (1, 1), (0, 1), (0, 0) and (1, 0) raise sel_0 to sel_3
    * - vm_lo_driver
-     - NAND2 with en, two inverters and a NOR2, from vdd_lo
-     - carries the 50% clock lo as its complement nlo, and forms the 25% pulse of its phase as the NOR of nlo and the previous phase's nlo
+     - NAND2 with en, an inverter, a pulse-forming NAND2 and three tapered inverters, from vdd_lo
+     - buffers the 50% clock lo as clock, forms the 25% pulse of its phase as the NAND of clock and the previous phase's clock, and drives the 62 mixer gates of its phase through the inverters
    * - vm
-     - 954 devices for 31 slices
+     - 970 devices for 31 slices
      - the port table of the README; the units of segment b share sel{b}_0 to sel{b}_3
 
-Phase k is high while lo_(90k) and the LO 90° before it are both high, so driver k takes the nlo of driver k - 1. In its NOR the pmos gated by the previous phase sits at the supply, because that clock is already high when the pulse starts, and the pmos of its own clock switches at the output. With en low every chain holds nlo high, so every phase stays low. The generators take the slice count, so a VM of 3, 7, 15, 31 or 63 slices builds. The tests simulate a 3-slice VM whose slice is the 31-slice VM's own (``tests/cases/spec_three_slices.toml``, at the same design point), because a 3-slice VM of 50 Ω needs switches wider than one finger of the kit's nmos.
+Phase k is high while lo_(90k) and the LO 90° before it are both high, so driver k takes the clock of driver k - 1. In its pulse NAND the nmos gated by the previous phase's clock sits at vss, because that clock is already high when the pulse starts, and the nmos of its own clock switches at the output. The pulse is formed at a node that carries only the first inverter's gate, and the three inverters after it are sized so that the delays of the two edges' paths stay matched at every corner (next sections). With en low every clock stays low, so every phase stays low. The generators take the slice count, so a VM of 3, 7, 15, 31 or 63 slices sizes at the design point of ``specs/vm.toml``: a switch wider than a finger of the kit's nmos (10 µm) or of the switch table is folded into equal fingers, and a slice of few ohms widens its resistor rather than shortening it below 3 µm. The tests simulate a 3-slice VM whose slice is the 31-slice VM's own (``tests/cases/spec_three_slices.toml``, at the same design point), which keeps the netlist small.
 
 Design point
 ------------
@@ -60,78 +60,169 @@ Design point
    * - rotator_share
      - 0.05
      - share of the slice resistance in the rotator switch at its worst corner
+   * - lo_driver
+     - nand2_3
+     - the LO driver, one of the candidates of the driver search
 
-``--slices`` and ``--lo`` override the file, and sizing.json records the overrides. ``herds size vm --sweep`` chose VCM and the switch share (``doc/vm_sizing.rst``).
+``--slices`` and ``--lo`` override the file, and sizing.json records the overrides. ``herds size vm --sweep`` chose VCM, the switch share and the LO driver (``doc/vm_sizing.rst``).
 
 Sizing rules
 ------------
 
-The slice resistance per side is the slice count times r_total_ohm, 1,550 Ω. The mixer switch and the rotator switch are sized so that their on-resistance at gate 1.2 V and channel VCM meets their share at the corner and temperature where the ron table is highest, which is ss 85 °C. The rotator's ron is looked up at its finger width, because ron·W of a single finger falls with width. The rppd (w 1 µm) takes the rest at the typical sheet resistance, with its length from the kit's own model, R = rsh l/(w + 0.012 µm) + 2 × 35 Ω·µm/w, read from the kit's resistor library. Widths and lengths sit on a 10 nm grid.
+The slice resistance per side is the slice count times r_total_ohm, 1,550 Ω. The mixer switch and the rotator switch are sized so that their on-resistance at gate 1.2 V and channel VCM meets their share at the corner and temperature where the ron table is highest, which is ss 85 °C. Their ron is looked up at the finger width, because ron·W of a single finger falls with width. The rotator takes at least two fingers, and either switch as many more as keep each finger within 10 µm. The rppd (w 1 µm) takes the rest at the typical sheet resistance, with its length from the kit's own model, R = rsh l/(w + 0.012 µm) + 2 × 35 Ω·µm/w, read from the kit's resistor library. Widths and lengths sit on a 10 nm grid.
 
-The NOR of each LO driver has an nmos that gives a pull-down time constant of a twelfth of the LO period into the phase load at the worst corner. Its two series pmos are a P to N ratio times that width, and the chain is tapered from the two NOR inputs that each chain output drives, with a P to N ratio of 2 in the chain. The phase load is the 62 mixer gates in the on state and 0.1 pF of LO wire. The driver bench chooses the taper and the ratio (next section).
+The LO driver is one of a fixed list of candidates, drawn for the 62 mixer gates of 2.18 µm of the design point, and every width is scaled with the gate width of a phase at another point. ``specs/vm.toml`` names the one that ``herds size vm --sweep`` chose, and ``herds size vm`` runs it through the driver bench at the nine points.
 
 The decoders are static logic (inverters of 0.5 and 1 µm, NOR2 of 0.5 µm nmos and 2 µm pmos). Their output resistance and the rotator gates of the largest segment give the select time constant behind finding D3, which only matters for the transient reference run, since the signed-off weights come from static operating points.
 
 Driver bench
 ------------
 
-``benches/driver.sp`` drives the four LO drivers from ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges and en high, each phase into a capacitor of its gate and wire load. ``herds size vm`` sets its first ``.param`` line, includes the candidate driver, and reads the linearized waveforms of the five LO cycles. Over the third and fourth cycles it measures, for each phase, the peak, the time above VCM + Vth of the mixer switch (Vth from the table at the point's corner and temperature, with the source at VCM), the time the next phase is above that level too, and the lag of the pulse centre behind its ideal place, taken modulo the period. The vdd_lo current is averaged over the same two whole cycles.
+``benches/driver.sp`` drives the four LO drivers from ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges and en high. Each phase drives its real load: one sg13_lv_nmos of the mixer switch's size with m = 62, drain and source held at VCM and bulk at vss, and the phase's wire, 0.1 pF until the extraction gives it. A linear capacitor does not stand for that load, because the on-state gate capacitance is reached only near the pulse's peak, and the kit's capacitor corners act on MIM capacitors, not on a plain capacitor of a deck (findings D15 and D18). ``herds size vm`` sets the first ``.param`` line and the stop time, includes the driver, and runs the bench at the nine points of the specification, tt, ss and ff at -40, 27 and 85 °C, with each corner's passive models from the locked limits.
 
-The search runs every pair of taper (2.5, 3 and 3.5) and P to N ratio (6, 8 and 10) at three points, 27 runs in all.
+Over the third and fourth LO cycles it reads, with the twotone bench's own definitions (``herds.vm.phases``), the duty of the narrowest phase above half the supply, the longest time two adjacent phases stand above it together, the least peak of the four phases, and the vdd_lo current averaged over the same two whole cycles.
+
+The search over the candidates belongs to ``herds size vm --sweep``. A candidate must keep every phase's duty at 21% or more and every overlap at 2 ps or less at all nine points, a point of duty and 2 ps inside the rows, and draw at most 9 mA at ff -40 °C. The one that meets every mark with the least current is taken. Where none does, the one with the least shortfall is taken, the sum over the points of each mark's miss as a share of its limit, and its misses are listed as ``herds:accuracy:lo_driver``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Former and buffers
+     - Last stage (nmos, pmos)
+   * - nor2_2
+     - the NOR2 of the complemented clocks, two inverters
+     - 32 and 52 µm
+   * - nand2_1
+     - the NAND2 of the clocks, one inverter
+     - 32 and 52 µm
+   * - nand2_1_lean
+     - the same, with a smaller NAND2 and clock inverter
+     - 30 and 50 µm
+   * - nand2_3
+     - the NAND2 of the clocks, three inverters
+     - 32 and 52 µm
+   * - nand2_3_strong
+     - the same, with 4 µm more in the last pmos
+     - 32 and 56 µm
+
+``herds size vm --sweep --grid 3`` searched the five candidates on the switches of the design point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Least duty
+     - Greatest duty
+     - Greatest overlap
+     - Least peak
+     - vdd_lo at ff -40 °C
+     - Marks missed
+   * - nor2_2
+     - 25.27% (ff 85 °C)
+     - 25.80%
+     - 3.37 ps (ss 27 °C)
+     - 1.145 V (ss 85 °C)
+     - 10.30 mA
+     - the overlap of 2 ps at five points, and the current
+   * - nand2_1
+     - 22.05% (ff 85 °C)
+     - 24.41%
+     - 0.00 ps (tt -40 °C)
+     - 1.075 V (ss 85 °C)
+     - 10.26 mA
+     - the current
+   * - nand2_1_lean
+     - 21.08% (ss 85 °C)
+     - 23.36%
+     - 0.00 ps (tt -40 °C)
+     - 0.972 V (ss 85 °C)
+     - 9.23 mA
+     - the current
+   * - nand2_3
+     - 21.11% (ss 85 °C)
+     - 23.73%
+     - 0.00 ps (tt -40 °C)
+     - 1.038 V (ss 85 °C)
+     - 8.82 mA
+     - none
+   * - nand2_3_strong
+     - 21.55% (ss 85 °C)
+     - 24.15%
+     - 0.00 ps (tt -40 °C)
+     - 1.052 V (ss 85 °C)
+     - 8.94 mA
+     - none
+
+The width that reaches the gates is a quarter of the period plus the difference between the delays of the two edges' paths. In the NAND2 and three inverters every path holds three edges that a pmos drives and three that an nmos drives, so a corner that weakens the pmos against the nmos moves both paths alike. The stages were balanced in pairs, the pulse NAND against the second inverter: the NAND stretches the pulse by 6.5 to 10 ps and the second inverter narrows it by 6 to 13 ps over the nine points, both most at ss 85 °C. What the former cannot hold is the swing of the last stage at ss 85 °C with wire, where the 52 µm pmos brings the gates to 1.04 V within the pulse, and a pulse narrower by a few picoseconds peaks lower and narrows further. That point sets the lower edge of the window.
+
+``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` ran the chosen driver, nand2_3, at the nine points:
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Corner
-     - Mark
-   * - ss_cold
-     - ss, -40 °C, worst-case capacitance
-     - peak of at least 1.1 V, time above the level within 104.2 ps ± 10%
-   * - ss_hot
-     - ss, 85 °C, worst-case capacitance
-     - the same
-   * - ff_cold
-     - ff, -40 °C, best-case capacitance
-     - vdd_lo current of the four phases of at most 9 mA
-
-A candidate that meets every mark with the least current is taken. Where none does, the one with the least shortfall is taken, the sum of each mark's relative miss, and its misses are printed and listed as ``herds:accuracy:lo_driver``. A phase that never crosses the level has no width, and counts as a whole miss of its width.
-
-The run ``herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml`` at the chosen design point found no candidate that meets every mark, and took taper 3.5 and ratio 8:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Level (V)
      - Peak (V)
-     - Time above (ps)
+     - Duty (%)
+     - Above 0.6 V (ps)
      - Overlap (ps)
-     - Lag (ps)
-     - Current (mA)
-   * - ss_cold
-     - 0.669
-     - 0.939
-     - 126.4
-     - 22.2
-     - 279.2
-     - 7.86
-   * - ss_hot
-     - 0.625
-     - 0.894
-     - 139.6
-     - 35.4
-     - 293.7
-     - 7.61
-   * - ff_cold
-     - 0.572
-     - 1.143
-     - 160.7
-     - 56.5
-     - 217.6
-     - 9.43
+     - vdd_lo (mA)
+   * - tt -40 °C
+     - 1.204
+     - 23.73
+     - 98.9
+     - 0.00
+     - 8.32
+   * - tt 27 °C
+     - 1.186
+     - 23.63
+     - 98.4
+     - 0.00
+     - 8.22
+   * - tt 85 °C
+     - 1.162
+     - 23.06
+     - 96.1
+     - 0.00
+     - 8.12
+   * - ss -40 °C
+     - 1.136
+     - 23.12
+     - 96.3
+     - 0.00
+     - 7.64
+   * - ss 27 °C
+     - 1.097
+     - 22.58
+     - 94.1
+     - 0.00
+     - 7.43
+   * - ss 85 °C
+     - 1.038
+     - 21.11
+     - 88.0
+     - 0.00
+     - 7.17
+   * - ff -40 °C
+     - 1.229
+     - 23.59
+     - 98.3
+     - 0.00
+     - 8.82
+   * - ff 27 °C
+     - 1.218
+     - 23.45
+     - 97.7
+     - 0.00
+     - 8.76
+   * - ff 85 °C
+     - 1.204
+     - 23.05
+     - 96.0
+     - 0.00
+     - 8.72
 
-Both ss points miss the 1.1 V peak and are 21% and 34% wide, and the current at ff -40 °C is 5% above its mark. The peaks still pass the switch level by 0.27 V, so the VM mixes at every point. The four phases lag alike within 0.2 ps. The candidates with ratio 10 reach 1.03 to 1.07 V at ss 85 °C, but they draw 10.9 to 11.9 mA at ff -40 °C and stay above the level for 177 to 190 ps, and those with ratio 6 peak below 0.79 V. ``build/vm/sizing.json`` keeps the misses of every candidate. One bench run took 1.3 to 1.9 s of CPU, and the 27 runs of the search about 45 s. The chosen driver drew 8.64 mA at tt 27 °C with typical capacitance, the prediction that the twotone bench is held to.
+The four phases of a point agree within 0.04 ps. ``herds size vm`` took 94 s of CPU in all, most of it in the nine runs.
 
 Predictions
 -----------
@@ -154,9 +245,9 @@ Predictions
    * - gate load of one LO phase
      - 366.7 fF (62 gates of 4.302 fF and 0.1 pF of wire)
    * - LO-driver widths (nmos, pmos)
-     - NAND 1.54 and 1.54 µm, inverters 3.69 and 7.38 µm and 12.91 and 25.82 µm, NOR 7.79 and 62.32 µm
+     - gate NAND2 2.6 and 3.9 µm, clock inverter 2.55 and 6.12 µm, pulse NAND2 5.56 and 5.28 µm, inverters 4.48 and 8.96 µm, 9.33 and 24.27 µm, 32 and 52 µm
    * - LO current at 2.4 GHz
-     - 9.43 mA from the driver bench at ff -40 °C, against 7.36 mA of C V f of the switched gates (0.639 pF a phase)
+     - 8.82 mA from the driver bench at ff -40 °C, against 4.22 mA of C V f of the four phases' gates and wire
    * - decoder output resistance at ss 85 °C
      - 2.43 kΩ
    * - rotator gates on the 16-slice segment's select

@@ -6,11 +6,13 @@ The design point of the VM is its common mode VCM and the share of the slice res
 Sweep
 -----
 
-At each point the sweep sizes the VM with its driver search and runs the twotone bench four times: at ss -40 °C with worst-case capacitance, at tt 27 °C, at ff -40 °C with best-case capacitance, and on a copy with a quarter of the mixer-switch width and the drivers as they were, at ss -40 °C. The quarter-width copy takes its tones 10 dB lower, at -20 dBm, so that its input stays 15 dB below its IIP3. ``--grid N`` sets N values on each axis, VCM from 0.15 to 0.25 V and the switch share from 0.3 to 0.5, with N from 1 to 5. A point takes 27 driver runs, one more at tt 27 °C and four twotone runs.
+The sweep first searches the LO driver. Every candidate of the driver search (``doc/vm_schematic.rst``) runs through the driver bench at the nine points of the specification, on the switches of the design point that ``specs/vm.toml`` holds when the sweep starts, and the candidate that meets every mark with the least current is taken. Its widths are then scaled with the gate width of a phase at every point of the grid.
+
+At each point the sweep sizes the VM with that driver, runs it through the driver bench at the nine points, and runs the twotone bench four times: at ss -40 °C with worst-case capacitance, at tt 27 °C, at ff -40 °C with best-case capacitance, and on a copy with a quarter of the mixer-switch width and the driver as it was, at ss -40 °C. The quarter-width copy takes its tones 10 dB lower, at -20 dBm, so that its input stays 15 dB below its IIP3. ``--grid N`` sets N values on each axis, VCM from 0.15 to 0.25 V and the switch share from 0.3 to 0.5, with N from 1 to 5. A point takes nine driver runs and four twotone runs, and the search 45 driver runs.
 
 The choice follows the specification's rows in order:
 
-1. every binding row met with margin, IIP3 at least +11 dBm at ss -40 °C and tt 27 °C and LO current at most 9 mA at ff -40 °C,
+1. every binding row met on the three full-width twotone runs, with margin where the sweep asks it: IIP3 at least +11 dBm at ss -40 °C and tt 27 °C, LO current at most 9 mA at ff -40 °C, the narrowest phase at least 20% above half the supply and no overlap over 4 ps,
 2. the least shortfall of the worse IIP3 against the +20 dBm stretch row,
 3. the quarter-width copy below +10 dBm, so that the fault switch_w_quarter is caught,
 4. the least LO current at ff -40 °C.
@@ -20,7 +22,7 @@ The stretch row comes before the fault, because a design is never made weaker so
 Run
 ---
 
-``herds size vm --sweep --grid 3`` on 2026-12-19, with the tables of ``make build`` and six cores, took 21.1 core-minutes for 288 ngspice runs:
+``herds size vm --sweep --grid 3``, with the tables of ``make build``, took 66.2 core-minutes (18 min 36 s on eight shared cores) for 162 ngspice runs. The driver search took nand2_3, the one candidate of the least current that meets every mark (``doc/vm_schematic.rst``). The grid read:
 
 .. list-table::
    :header-rows: 1
@@ -32,81 +34,105 @@ Run
      - IIP3 ss -40 °C (dBm)
      - IIP3 tt (dBm)
      - LO ff -40 °C (mA)
+     - Least duty (%)
+     - Most overlap (ps)
      - Quarter width (dBm)
    * - 0.15
      - 0.3
      - 2.18
      - 3.65
-     - 20.25
-     - 23.64
-     - 8.21
-     - 11.33
+     - 15.97
+     - 17.93
+     - 7.71
+     - 23.93
+     - 0.00
+     - 9.06
    * - 0.15
      - 0.4
      - 1.68
      - 3.05
-     - 17.51
-     - 20.73
-     - 6.78
-     - 8.89
+     - 14.51
+     - 16.39
+     - 6.07
+     - 24.60
+     - 5.25
+     - 7.48
    * - 0.15
      - 0.5
      - 1.38
-     - 2.44
-     - 15.65
-     - 18.49
-     - 6.16
-     - 7.27
+     - 3.01
+     - 13.11
+     - 14.78
+     - 4.99
+     - 24.58
+     - 4.48
+     - 6.41
    * - 0.2
      - 0.3
      - 2.43
      - 3.65
-     - 17.73
-     - 21.89
-     - 8.85
-     - 10.36
+     - 15.47
+     - 17.66
+     - 8.49
+     - 23.77
+     - 0.00
+     - 8.45
    * - 0.2
      - 0.4
      - 1.87
      - 3.05
-     - 15.57
-     - 19.24
-     - 7.58
-     - 8.00
+     - 14.10
+     - 16.04
+     - 6.68
+     - 24.79
+     - 7.54
+     - 7.02
    * - 0.2
      - 0.5
      - 1.54
-     - 2.44
-     - 13.65
-     - 17.06
-     - 6.61
-     - 6.53
+     - 3.01
+     - 12.75
+     - 14.44
+     - 5.52
+     - 24.63
+     - 5.18
+     - 5.84
    * - 0.25
      - 0.3
      - 2.75
      - 3.65
-     - 15.76
-     - 20.28
-     - 10.05
-     - 9.32
+     - 15.16
+     - 17.58
+     - 9.52
+     - 24.31
+     - 2.21
+     - 7.97
    * - 0.25
      - 0.4
      - 2.12
      - 3.05
-     - 13.69
-     - 17.63
-     - 8.74
-     - 7.13
+     - 13.40
+     - 15.53
+     - 7.40
+     - 23.88
+     - 0.00
+     - 6.36
    * - 0.25
      - 0.5
      - 1.74
-     - 2.44
-     - 11.97
-     - 15.56
-     - 7.57
-     - 5.76
+     - 3.01
+     - 12.20
+     - 14.08
+     - 6.19
+     - 24.73
+     - 6.46
+     - 5.26
 
-The point VCM 0.15 V with a switch share of 0.3 was chosen. It is the only one that meets the +20 dBm stretch row at both points, with 20.25 dBm at ss -40 °C and 23.64 dBm at tt, and it draws 8.21 mA at ff -40 °C. Its quarter-width copy reads +11.33 dBm, so the fault switch_w_quarter is not caught by this design. The point with a share of 0.4 would catch it at +8.89 dBm, but only by giving up 2.7 dB of IIP3, and the fault's row in ``signoff/pending`` says so. The point VCM 0.25 V with a share of 0.3 draws 10.05 mA and misses the binding LO-current row. The first-cut point, VCM 0.2 V with a share of 0.4, read the same figures in the sweep as in signoff's twotone runs.
+The point VCM 0.15 V with a switch share of 0.3 was chosen again, with the IIP3 closest to the stretch row, +15.97 dBm at ss -40 °C and +17.93 dBm at tt, and 7.71 mA at ff -40 °C. No point meets the +20 dBm stretch row. The quarter-width copy now reads +9.06 dBm, below the binding +10 dBm row as well, so switch_w_quarter is caught at this point without weakening the design.
+
+The 25% pulses cost IIP3. With the NOR former, whose pulses stood above 0.6 V for 42% of the period, the same point read +20.25 dBm at ss -40 °C and +23.64 dBm at tt, 4.3 and 5.7 dB more than now, and the conversion gain at tt moved from -7.2 to -7.6 dB. The likely cause is that the former's phases overlapped by about 70 ps, so that a switch turned on and off while its neighbour carried the slice's current, whereas with pulses that do not overlap every switch carries the current through its own edges, where its overdrive is small.
+
+At the points with a switch share of 0.4 and 0.5 the scaled driver overlaps its phases by up to 7.5 ps. The candidates are drawn for the 0.1 pF of wire that the driver bench adds, and a driver scaled with the gate width alone drives the lighter schematic load of these points too hard. The search runs at the incumbent point only, so these points would need their own search before they could be chosen.
 
 In-band reference
 -----------------

@@ -32,6 +32,18 @@ class Rppd:
                              f"its contacts alone are {contacts:g} Ohm")
         return (resistance_ohm - contacts) * (w_um + self.width_offset_um) / self.sheet_ohm[corner]
 
+    def width_um(self, l_um, resistance_ohm, corner="typ", low=0.5, high=200.0, steps=60):
+        """The width whose resistance at length l_um is resistance_ohm, by a fixed count of halvings."""
+        if not self.resistance(high, l_um, corner) < resistance_ohm < self.resistance(low, l_um, corner):
+            raise HerdsError(f"no rppd of l {l_um:g} um and w from {low:g} to {high:g} um gives {resistance_ohm:g} Ohm")
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if self.resistance(middle, l_um, corner) > resistance_ohm:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
 
 def _number(text, pattern, what, source):
     match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)

@@ -19,6 +19,7 @@ class VmSpec:
     r_total_ohm: float
     switch_share: float
     rotator_share: float
+    lo_driver: str
 
     @property
     def segments(self):
@@ -104,6 +105,7 @@ def load_vm_spec(path="specs/vm.toml", slices=None, lo_hz=None):
         r_total_ohm=_take(data, "r_total_ohm", path, float),
         switch_share=_take(data, "switch_share", path, float),
         rotator_share=_take(data, "rotator_share", path, float),
+        lo_driver=_take(data, "lo_driver", path, str),
     )
     if slices is not None:
         check_slices(slices, path, "--slices")

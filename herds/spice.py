@@ -21,6 +21,8 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@#()-]*)\s*=\s*([-+]?(?:\d+\.?\d*|
 _TROUBLE = re.compile(r"(^|\W)(error|failed|fatal|abort(ed)?|singular matrix|timestep too small"
                       r"|could not find|unknown (device|model|subckt|parameter))(\W|$)", re.IGNORECASE)
 _HARMLESS = ("Note:", "warning: the .probe")
+_SINGULAR = re.compile(r"^Warning: singular matrix:")
+_RECOVERED = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
 
 
 class SpiceError(HerdsError):
@@ -78,10 +80,20 @@ def prepare_folder(folder):
     return folder
 
 
+def recovered(lines, index):
+    """A singular matrix in an operating point that gmin stepping then solved, as the notes on the next
+    lines report it; the analysis goes on from that solution."""
+    if not _SINGULAR.match(lines[index].strip()):
+        return False
+    following = [line.strip() for line in lines[index + 1:index + 5] if line.strip()]
+    return following[:2] == _RECOVERED
+
+
 def trouble_lines(text):
+    lines = text.splitlines()
     found = []
-    for line in text.splitlines():
-        if _TROUBLE.search(line) and not any(word in line for word in _HARMLESS):
+    for index, line in enumerate(lines):
+        if _TROUBLE.search(line) and not any(word in line for word in _HARMLESS) and not recovered(lines, index):
             found.append(line.strip())
     return found
 

@@ -67,7 +67,8 @@ def test_run_folder_is_emptied_first(tmp_path):
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: x2 b 0 no_such_cell", "measure tdelay failed!",
                                   "Error: no such vector gatex",
-                                  "doAnalyses: TRAN:  Timestep too small", "Fatal error in model"])
+                                  "doAnalyses: TRAN:  Timestep too small", "Fatal error in model",
+                                  "Warning: singular matrix:  check node ph_0"])
 def test_trouble_lines_are_found(line):
     assert spice.trouble_lines(f"ok\n{line}\nok") == [line]
 
@@ -76,6 +77,20 @@ def test_trouble_lines_are_found(line):
                                   "abstol = 1e-15"])
 def test_harmless_lines_pass(line):
     assert spice.trouble_lines(line) == []
+
+
+SINGULAR = "Warning: singular matrix:  check nodes xlo2.pulse and vvdd_lo#branch"
+
+
+def test_a_singular_matrix_that_gmin_stepping_solved_passes():
+    log = f"{SINGULAR}\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nok"
+    assert spice.trouble_lines(log) == []
+
+
+@pytest.mark.parametrize("after", ["", "\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed",
+                                   "\nok\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"])
+def test_a_singular_matrix_left_unsolved_is_trouble(after):
+    assert SINGULAR in spice.trouble_lines(f"{SINGULAR}{after}")
 
 
 def test_parse_figures_reads_measure_and_print_lines():

@@ -6,8 +6,8 @@ from herds.vm import driver, sweep
 from herds.vm.sweep import Point
 
 
-def point(vcm=0.2, share=0.4, iip3=(15.0, 19.0), current=7e-3, quarter=8.0):
-    return Point(vcm, share, iip3[0], iip3[1], current, quarter)
+def point(vcm=0.2, share=0.4, iip3=(15.0, 19.0), current=7e-3, quarter=8.0, duty=23.0, overlap=0.0):
+    return Point(vcm, share, iip3[0], iip3[1], current, quarter, duty, overlap)
 
 
 def chosen(points, reverse):
@@ -60,6 +60,16 @@ def test_current_just_either_side_of_its_margin(current, binding):
     assert point(current=current).binding is binding
 
 
+@pytest.mark.parametrize("duty, binding", [(19.99, False), (20.01, True)])
+def test_duty_just_either_side_of_its_row(duty, binding):
+    assert point(duty=duty).binding is binding
+
+
+@pytest.mark.parametrize("overlap, binding", [(4.01, False), (3.99, True)])
+def test_overlap_just_either_side_of_its_row(overlap, binding):
+    assert point(overlap=overlap).binding is binding
+
+
 @pytest.mark.parametrize("quarter, caught", [(9.99, True), (10.01, False)])
 def test_quarter_width_iip3_just_either_side_of_the_row(quarter, caught):
     assert point(quarter=quarter).caught is caught
@@ -73,8 +83,7 @@ def test_stretch_shortfall_just_either_side_of_20_dbm(worst, shortfall):
 @pytest.mark.parametrize("count", [1, 3, 5])
 def test_the_grid_option_bounds_the_runs(count):
     assert len(sweep.grid(count)) == count * count
-    per_point = len(driver.TAPERS) * len(driver.RATIOS) * len(driver.POINTS) + 1 + len(sweep.RUNS)
-    assert sweep.runs_per_point() == per_point
+    assert sweep.runs_per_point() == len(driver.points_from_limits()) + len(sweep.RUNS) == 13
 
 
 @pytest.mark.parametrize("count", [0, 6, 2.5, True])
@@ -101,7 +110,8 @@ def test_a_failing_point_fails_the_sweep_with_its_name(in_root):
 @pytest.mark.parametrize("missing", ["run", "figure"])
 def test_a_missing_run_or_figure_is_never_read_as_zero(in_root, missing):
     spec = load_vm_spec("specs/vm.toml")
-    results = {name: {"iip3_dbm": 15.0, "lo_current_ma": 7.0, "gain_db": -7.0} for name in sweep.RUNS}
+    results = {name: {"iip3_dbm": 15.0, "lo_current_ma": 7.0, "gain_db": -7.0, "lo_duty_pct": 23.0,
+                      "lo_overlap_ps": 0.0} for name in sweep.RUNS}
     if missing == "run":
         del results["quarter"]
     else:
@@ -113,10 +123,13 @@ def test_a_missing_run_or_figure_is_never_read_as_zero(in_root, missing):
 def test_the_chosen_point_is_written_into_the_spec(in_root, tmp_path):
     copy = tmp_path / "vm.toml"
     copy.write_text((in_root / "specs" / "vm.toml").read_text())
-    sweep.rewrite_spec(copy, 0.15, 0.35, {"vcm_v": "lower for overdrive", "switch_share": "wider switch"})
+    values = {"vcm_v": 0.15, "switch_share": 0.35, "lo_driver": "nor2_2"}
+    sweep.rewrite_spec(copy, values, {"vcm_v": "lower for overdrive", "switch_share": "wider switch",
+                                      "lo_driver": "least current"})
     spec = load_vm_spec(copy)
-    assert (spec.vcm_v, spec.switch_share) == (0.15, 0.35)
+    assert (spec.vcm_v, spec.switch_share, spec.lo_driver) == (0.15, 0.35, "nor2_2")
     assert "# lower for overdrive\nvcm_v = 0.15" in copy.read_text()
+    assert '# least current\nlo_driver = "nor2_2"' in copy.read_text()
     copy.write_text("kit = \"ihp-sg13g2\"\n")
     with pytest.raises(HerdsError, match="vcm_v once"):
-        sweep.rewrite_spec(copy, 0.15, 0.35, {"vcm_v": "x", "switch_share": "y"})
+        sweep.rewrite_spec(copy, {"vcm_v": 0.15}, {"vcm_v": "x"})

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,18 +21,18 @@ def design_vcm():
     return json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
 
 
-def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False):
+def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False):
     text = twotone.deck(5, 2.4e9, design_vcm(), power_dbm)
     if swap:
         # lo_90 and lo_270 exchanged, so that lo_90 leads lo_0
         text = text.replace("vlo_90 lo_90 ", "vlo_90 lo_swap ").replace("vlo_270 lo_270 ", "vlo_270 lo_90 ")
         text = text.replace("vlo_90 lo_swap ", "vlo_90 lo_270 ")
     spice.run(as_signoff_runs(text, netlist, CORNERS["tt"]), folder, expect=["lo_hz", "tone_dbm"])
-    return twotone.read(folder)
+    return twotone.read(folder, probes=probes)
 
 
 def amplitudes_of(record):
-    settings, time, currents = record
+    settings, time, currents, *_ = record
     return twotone.spectrum(time, currents, settings["lo_hz"])
 
 
@@ -72,7 +73,7 @@ def two_levels(tmp_path_factory):
     folder = tmp_path_factory.mktemp("levels")
     netlist = ROOT / "cells" / "vm.spice"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        full, less = pool.map(lambda job: run(netlist, folder / job[0], job[1]),
+        full, less = pool.map(lambda job: run(netlist, folder / job[0], job[1], probes=True),
                               [("full", twotone.TONE_DBM), ("less", twotone.TONE_DBM - 6)])
     return full, less
 
@@ -99,11 +100,25 @@ def test_pending_lists_the_lo_current_miss_of_the_driver_bench(two_levels):
     _, current = amplitudes_of(two_levels[0])
     predicted = sizing["predictions"]["lo_current_tt_a"]["value"]
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
-    listed = [line for line in lines if line.startswith("herds:accuracy:lo_current")]
+    listed = [line for line in lines if line.startswith("herds:accuracy:lo_current ")]
     if abs(predicted / current - 1) <= 0.25:
         assert listed == []
     else:
-        assert len(listed) == 1 and f"{predicted * 1e3:.2f} mA" in listed[0]
+        assert len(listed) == 1 and f"{predicted * 1e3:.2f} mA" in listed[0] and f"{current * 1e3:.2f} mA" in listed[0]
+
+
+def test_pending_lists_the_lo_duty_miss_of_the_driver_bench(two_levels):
+    sizing = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())
+    settings, time, _, probed = two_levels[0]
+    duty, overlap = twotone.pulse_figures(time, probed, settings["lo_hz"])
+    predicted = sizing["predictions"]["lo_duty_tt_pct"]["value"]
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    listed = [line for line in lines if line.startswith("herds:accuracy:lo_duty ")]
+    if abs(predicted - duty) <= 1.5:
+        assert listed == []
+    else:
+        assert len(listed) == 1 and f"{predicted:.2f}%" in listed[0] and f"{duty:.2f}%" in listed[0]
+    assert overlap <= 4.0
 
 
 # the post script on spectra written here
@@ -160,3 +175,13 @@ def test_a_short_or_broken_record_is_refused():
         twotone.spectrum(time, currents, 2.4e9)
     with pytest.raises(HerdsError, match="currents"):
         twotone.spectrum(time, currents[:, :3], 2.4e9)
+
+
+@pytest.mark.parametrize("phase", range(4))
+@pytest.mark.parametrize("stop", [4 * PERIOD, 19 * PERIOD, 19 * PERIOD + PERIOD / 2])
+def test_no_lo_corner_lies_at_or_past_the_stop(phase, stop):
+    # the stop falls exactly on an edge of one phase or another; a corner there stopped ngspice
+    times = [float(time) for time in re.findall(r"(\S+) \{", twotone.lo_corners(phase, PERIOD, stop))]
+    assert times == sorted(set(times))
+    assert max(times) < stop * (1 - 1e-12)
+    assert max(times) > stop - PERIOD / 2 - twotone.EDGE_S

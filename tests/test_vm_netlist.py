@@ -73,5 +73,6 @@ def test_device_count_of_the_whole_vm(record):
         return sum(count(instance.model) if instance.model in subcircuits else 1
                    for instance in subcircuits[name].instances)
 
-    # 31 units of 10 + 16, five decoders of 20 and four drivers of 12 devices
-    assert count("vm") == 31 * 26 + 5 * 20 + 4 * 12
+    # 31 units of 10 + 16, five decoders of 20 and four drivers of 16 devices (gate, clock, pulse gate, three
+    # inverters)
+    assert count("vm") == 31 * 26 + 5 * 20 + 4 * 16

@@ -9,6 +9,7 @@ import pytest
 from herds import gmid, resistor, spice
 from herds.cli import main
 from herds.errors import HerdsError
+from herds.spec import load_vm_spec
 from herds.vm import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +39,7 @@ def test_prediction_and_driver_tables_are_printed(sized):
     lines = text.splitlines()
     for name in ("slice_ohm_tt", "lo_gate_load_f", "lo_current_a", "decoder_output_ohm", "select_time_constant_s"):
         assert any(line.startswith(name) for line in lines), name
-    for point in ("ss_cold", "ss_hot", "ff_cold"):
+    for point in ("tt_27", "ss_85", "ff_-40"):
         assert any(line.startswith(point) for line in lines), point
     assert (out / "vm.spice").is_file() and (out / "vm_slice.spice").is_file()
 
@@ -72,18 +73,37 @@ def test_resistor_takes_the_rest_of_the_slice(record):
     assert predictions["rm_ohm"]["value"] == pytest.approx(rest, abs=1.5)
 
 
-def test_switched_capacitance_current_lies_above_the_loads_alone(record):
-    # C V f of the four phase loads alone, 4 x 327.8 fF x 1.2 V x 2.4 GHz = 3.78 mA, is a lower bound
+def test_switched_capacitance_current_is_four_phase_loads(record):
+    # 4 x 366.7 fF x 1.2 V x 2.4 GHz = 4.22 mA at the design point
     predictions = record["predictions"]
     load = predictions["lo_gate_load_f"]["value"]
-    assert predictions["lo_current_cvf_a"]["value"] > 4 * load * 1.2 * 2.4e9
-    assert predictions["lo_current_cvf_a"]["value"] < 3 * 4 * load * 1.2 * 2.4e9
+    assert predictions["lo_current_cvf_a"]["value"] == pytest.approx(4 * load * 1.2 * 2.4e9, rel=1e-9)
+    assert 62 * 2.18 * 1.5e-15 + 0.1e-12 < load < 62 * 2.18 * 2.5e-15 + 0.1e-12
 
 
-def test_lo_current_prediction_is_the_bench_at_ff_cold(record):
+def test_lo_predictions_are_the_bench_at_their_points(record):
     bench = record["lo_driver_bench"]
-    assert record["predictions"]["lo_current_a"]["value"] == bench["points"]["ff_cold"]["current_a"]
-    assert bench["runs"] == len(bench["candidates"]) * 3 == 27
+    predictions = record["predictions"]
+    assert predictions["lo_current_a"]["value"] == bench["points"]["ff_-40"]["current_a"]
+    assert predictions["lo_current_tt_a"]["value"] == bench["points"]["tt_27"]["current_a"]
+    assert predictions["lo_duty_tt_pct"]["value"] == bench["points"]["tt_27"]["duty_pct"]
+    assert bench["runs"] == 9 and bench["driver"] == record["design"]["lo_driver"]
+
+
+@pytest.mark.parametrize("slices", [3, 63])
+def test_every_slice_count_sizes_at_the_design_point(slices):
+    # a 3-slice VM of 50 Ohm needs switches of about 22 um, folded into fingers the kit can draw
+    spec = load_vm_spec(ROOT / "specs" / "vm.toml", slices=slices)
+    tables = sizing.load_tables(TABLES)
+    devices, predictions = sizing.size_vm(spec, tables, resistor.rppd(spec.kit))
+    for name, share in (("mixer_switch", spec.switch_share), ("rotator_switch", spec.rotator_share)):
+        switch = devices[name]
+        finger = switch["w_um"] / switch["ng"]
+        assert 1.0 <= finger <= 10.0, (name, finger)
+        ron = tables["ss"].ron_w("nmos", finger, 0.13, 1.2, spec.vcm_v, 85.0) / switch["w_um"]
+        assert ron == pytest.approx(share * spec.slice_ohm, rel=0.01), name
+    if slices == 3:
+        assert devices["mixer_switch"]["ng"] > 1 and devices["rotator_switch"]["ng"] > 2
 
 
 # refused inputs
@@ -95,7 +115,7 @@ def test_lo_current_prediction_is_the_bench_at_ff_cold(record):
     ("spec_share_negative.toml", "rotator_share"),
     ("spec_thirty_slices.toml", "not 2^k - 1"),
     ("spec_nokit.toml", "nokit"),
-    ("spec_wide_switch.toml", "outside"),
+    ("spec_narrow_switch.toml", "outside"),
 ])
 def test_bad_design_point_writes_no_sizing(cases, tmp_path, capsys, name, words):
     (tmp_path / "sizing.json").write_text("{}")
@@ -151,12 +171,34 @@ def test_width_meets_a_flat_table_exactly():
     assert ron == pytest.approx(500.0)
 
 
-def test_target_outside_the_table_is_refused():
+def test_a_switch_narrower_than_the_table_is_refused():
     with pytest.raises(HerdsError, match="outside the switch table"):
-        sizing.size_width({"ss": switch_tables(1000.0, 1000.0)}, "nmos", 10.0, 1.2, 0.2)
+        sizing.size_width({"ss": switch_tables(1000.0, 1000.0)}, "nmos", 2000.0, 1.2, 0.2)
+
+
+@pytest.mark.parametrize("target, width, fingers", [(100.0, 10.0, 1), (99.0, 10.1, 2), (10.0, 100.0, 10)])
+def test_a_wide_switch_is_folded_into_fingers_the_table_and_the_kit_hold(target, width, fingers):
+    # a finger holds at most 10 um, the kit's PCell's limit, which is below the table's 16 um here
+    found, count, ron, _, _ = sizing.size_width({"ss": switch_tables(1000.0, 1000.0)}, "nmos", target, 1.2, 0.2)
+    assert (found, count) == (pytest.approx(width), fingers)
+    assert ron == pytest.approx(1000.0 / width)
+
+
+def test_the_least_finger_count_is_kept():
+    _, count, _, _, _ = sizing.size_width({"ss": switch_tables(1000.0, 1000.0)}, "nmos", 500.0, 1.2, 0.2, fingers=2)
+    assert count == 2
 
 
 # resistor model
+
+def test_rppd_width_for_a_length_inverts_the_model():
+    model = resistor.rppd()
+    width = model.width_um(3.0, 97.5)
+    assert model.resistance(width, 3.0) == pytest.approx(97.5, rel=1e-9)
+    assert model.length_um(width, 97.5) == pytest.approx(3.0, rel=1e-9)
+    with pytest.raises(HerdsError, match="no rppd of l 3 um"):
+        model.width_um(3.0, 1.0)
+
 
 def test_rppd_model_against_the_kit_value():
     # rsh 260 Ohm/sq over w + 6 nm + 6 nm, and two contacts of 35 Ohm um / w: 260 x 2.8 / 1.012 + 70 Ohm

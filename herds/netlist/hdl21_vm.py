@@ -110,19 +110,33 @@ def vm_decoder(devices):
 
 def vm_lo_driver(devices):
     sizes = devices["lo_driver"]
-    cell = module("vm_lo_driver", ("lo", "en", "nlo_prev", "nlo", "ph", "vdd_lo", "vss"),
-                  ("lo_b", "lo_buffered", "gate_mid", "pulse_mid"))
-    nand2(cell, "gate", "lo", "en", "lo_b", "vdd_lo", sizes["nand"])
-    inverter(cell, "buffer", "lo_b", "lo_buffered", "vdd_lo", sizes["inverter_1"])
-    inverter(cell, "line", "lo_buffered", "nlo", "vdd_lo", sizes["inverter_2"])
-    nor2(cell, "pulse", "nlo_prev", "nlo", "ph", "vdd_lo", sizes["nor"])
+    clocks = [f"clock_{index}" for index in range(len(sizes["clock"]) - 1)]
+    stages = [f"stage_{index}" for index in range(len(sizes["buffers"]) - 1)]
+    pulse = ["pulse"] if sizes["buffers"] else []
+    cell = module("vm_lo_driver", ("lo", "en", "clock_prev", "clock", "ph", "vdd_lo", "vss"),
+                  ("lo_b", "gate_mid", "pulse_mid", *clocks, *pulse, *stages))
+    nand2(cell, "gate", "lo", "en", "lo_b", "vdd_lo", sizes["gate"])
+    node = "lo_b"
+    for index, stage in enumerate(sizes["clock"]):
+        output = "clock" if index == len(sizes["clock"]) - 1 else f"clock_{index}"
+        inverter(cell, f"clock{index}", node, output, "vdd_lo", stage)
+        node = output
+    node = "pulse" if sizes["buffers"] else "ph"
+    if sizes["former"] == "nand2":
+        nand2(cell, "pulse", "clock", "clock_prev", node, "vdd_lo", sizes["pulse"])
+    else:
+        nor2(cell, "pulse", "clock_prev", "clock", node, "vdd_lo", sizes["pulse"])
+    for index, stage in enumerate(sizes["buffers"]):
+        output = "ph" if index == len(sizes["buffers"]) - 1 else f"stage_{index}"
+        inverter(cell, f"stage{index}", node, output, "vdd_lo", stage)
+        node = output
     return cell
 
 
 def vm(segments, unit, decoder, driver):
     codes = [f"code_i{bit}" for bit in range(segments)] + [f"code_q{bit}" for bit in range(segments)]
     selects = [f"sel{bit}_{select}" for bit in range(segments) for select in range(PHASES)]
-    internal = [f"nlo_{phase}" for phase in range(PHASES)] + [f"ph_{phase}" for phase in range(PHASES)] + selects
+    internal = [f"clock_{phase}" for phase in range(PHASES)] + [f"ph_{phase}" for phase in range(PHASES)] + selects
     cell = module("vm", ("rf_p", "rf_n", *LO_INPUTS, "en", *codes, *VIRTUAL_GROUNDS, "vdd_lo", "vdd", "vss"), internal)
 
     def net(name):
@@ -130,8 +144,8 @@ def vm(segments, unit, decoder, driver):
 
     for phase in range(PHASES):
         previous = (phase - 1) % PHASES
-        cell.add(driver(lo=net(LO_INPUTS[phase]), en=cell.en, nlo_prev=net(f"nlo_{previous}"),
-                        nlo=net(f"nlo_{phase}"), ph=net(f"ph_{phase}"), vdd_lo=cell.vdd_lo, vss=cell.vss),
+        cell.add(driver(lo=net(LO_INPUTS[phase]), en=cell.en, clock_prev=net(f"clock_{previous}"),
+                        clock=net(f"clock_{phase}"), ph=net(f"ph_{phase}"), vdd_lo=cell.vdd_lo, vss=cell.vss),
                  name=f"xlo{phase}")
     digits = len(str(2 ** (segments - 1) - 1))
     for bit in range(segments):

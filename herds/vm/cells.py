@@ -13,7 +13,7 @@ ROTATOR_PORTS = ("bb_0", "bb_1", "bb_2", "bb_3", "sel_0", "sel_1", "sel_2", "sel
 UNIT_PORTS = ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", "sel_0", "sel_1", "sel_2", "sel_3",
               "vg_0", "vg_1", "vg_2", "vg_3", "vss")
 DECODER_PORTS = ("i", "q", "sel_0", "sel_1", "sel_2", "sel_3", "vdd", "vss")
-DRIVER_PORTS = ("lo", "en", "nlo_prev", "nlo", "ph", "vdd_lo", "vss")
+DRIVER_PORTS = ("lo", "en", "clock_prev", "clock", "ph", "vdd_lo", "vss")
 
 
 def vm_ports(segments):
@@ -96,16 +96,32 @@ def decoder_cell(devices):
 
 
 def lo_driver_cell(devices):
-    """One phase: its 50% clock through a NAND with en and two inverters, and the 25% pulse as the
-    NOR of its own inverted clock and the previous phase's."""
+    """One phase: its clock gated by en and buffered, the pulse formed by a small gate of this clock and
+    the previous phase's, and a short chain of inverters into the mixer gates.
+
+    A nand2 former takes the true clocks and an odd count of inverters follows it. A nor2 former takes
+    the complements, which the clock chain's second inverter gives, and an even count follows it.
+    """
     sizes = devices["lo_driver"]
     cell = Subcircuit("vm_lo_driver", DRIVER_PORTS)
-    nand2(cell, "gate", "lo", "en", "lo_b", "vdd_lo", sizes["nand"])
-    inverter(cell, "buffer", "lo_b", "lo_buffered", "vdd_lo", sizes["inverter_1"])
-    inverter(cell, "line", "lo_buffered", "nlo", "vdd_lo", sizes["inverter_2"])
-    # the previous phase's clock is already high when the pulse starts, so its pmos sits at the
-    # supply and has charged the stack's middle; the pmos of this phase's own clock switches at the output
-    nor2(cell, "pulse", "nlo_prev", "nlo", "ph", "vdd_lo", sizes["nor"])
+    nand2(cell, "gate", "lo", "en", "lo_b", "vdd_lo", sizes["gate"])
+    node = "lo_b"
+    for index, stage in enumerate(sizes["clock"]):
+        output = "clock" if index == len(sizes["clock"]) - 1 else f"clock_{index}"
+        inverter(cell, f"clock{index}", node, output, "vdd_lo", stage)
+        node = output
+
+    # the later clock drives the device next to the output, so the earlier one has already settled the
+    # stack's middle node when the pulse starts
+    node = "ph" if not sizes["buffers"] else "pulse"
+    if sizes["former"] == "nand2":
+        nand2(cell, "pulse", "clock", "clock_prev", node, "vdd_lo", sizes["pulse"])
+    else:
+        nor2(cell, "pulse", "clock_prev", "clock", node, "vdd_lo", sizes["pulse"])
+    for index, stage in enumerate(sizes["buffers"]):
+        output = "ph" if index == len(sizes["buffers"]) - 1 else f"stage_{index}"
+        inverter(cell, f"stage{index}", node, output, "vdd_lo", stage)
+        node = output
     return cell
 
 
@@ -115,7 +131,7 @@ def vm_cell(segments):
     # phase k is on while lo_k and lo_(k-1) are both high
     for phase in range(PHASES):
         previous = (phase - 1) % PHASES
-        cell.instances.append(Instance(f"xlo{phase}", (LO_INPUTS[phase], "en", f"nlo_{previous}", f"nlo_{phase}",
+        cell.instances.append(Instance(f"xlo{phase}", (LO_INPUTS[phase], "en", f"clock_{previous}", f"clock_{phase}",
                                                        f"ph_{phase}", "vdd_lo", "vss"), "vm_lo_driver"))
 
     for bit in range(segments):

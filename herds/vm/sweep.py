@@ -24,10 +24,12 @@ IIP3_MIN_DBM = 10.0
 IIP3_MARGIN_DB = 1.0
 CURRENT_MAX_A = 10e-3
 CURRENT_MARGIN_A = 1e-3
+DUTY_MIN_PCT = driver.DUTY_MIN_PCT
+OVERLAP_MAX_PS = driver.OVERLAP_MAX_PS
 STRETCH_DBM = 20.0
 
-# the quarter-width copy reads a lower IIP3, so its input sits 10 dB lower to keep slope 3
-QUARTER_TONE_DBM = twotone.TONE_DBM - 10
+# the quarter-width copy reads about 9 dBm, and a tone 10 dB lower would bring its products near the floor
+QUARTER_TONE_DBM = twotone.TONE_DBM
 
 RUNS = {
     "ss_cold": (spice.Corner("ss", -40.0, "wcs", "wcs"), "full", twotone.TONE_DBM),
@@ -45,11 +47,14 @@ class Point:
     iip3_tt: float
     current_ff_cold: float
     quarter_iip3: float
+    duty_pct: float = 25.0
+    overlap_ps: float = 0.0
 
     @property
     def binding(self):
         return (min(self.iip3_ss_cold, self.iip3_tt) >= IIP3_MIN_DBM + IIP3_MARGIN_DB
-                and self.current_ff_cold <= CURRENT_MAX_A - CURRENT_MARGIN_A)
+                and self.current_ff_cold <= CURRENT_MAX_A - CURRENT_MARGIN_A
+                and self.duty_pct >= DUTY_MIN_PCT and self.overlap_ps <= OVERLAP_MAX_PS)
 
     @property
     def caught(self):
@@ -86,7 +91,7 @@ def grid(count):
 
 
 def runs_per_point():
-    return len(driver.TAPERS) * len(driver.RATIOS) * len(driver.POINTS) + 1 + len(RUNS)
+    return len(driver.points_from_limits()) + len(RUNS)
 
 
 def name_of(vcm, share):
@@ -114,16 +119,18 @@ def point_from(spec, results):
         figures = results.get(name)
         if figures is None:
             raise HerdsError(f"the twotone run {name} is missing")
-        for key in ("iip3_dbm", "lo_current_ma", "gain_db"):
+        for key in ("iip3_dbm", "lo_current_ma", "gain_db", "lo_duty_pct", "lo_overlap_ps"):
             if key not in figures:
                 raise HerdsError(f"the twotone run {name} printed no {key}")
+    full = [name for name, (_, kind, _) in RUNS.items() if kind == "full"]
     return Point(spec.vcm_v, spec.switch_share, results["ss_cold"]["iip3_dbm"], results["tt"]["iip3_dbm"],
-                 results["ff_cold"]["lo_current_ma"] * 1e-3, results["quarter"]["iip3_dbm"])
+                 results["ff_cold"]["lo_current_ma"] * 1e-3, results["quarter"]["iip3_dbm"],
+                 min(results[name]["lo_duty_pct"] for name in full), max(results[name]["lo_overlap_ps"] for name in full))
 
 
 def evaluate(spec, tables, rppd, folder, run=twotone_run):
-    """One point of the sweep: the VM sized with its drivers, and the twotone bench at three points and on
-    the quarter-width copy with the drivers as they were."""
+    """One point of the sweep: the VM sized with its driver through the driver bench, and the twotone bench
+    at three points and on the quarter-width copy with the driver as it was."""
     folder = Path(folder)
     devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, rppd, folder / "driver")
     segments = spec.segments
@@ -142,7 +149,7 @@ def evaluate(spec, tables, rppd, folder, run=twotone_run):
         results = dict(pool.map(one, RUNS.items()))
     point = point_from(spec, results)
     details = {"switch_w_um": devices["mixer_switch"]["w_um"], "rm_l_um": devices["rm"]["l_um"],
-               "driver": bench["chosen"], "driver_misses": bench["misses"],
+               "driver": bench["driver"], "driver_misses": bench["misses"],
                "gain_tt_db": results["tt"]["gain_db"], "current_tt_ma": results["tt"]["lo_current_ma"]}
     return point, details
 
@@ -161,43 +168,86 @@ def sweep(spec, tables, rppd, folder, count, evaluator=evaluate):
     return found
 
 
-def rewrite_spec(path, vcm, share, reason):
-    """Puts the chosen VCM and switch share into the design point, each after a comment with its reason."""
+def rewrite_spec(path, values, reason):
+    """Puts the chosen values into the design point, each after a comment with its reason."""
     text = Path(path).read_text()
-    for key, value in (("vcm_v", vcm), ("switch_share", share)):
+    for key, value in values.items():
         pattern = re.compile(rf"^(#[^\n]*\n)?{key} = [^\n]*$", re.MULTILINE)
         if len(pattern.findall(text)) != 1:
             raise HerdsError(f"{path} does not set {key} once")
-        text = pattern.sub(f"# {reason[key]}\n{key} = {value:g}", text)
+        written = f'"{value}"' if isinstance(value, str) else f"{value:g}"
+        text = pattern.sub(lambda _: f"# {reason[key]}\n{key} = {written}", text)
     output.write_text(path, text)
+
+
+def driver_search(spec, tables, rppd, folder):
+    """Every candidate driver at the nine points, for the switches of the spec's own design point."""
+    devices, _ = sizing.size_vm(spec, tables, rppd)
+    settings = sizing.bench_settings(spec, devices)
+    gate_um = settings["gates"] * settings["switch_w_um"]
+    outcomes, runs = driver.search(gate_um, driver.points_from_limits(), spec.lo_hz, settings, folder, spec.kit)
+    return outcomes, driver.choose(outcomes), runs
+
+
+def print_search(outcomes, best, runs):
+    print(f"driver search, {len(outcomes)} candidates, {runs} ngspice runs of {driver.BENCH.name}")
+    print(f"{'driver':<14} {'least duty':>16} {'most overlap':>18} {'least peak':>16} {'LO ff-40':>9}  misses")
+    for outcome in outcomes:
+        worst = driver.worst(outcome.figures)
+        mark = "  chosen" if outcome is best else ""
+        print(f"{outcome.name:<14} {worst['duty'][1]:7.2f}% {worst['duty'][0]:<8} {worst['overlap'][1]:7.2f} ps "
+              f"{worst['overlap'][0]:<8} {worst['peak'][1]:6.3f} V {worst['peak'][0]:<8} "
+              f"{outcome.current() * 1e3:7.2f} mA  {len(outcome.misses())}{mark}")
+
+
+def search_record(outcomes, best):
+    return {"chosen": best.name, "misses": best.misses(),
+            "candidates": [{"name": outcome.name, "shortfall": outcome.shortfall(), "misses": outcome.misses(),
+                            "points": {point: figures.__dict__ for point, figures in outcome.figures.items()}}
+                           for outcome in outcomes]}
 
 
 def command(args, spec, tables, rppd):
     out = Path(args.out)
     report = output.clear(out / "sweep.json")
     start = os.times()
+
+    # the driver first, on the switches of the incumbent point; the grid then sizes it to each point's
+    outcomes, best_driver, runs = driver_search(spec, tables, rppd, out / "sweep" / "drivers")
+    print_search(outcomes, best_driver, runs)
+    spec = replace(spec, lo_driver=best_driver.name)
     found = sweep(spec, tables, rppd, out / "sweep", args.grid)
     spent = os.times()
     cpu = spent.children_user + spent.children_system - start.children_user - start.children_system
     best, details = min(found, key=lambda item: item[0].key())
     rows = []
-    print(f"sweep of VCM and the switch share, {len(found)} points, {len(found) * runs_per_point()} ngspice runs, "
-          f"{cpu / 60:.1f} core-minutes")
+    print(f"sweep of VCM and the switch share, {len(found)} points, {runs + len(found) * runs_per_point()} ngspice "
+          f"runs with the search, {cpu / 60:.1f} core-minutes in all")
     print(f"{'VCM':>5} {'share':>5} {'W':>6} {'Rm l':>6} {'IIP3 ss-40':>10} {'IIP3 tt':>8} {'LO ff-40':>9} "
-          f"{'quarter':>8}  binding caught")
+          f"{'duty':>7} {'overlap':>8} {'quarter':>8}  binding caught")
     for point, extra in found:
         mark = "  chosen" if point is best else ""
         print(f"{point.vcm:5.3g} {point.share:5.3g} {extra['switch_w_um']:6.3g} {extra['rm_l_um']:6.3g} "
               f"{point.iip3_ss_cold:10.2f} {point.iip3_tt:8.2f} {point.current_ff_cold * 1e3:9.2f} "
-              f"{point.quarter_iip3:8.2f}  {str(point.binding):<7} {str(point.caught):<6}{mark}")
+              f"{point.duty_pct:6.2f}% {point.overlap_ps:5.2f} ps {point.quarter_iip3:8.2f}  {str(point.binding):<7} "
+              f"{str(point.caught):<6}{mark}")
         rows.append({**point.__dict__, **extra, "binding": point.binding, "caught": point.caught,
                      "stretch_shortfall_db": point.stretch_shortfall})
-    result = {"generator": "herds size vm --sweep", "grid": args.grid, "cpu_s": cpu, "points": rows,
-              "chosen": {"vcm_v": best.vcm, "switch_share": best.share}, "ngspice": spice.version()}
+    result = {"generator": "herds size vm --sweep", "grid": args.grid, "cpu_s": cpu,
+              "drivers": search_record(outcomes, best_driver), "points": rows,
+              "chosen": {"vcm_v": best.vcm, "switch_share": best.share, "lo_driver": best_driver.name},
+              "ngspice": spice.version()}
     output.write_text(report, json.dumps(result, indent=1) + "\n")
+    worst = driver.worst(best_driver.figures)
+    met = "meets every mark" if not best_driver.misses() else f"misses {len(best_driver.misses())} marks, the least shortfall"
     reason = {"vcm_v": f"chosen by herds size vm --sweep: IIP3 {best.iip3_ss_cold:.1f} dBm at ss -40 C, LO current "
                        f"{best.current_ff_cold * 1e3:.2f} mA at ff -40 C",
-              "switch_share": f"chosen with vcm_v by the sweep; the quarter-width copy reads {best.quarter_iip3:.1f} dBm"}
-    rewrite_spec(spec.path, best.vcm, best.share, reason)
-    print(f"chosen: {name_of(best.vcm, best.share)}, written into {spec.path}; renew the netlists with make cells")
+              "switch_share": f"chosen with vcm_v by the sweep; the quarter-width copy reads {best.quarter_iip3:.1f} dBm",
+              "lo_driver": f"chosen by the sweep's driver search of {len(outcomes)} candidates at the nine points, "
+                           f"{met}: duty {worst['duty'][1]:.1f}% at least ({worst['duty'][0]}), overlap "
+                           f"{worst['overlap'][1]:.1f} ps at most ({worst['overlap'][0]}), "
+                           f"{best_driver.current() * 1e3:.2f} mA at {driver.CURRENT_POINT}"}
+    rewrite_spec(spec.path, {"vcm_v": best.vcm, "switch_share": best.share, "lo_driver": best_driver.name}, reason)
+    print(f"chosen: {name_of(best.vcm, best.share)} with driver {best_driver.name}, written into {spec.path}; "
+          "renew the netlists with make cells")
     print(f"written: {report}")

@@ -5,10 +5,13 @@ import numpy as np
 
 from herds import spice
 from herds.errors import HerdsError
+from herds.vm import phases
 from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
 
 SOURCE_OHM = 100.0
-TONE_DBM = -10.0
+# at -10 dBm the products of the 25% pulses stepped only 16.9 dB for 6 dB less input at tt 27 C, so the
+# fifth order still pulled them off slope 3; from -20 to -26 dBm they stepped 18.4 to 18.5 dB
+TONE_DBM = -20.0
 DELTA_DIVIDER = 16
 SETTLE_CYCLES = 3
 SAMPLES_PER_CYCLE = 256
@@ -18,6 +21,9 @@ SAMPLES_PER_CYCLE = 256
 MAX_STEP_SAMPLES = 4
 EDGE_S = 20e-12
 COLUMNS = [f"i(v{ground})" for ground in VIRTUAL_GROUNDS] + ["i(vvdd_lo)"]
+
+# the mixer gates, probed inside the VM, and the supply whose half is their level
+PROBES = [f"v(xdut.ph_{phase})" for phase in range(phases.PHASES)] + ["v(vdd_lo)"]
 
 # bins in units of delta: with lo_90 lagging lo_0, a tone at f_LO + m delta lands at -m delta (plan, Topology)
 WANTED = (-2, -3)
@@ -66,29 +72,32 @@ def deck(segments, lo_hz, vcm, power_dbm=TONE_DBM, divider=DELTA_DIVIDER):
               f"rsource_p emf_p rf_p {SOURCE_OHM / 2:g}", f"rsource_n emf_n rf_n {SOURCE_OHM / 2:g}"]
     lines += [f"v{ground} {ground} 0 {{vcm}}" for ground in VIRTUAL_GROUNDS]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option klu rshunt=1e12",
-              f"tran {step:.9g} {stop:.9g} 0 {MAX_STEP_SAMPLES * step:.9g}", f"linearize {' '.join(COLUMNS)}",
-              f"wrdata wave.txt {' '.join(COLUMNS)}", f"let lo_hz = {lo_hz:.9g}", "print lo_hz",
+              f"tran {step:.9g} {stop:.9g} 0 {MAX_STEP_SAMPLES * step:.9g}", f"linearize {' '.join(COLUMNS + PROBES)}",
+              f"wrdata wave.txt {' '.join(COLUMNS + PROBES)}", f"let lo_hz = {lo_hz:.9g}", "print lo_hz",
               f"let tone_dbm = {power_dbm:.9g}", "print tone_dbm", f"let source_ohm = {SOURCE_OHM:g}",
               "print source_ohm", f"let delta_divider = {divider}", "print delta_divider", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def lo_corners(phase, period, stop):
-    """Corners of one 50% clock, every edge on the quarter-period grid of all four.
+    """Corners of one 50% clock, every edge on the quarter-period grid of all four, and every corner
+    before the stop.
 
     PULSE sources put the fall of lo_270 and the rise of lo_90 a rounding apart, where ngspice stopped
-    with a time step too small, so the times come from one grid and coincide exactly.
+    with a time step too small, so the times come from one grid and coincide exactly. A corner at the stop
+    itself stopped a run in the same way, so the clock holds its last level from its last corner on.
     """
     quarter = period / 4
+    end = stop * (1 - 1e-9)
     points = [(0.0, 0.0)]
     edge = 0
-    while (4 * edge + phase) * quarter < stop:
+    while (4 * edge + phase) * quarter < end:
         rise, fall = (4 * edge + phase) * quarter, (4 * edge + phase + 2) * quarter
         points += [(rise, 0.0), (rise + EDGE_S, 1.0), (fall, 1.0), (fall + EDGE_S, 0.0)]
         edge += 1
     seen = []
     for time, level in points:
-        if seen and time <= seen[-1][0]:
+        if time >= end or (seen and time <= seen[-1][0]):
             continue
         seen.append((time, level))
     return " ".join(f"{time!r} {{{level:g} * vdd}}" for time, level in seen)
@@ -157,21 +166,38 @@ def gain_db(amplitudes, tone_dbm, source_ohm):
     return 20 * math.log10(bin_of(amplitudes, WANTED[0]) / short)
 
 
-def read(folder):
+def read(folder, probes=False):
     folder = Path(folder)
     figures = spice.log_figures(folder, ("lo_hz", "tone_dbm", "source_ohm", "delta_divider"))
-    table = spice.read_table(folder / "wave.txt", ["time"] + COLUMNS)
+    table = spice.read_table(folder / "wave.txt", ["time"] + COLUMNS + (PROBES if probes else []))
     currents = np.column_stack([table[column] for column in COLUMNS])
-    return figures, table["time"], currents
+    if not probes:
+        return figures, table["time"], currents
+    return figures, table["time"], currents, [table[column] for column in PROBES]
+
+
+def pulse_figures(time, probed, lo_hz, divider=DELTA_DIVIDER):
+    """lo_duty_pct and lo_overlap_ps over the whole LO cycles of the spectrum, at half the supply."""
+    *gates, supply = probed
+    period = 1 / lo_hz
+    start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + divider) * period
+    window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+    if not window.any() or not np.all(np.isfinite(supply)):
+        raise HerdsError("the record holds no supply voltage over the measured cycles")
+    level = float(np.mean(np.asarray(supply)[window])) / 2
+    return phases.figures(time, gates, level, start, stop, period)
 
 
 def figures(folder):
-    settings, time, currents = read(folder)
-    amplitudes, supply = spectrum(time, currents, settings["lo_hz"], int(settings["delta_divider"]))
+    settings, time, currents, probed = read(folder, probes=True)
+    divider = int(settings["delta_divider"])
+    amplitudes, supply = spectrum(time, currents, settings["lo_hz"], divider)
+    duty, overlap = pulse_figures(time, probed, settings["lo_hz"], divider)
     rejection = image_rejection_db(amplitudes)
     result = iip3_dbm(amplitudes, settings["tone_dbm"])
     lines = [f"iip3_dbm = {result:.6g}", f"gain_db = {gain_db(amplitudes, settings['tone_dbm'], settings['source_ohm']):.6g}",
-             f"image_rejection_db = {rejection:.6g}", f"lo_current_ma = {supply * 1e3:.6g}"]
+             f"image_rejection_db = {rejection:.6g}", f"lo_current_ma = {supply * 1e3:.6g}",
+             f"lo_duty_pct = {duty:.6g}", f"lo_overlap_ps = {overlap:.6g}"]
     for multiple in WANTED + PRODUCTS + IMAGES:
         lines.append(f"bin_{'minus' if multiple < 0 else 'plus'}_{abs(multiple)}_a = {bin_of(amplitudes, multiple):.6g}")
     return lines

@@ -6,3 +6,4 @@ vcm_v = 0.15
 r_total_ohm = 516.6666666666666
 switch_share = 0.3
 rotator_share = 0.05
+lo_driver = "nand2_3"

@@ -1,0 +1,9 @@
+kit = "ihp-sg13g2"
+slices = 31
+lo_hz = 2.4e9
+vcm_v = 0.2
+# a switch of about 0.2 um, below the narrowest finger of the switch table
+r_total_ohm = 500.0
+switch_share = 0.4
+rotator_share = 0.05
+lo_driver = "nand2_3"

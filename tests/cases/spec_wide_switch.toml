@@ -1,7 +1,0 @@
-kit = "ihp-sg13g2"
-slices = 31
-lo_hz = 2.4e9
-vcm_v = 0.2
-r_total_ohm = 5.0
-switch_share = 0.4
-rotator_share = 0.05

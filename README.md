@@ -31,7 +31,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Command | Does |
 | --- | --- |
 | `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
-| `herds size vm --sweep [--grid N]` | sweeps VCM and the switch share with the driver and twotone benches, chooses the design point and writes it into `specs/vm.toml`, see `doc/vm_sizing.rst` |
+| `herds size vm --sweep [--grid N]` | searches the LO-driver candidates with the driver bench at the nine points, sweeps VCM and the switch share with the twotone bench, and writes the chosen driver and design point into `specs/vm.toml`, see `doc/vm_sizing.rst` |
 | `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, and the ladder from the kick of one comparator in two tt runs of ngspice; writes `build/flash/sizing.json`, `flash.spice`, `offset.sp` and `transfer.sp`, and prints the prediction table |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
 | `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
