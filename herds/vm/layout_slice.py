@@ -2,37 +2,19 @@
 #   klayout -zz -r herds/vm/layout_slice.py -rd sizing=build/vm/sizing.json -rd out=build/vm/vm_slice.gds
 # with KLAYOUT_PATH set to the kit's klayout folder.
 
-import contextlib
-import io
 import json
+import os
 import sys
 
 import klayout.db as db
 
-GRID = 0.005
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-BOUNDARY = (189, 4)
+sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,  # noqa: E402
+                           METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, POLY_PAD, VIA1, VIA2,
+                           VIA_ENDCAP, VIA_SIZE, Canvas, fail, new_layout, pcell, setting, shapes_of, snap,
+                           via_centres)
 
 # rule values used below (um)
-CONT_SIZE = 0.16
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-VIA_ENDCAP = 0.05
-POLY_PAD = 0.30
 STUB_WIDTH = 0.21
 RAIL_WIDTH = 0.30
 RAIL_PITCH = 0.60
@@ -40,16 +22,6 @@ STRIP_WIDTH = 0.30
 BAR_WIDTH = 0.30
 GATE_CONTACT_OFFSET = 0.35
 EDGE = 0.20
-
-
-def fail(message):
-    # klayout exits 0 on sys.exit with a text, so the message goes to stderr and the code is given
-    sys.stderr.write(message + "\n")
-    sys.exit(1)
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
 
 
 def read_sizes(path):
@@ -63,69 +35,7 @@ def read_sizes(path):
         fail(f"{path}: not a readable sizing ({error!r})")
 
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, pair):
-        return self.layout.layer(*pair)
-
-    def box(self, pair, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(self.layer(pair)).insert(db.DBox(x1, y1, x2, y2))
-
-    def square(self, pair, x, y, size):
-        self.box(pair, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, metal, pin, text, name, x1, y1, x2, y2):
-        self.box(pin, x1, y1, x2, y2)
-        self.cell.shapes(self.layer(text)).insert(
-            db.DText(name, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
-
-    def place(self, child, trans):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
-
-
-def pcell(layout, name, parameters):
-    # the kit's PCells clamp a size they cannot draw and only print why, so any output is an error
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        fail("SG13_dev PCells not found; set KLAYOUT_PATH to the kit's klayout folder")
-    message = " ".join(printed.getvalue().replace("\a", " ").split())
-    if message:
-        fail(f"PCell {name} {parameters}: {message}")
-    return cell
-
-
-def shapes_of(layout, cell, pair, trans=db.DTrans()):
-    boxes = []
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*pair)))
-    for polygon in region.each():
-        boxes.append(polygon.bbox().to_dtype(layout.dbu).transformed(trans))
-    return sorted(boxes, key=lambda box: (box.left, box.bottom))
-
-
-def via_centres(low, high):
-    """Centres of a via column that fits between low and high with metal endcaps."""
-    first = low + VIA_SIZE / 2 + VIA_ENDCAP
-    last = high - VIA_SIZE / 2 - VIA_ENDCAP
-    count = int((last - first) // (VIA_SIZE + VIA_SPACE)) + 1
-    if count < 1:
-        raise ValueError("no room for a via")
-    if count == 1:
-        return [snap((first + last) / 2)]
-    step = (last - first) / (count - 1)
-    return [snap(first + index * step) for index in range(count)]
-
-
-def build(sizes):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+def build(layout, sizes):
     top = layout.create_cell("vm_slice")
     canvas = Canvas(layout, top)
 
@@ -279,14 +189,19 @@ def build(sizes):
     canvas.label(METAL1, METAL1_PIN, METAL1_TEXT, "vss", 0, tap_y, width, tap_y + tap_h)
 
     canvas.box(BOUNDARY, 0, 0, width, height)
-    return layout, top, width, height
+    plan = {"width": width, "height": height, "rails": rails, "bb_x": bb_x, "rf_x": {"p": rf_p_x, "n": rf_n_x},
+            "strip_width": STRIP_WIDTH, "strip_y": (EDGE, snap(height - EDGE)), "vss_y": (tap_y, snap(tap_y + tap_h))}
+    return top, plan
 
 
 def main():
-    sizes = read_sizes(sizing)  # noqa: F821 (set by -rd)
-    layout, top, width, height = build(sizes)
-    layout.write(out)  # noqa: F821 (set by -rd)
-    print(f"vm_slice {width:.3f} x {height:.3f} um written to {out}")  # noqa: F821
+    sizing, out = setting("sizing"), setting("out")
+    sizes = read_sizes(sizing)
+    layout = new_layout()
+    top, plan = build(layout, sizes)
+    layout.write(out)
+    print(f"vm_slice {plan['width']:.3f} x {plan['height']:.3f} um written to {out}")
 
 
-main()
+if __name__ == "__main__":
+    main()
