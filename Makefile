@@ -26,14 +26,15 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 
 VM_SOURCES := $(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py) specs/vm.toml benches/driver.sp
 
-build: install tables build/vm/sizing.json build/vm/vm_slice.gds build/benches/weights.sp build/flash/sizing.json
+build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 	$(BIN)/herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml
 
-build/vm/vm_slice.gds: build/vm/sizing.json herds/vm/layout_slice.py | install
-	$(BIN)/herds layout vm_slice
+# herds layout vm writes layout.json after every cell's GDS, so the file stands for the whole set
+build/vm/layout.json: build/vm/sizing.json $(wildcard herds/vm/layout_*.py) herds/vm/floorplan.py signoff/vm.limits.toml | install
+	$(BIN)/herds layout vm
 
 build/flash/sizing.json: specs/flash.toml $(wildcard herds/flash/*.py) herds/spec.py build/gmid/accuracy_ron.json build/gmid/pelgrom.json | install
 	$(BIN)/herds size flash
@@ -62,6 +63,7 @@ run: install build signoff
 cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
+	cp build/vm/vm_layout.spice cells/vm_layout.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 	cp build/flash/flash.spice cells/flash.spice
 	cp build/flash/offset.sp build/flash/transfer.sp benches/

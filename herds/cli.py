@@ -1,5 +1,7 @@
 import argparse
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,10 +12,25 @@ from herds.netlist import paths, spice
 from herds.spec import load_flash_spec, load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
-from herds.vm import sizing, twotone, weights
+from herds.constellation import SELECT
+from herds.vm import cells as vm_cells, floorplan, sizing, twotone, weights
 
-LAYOUT_SCRIPTS = {"vm_slice": Path(__file__).parent / "vm" / "layout_slice.py"}
-NETLISTS = ("vm", "vm_slice")
+LAYOUT_FOLDER = Path(__file__).parent / "vm"
+LAYOUT_SCRIPTS = {
+    "vm_slice": LAYOUT_FOLDER / "layout_slice.py",
+    "vm_rotator": LAYOUT_FOLDER / "layout_rotator.py",
+    "vm_unit": LAYOUT_FOLDER / "layout_unit.py",
+    "vm_dummy": LAYOUT_FOLDER / "layout_dummy.py",
+    "vm_decoder": LAYOUT_FOLDER / "layout_decoder.py",
+    "vm_tile": LAYOUT_FOLDER / "layout_tile.py",
+}
+# vm_lo_driver gets its own script once its circuit is settled
+VM_LAYOUT_CELLS = ("vm_slice", "vm_rotator", "vm_unit", "vm_dummy", "vm_decoder", "vm_tile")
+REPORTING = ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile")
+# the unit's own GDS takes segment 0, and the tile the other four
+UNIT_SEGMENT = 0
+LIMITS = "signoff/vm.limits.toml"
+NETLISTS = ("vm", "vm_slice", "vm_layout")
 BENCH_DECKS = ("weights.sp", "mismatch.sp", "noise.sp", "twotone.sp")
 
 
@@ -22,7 +39,8 @@ def netlist_texts(record):
     cells, generator = paths.vm_cells(record)
     by_name = {cell.name: cell for cell in cells}
     source = f"{record['spec']} by herds size vm"
-    texts = {"vm_slice": spice.write([by_name["vm_slice"]], source=source), "vm": spice.write(cells, source=source)}
+    texts = {"vm_slice": spice.write([by_name["vm_slice"]], source=source), "vm": spice.write(cells, source=source),
+             "vm_layout": spice.write(vm_cells.layout_cells(record), source=source)}
     return texts, generator
 
 
@@ -83,21 +101,100 @@ def command_netlist(args):
     print(f"{args.cell}: {out}")
 
 
+def script_settings(cell):
+    """The -rd values of a cell's layout script beyond sizing, out and report."""
+    order = sorted(SELECT.items(), key=lambda item: item[1])
+    settings = {"segment": str(UNIT_SEGMENT),
+                "selects": ",".join(f"{bit_i}{bit_q}" for (bit_i, bit_q), _ in order),
+                "segments": ",".join(str(segment) for row in vm_cells.TILE_SEGMENTS for segment in row)}
+    wanted = {"vm_unit": ("segment",), "vm_decoder": ("selects",), "vm_tile": ("segments",),
+              "vm": ("segment", "selects", "segments")}
+    return {key: settings[key] for key in wanted.get(cell, ())}
+
+
+def run_klayout(script, settings, kit):
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path(kit)))
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in settings.items():
+        command += ["-rd", f"{key}={value}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr)
+    return result.returncode
+
+
 def command_layout(args):
+    if args.cell == "vm":
+        return command_layout_vm(args)
     out = output.clear(args.out or f"build/vm/{args.cell}.gds")
     record = sizing.read(args.sizing)
     drawn = output.partial(out)
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path(record["design"]["kit"])))
-    command = ["klayout", "-zz", "-r", str(LAYOUT_SCRIPTS[args.cell]),
-               "-rd", f"sizing={args.sizing}", "-rd", f"out={drawn}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    if result.returncode != 0 or not drawn.is_file():
-        sys.stderr.write(result.stderr)
-        drawn.unlink(missing_ok=True)
-        raise HerdsError(f"layout of {args.cell} failed (klayout exit {result.returncode})")
+    settings = {"sizing": args.sizing, "out": drawn, **script_settings(args.cell)}
+    report = output.partial(out.with_suffix(".json")) if args.cell in REPORTING else None
+    if report is not None:
+        settings["report"] = report
+    try:
+        status = run_klayout(LAYOUT_SCRIPTS[args.cell], settings, record["design"]["kit"])
+        if status != 0 or not drawn.is_file():
+            drawn.unlink(missing_ok=True)
+            raise HerdsError(f"layout of {args.cell} failed (klayout exit {status})")
+    finally:
+        if report is not None:
+            report.unlink(missing_ok=True)
     drawn.replace(out)
     print(f"{args.cell}: {out}")
+
+
+def command_layout_vm(args):
+    folder = Path(args.out or "build/vm")
+    layouts = {cell: output.clear(folder / f"{cell}.gds") for cell in VM_LAYOUT_CELLS}
+    layout_path = output.clear(folder / "layout.json")
+    record = sizing.read(args.sizing)
+    drawn = folder / "layout.partial"
+    shutil.rmtree(drawn, ignore_errors=True)
+    try:
+        status = run_klayout(LAYOUT_FOLDER / "layout_vm.py",
+                             {"sizing": args.sizing, "out": drawn, **script_settings("vm")},
+                             record["design"]["kit"])
+        missing = [cell for cell in VM_LAYOUT_CELLS if not (drawn / f"{cell}.gds").is_file()]
+        if status != 0 or missing or not (drawn / "cells.json").is_file():
+            raise HerdsError(f"layout of the VM failed (klayout exit {status})")
+        reports = json.loads((drawn / "cells.json").read_text())
+        unit = reports["vm_unit"]
+        layout_record = {
+            "written_by": "herds layout vm",
+            "sizing": str(args.sizing),
+            "site": unit["site"],
+            "cells": {"vm_slice": unit["slice"], "vm_rotator": unit["rotator"], **reports},
+        }
+        prediction = floorplan.predict(layout_record, record)
+        figure, limit = floorplan.area_limit(LIMITS)
+        layout_record["prediction"] = {"figure": figure, "limit_um2": limit, **prediction}
+        for cell, path in layouts.items():
+            (drawn / f"{cell}.gds").replace(path)
+    finally:
+        shutil.rmtree(drawn, ignore_errors=True)
+    output.write_text(layout_path, json.dumps(layout_record, indent=1) + "\n")
+    print_layout(layout_record)
+    print(f"layouts: {', '.join(str(path) for path in layouts.values())}")
+    print(f"layout record: {layout_path}")
+
+
+def print_layout(layout_record):
+    site = layout_record["site"]
+    cells = layout_record["cells"]
+    print(f"site {site['width_um']:.3f} x {site['height_um']:.3f} um")
+    for cell in ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile"):
+        entry = cells[cell]
+        width = entry.get("width_um", entry.get("site", {}).get("width_um"))
+        height = entry.get("height_um", entry.get("site", {}).get("height_um"))
+        print(f"{cell:<11} {width:8.3f} x {height:7.3f} um")
+    p = layout_record["prediction"]
+    print(f"{p['figure']}  predicted {p['area_um2']:,.0f} um2 against the area row's {p['limit_um2']:,.0f} um2: "
+          f"{p['sites']} sites of {p['site_um2']:.1f} um2 in a guard ring of {p['ring_um'][0]:.1f} x "
+          f"{p['ring_um'][1]:.1f} um, a decoder column of {p['decoder_column_um']:.1f} um, LO drivers in a row of "
+          f"{p['driver_row_um']:.1f} um and buses, {p['outline_um'][0]:.1f} x {p['outline_um'][1]:.1f} um")
 
 
 def command_size_vm(args):
@@ -242,9 +339,10 @@ def parser():
     in_band.set_defaults(run=command_reference_iip3)
 
     layout = commands.add_parser("layout", help="draw a cell's layout in KLayout from a sizing")
-    layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")
+    layout.add_argument("cell", choices=["vm", *sorted(LAYOUT_SCRIPTS)],
+                        help="cell to draw; vm draws every cell of the VM, writes layout.json and predicts the area")
     layout.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
-    layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds)")
+    layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds), or the folder for vm (default build/vm)")
     layout.set_defaults(run=command_layout)
 
     sic = commands.add_parser("sic", help="worst-case cancellation of an n-slice VM, equation (2)")

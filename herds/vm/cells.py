@@ -15,6 +15,9 @@ UNIT_PORTS = ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", "sel_0", "sel_1", 
 DECODER_PORTS = ("i", "q", "sel_0", "sel_1", "sel_2", "sel_3", "vdd", "vss")
 DRIVER_PORTS = ("lo", "en", "nlo_prev", "nlo", "ph", "vdd_lo", "vss")
 
+# segments of the tile's units, a row each; the tile checks four of the five select vias at once
+TILE_SEGMENTS = ((1, 2), (3, 4))
+
 
 def vm_ports(segments):
     codes = [f"code_i{bit}" for bit in range(segments)] + [f"code_q{bit}" for bit in range(segments)]
@@ -59,6 +62,37 @@ def unit_cell():
                                               "bb_0", "bb_1", "bb_2", "bb_3", "vss"), "vm_slice"))
     cell.instances.append(Instance("xrotator", ("bb_0", "bb_1", "bb_2", "bb_3", "sel_0", "sel_1", "sel_2", "sel_3",
                                                 "vg_0", "vg_1", "vg_2", "vg_3", "vss"), "vm_rotator"))
+    return cell
+
+
+def dummy_cell(devices):
+    """The slice's resistors and mixer switches with every terminal on vss, for the sites around the units."""
+    resistor = devices["rm"]
+    params = (("w", resistor["w_um"] * 1e-6), ("l", resistor["l_um"] * 1e-6), ("b", resistor["b"]), ("m", 1))
+    cell = Subcircuit("vm_dummy", ("vss",))
+    for side in ("p", "n"):
+        cell.instances.append(Instance(f"xr{side}", ("vss", "vss", "vss"), "rppd", params))
+        for phase in range(PHASES):
+            cell.instances.append(mos(f"xm{side}{phase}", "vss", "vss", "vss", "vss", NMOS, devices["mixer_switch"]))
+    return cell
+
+
+def tile_ports():
+    selects = [f"sel{segment}_{select}" for row in TILE_SEGMENTS for segment in row for select in range(PHASES)]
+    grounds = [f"vg_{index}" for index in range(PHASES)]
+    return ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3", *selects, *grounds, "vss")
+
+
+def tile_cell():
+    """Two rows of two units, as the tile for abutment holds them inside its ring of dummies; the dummies are
+    shorted and so left out."""
+    cell = Subcircuit("vm_tile", tile_ports())
+    grounds = tuple(f"vg_{index}" for index in range(PHASES))
+    for row, segments in enumerate(TILE_SEGMENTS):
+        for column, segment in enumerate(segments):
+            selects = tuple(f"sel{segment}_{select}" for select in range(PHASES))
+            cell.instances.append(Instance(f"xu{row}{column}", ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3",
+                                                                *selects, *grounds, "vss"), "vm_unit"))
     return cell
 
 
@@ -135,3 +169,8 @@ def vm_cells(record):
     segments = record["design"]["segments"]
     return [slice_cell(devices), rotator_cell(devices), unit_cell(), decoder_cell(devices),
             lo_driver_cell(devices), vm_cell(segments)]
+
+
+def layout_cells(record):
+    """Cells that only the layout has: the dummy and the tile for abutment."""
+    return [dummy_cell(record["devices"]), tile_cell()]
