@@ -3,6 +3,7 @@
 import contextlib
 import io
 import json
+import os
 import sys
 
 import klayout.db as db
@@ -99,7 +100,36 @@ def device_size(devices, name, path):
     return size
 
 
-def mos_parameters(size):
+def kit_value(text):
+    """A number of the kit's parameter table in um, such as '0.15u' or '1m'."""
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    text = str(text).strip()
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def kit_parameters():
+    """The kit's PCell parameter table, found along KLAYOUT_PATH."""
+    for folder in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep):
+        path = os.path.join(folder, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+        if os.path.isfile(path):
+            with open(path) as handle:
+                return json.load(handle)["techParams"]
+    fail("the kit's sg13g2_tech.json is not found; set KLAYOUT_PATH to the kit's klayout folder")
+
+
+def mos_parameters(size, kind="nmos"):
+    """PCell parameters of a MOS size, refused outside the PCell's range: the PCell draws such a size without a
+    word, and the device it draws is not the one asked for."""
+    table = kit_parameters()
+    finger = size["w_um"] / size["ng"]
+    limits = {"finger width": (finger, kit_value(table[f"{kind}_minW"]), kit_value(table[f"{kind}_maxW"])),
+              "length": (size["l_um"], kit_value(table[f"{kind}_minL"]), kit_value(table[f"{kind}_maxL"])),
+              "fingers": (size["ng"], 1, int(table[f"{kind}_maxNG"]))}
+    for name, (value, low, high) in limits.items():
+        if not low - 1e-9 <= value <= high + 1e-9:
+            fail(f"{kind} {name} {value:g} lies outside the {kind} PCell's range, {low:g} to {high:g}")
     return {"w": f"{size['w_um']:g}u", "l": f"{size['l_um']:g}u", "ng": size["ng"]}
 
 

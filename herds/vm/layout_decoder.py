@@ -63,8 +63,10 @@ def build(layout, sizes, selects):
     their n-well, the code bits and their complements on four Metal2 tracks between the rows."""
     top = layout.create_cell("vm_decoder")
     canvas = Canvas(layout, top)
-    cells = {(gate, kind): pcell(layout, "nmos" if kind == "n" else "pmos", mos_parameters(sizes[gate][kind]))
-             for gate in ("inverter", "nor") for kind in ("n", "p")}
+    cells = {}
+    for gate in ("inverter", "nor"):
+        for kind, name in (("n", "nmos"), ("p", "pmos")):
+            cells[gate, kind] = pcell(layout, name, mos_parameters(sizes[gate][kind], name))
     for (gate, kind), size in ((key, sizes[key[0]][key[1]]) for key in cells):
         if size["ng"] != 1:
             fail(f"the decoder's {gate} {kind}mos has {size['ng']} fingers; the layout draws one")

@@ -11,7 +11,7 @@ import klayout.db as db
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,  # noqa: E402
                            METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, POLY_PAD, VIA1, VIA2,
-                           VIA_ENDCAP, VIA_SIZE, Canvas, fail, new_layout, pcell, setting, shapes_of, snap,
+                           VIA_ENDCAP, VIA_SIZE, Canvas, fail, mos_parameters, new_layout, pcell, setting, shapes_of, snap,
                            via_centres)
 
 # rule values used below (um)
@@ -39,7 +39,8 @@ def build(layout, sizes):
     top = layout.create_cell("vm_slice")
     canvas = Canvas(layout, top)
 
-    switch = pcell(layout, "nmos", {"w": f"{sizes['switch_w_um']:g}u", "l": f"{sizes['switch_l_um']:g}u", "ng": 1})
+    switch = pcell(layout, "nmos", mos_parameters({"w_um": sizes["switch_w_um"], "l_um": sizes["switch_l_um"],
+                                                   "ng": 1}))
     resistor = pcell(layout, "rppd", {"w": f"{sizes['rm_w_um']:g}u", "l": f"{sizes['rm_l_um']:g}u", "b": 0})
 
     # switch geometry as the PCell draws it
