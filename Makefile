@@ -24,7 +24,8 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-VM_SOURCES := $(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py) specs/vm.toml benches/driver.sp
+# the layout scripts and the floor plan do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json
 

@@ -61,20 +61,17 @@ def plan(layout, sizing, segments, pitch=None):
              f"{min_width:g} x {min_height:g} um")
     rotator_x = snap(width - geometry["width"])
 
-    # virtual-ground taps at an equal pitch for straps along the row, each hub stretched to its tap where needed
-    taps, hubs = [], []
-    stack = VIA_SIZE / 2 + VIA_ENDCAP
+    # virtual-ground stacks on the middle row of each group, so that every switch reaches its stack alike, and
+    # Metal5 risers from there to taps at an equal pitch for straps along the row
     groups = layout_rotator.BRANCHES
-    spans = [layout_rotator.hub_span(geometry, group) for group in range(groups)]
-    for group, (low, high) in enumerate(spans):
-        y = snap((2 * group + 1) * height / (2 * groups))
-        low, high = min(low, snap(y - stack)), max(high, snap(y + stack))
-        below = spans[group - 1][1] if group else spans[-1][1] - height
-        above = spans[group + 1][0] if group + 1 < groups else spans[0][0] + height
-        if low - below < WIDE_METAL_SPACE or above - high < WIDE_METAL_SPACE:
-            fail(f"site height {height:g} um puts the vg_{group} tap at {y:g} um, too far from its group")
-        taps.append(y)
-        hubs.append((low, high))
+    middle = (geometry["rows"] - 1) // 2
+    stacks = [layout_rotator.row_y(geometry, group, middle) for group in range(groups)]
+    taps = [snap((2 * group + 1) * height / (2 * groups)) for group in range(groups)]
+    for group, (stack, tap) in enumerate(zip(stacks, taps)):
+        low, high = min(stack, tap) - METAL_WIDTH / 2, max(stack, tap) + METAL_WIDTH / 2
+        for other, y in enumerate(taps):
+            if other != group and low - WIDE_METAL_SPACE < y + TAP_HEIGHT / 2 and y - TAP_HEIGHT / 2 < high + WIDE_METAL_SPACE:
+                fail(f"site height {height:g} um runs the vg_{group} riser across the vg_{other} tap")
 
     # select tracks on the free Metal4 rows, segment by segment
     lanes = layout_rotator.lanes()
@@ -82,7 +79,7 @@ def plan(layout, sizing, segments, pitch=None):
     y = snap(lanes[-1] + keep_out)
     tracks = []
     while len(tracks) < segments * SELECTS and y <= height - EDGE_MARGIN - METAL_WIDTH / 2:
-        if all(abs(y - tap) >= keep_out for tap in taps):
+        if all(abs(y - stack) >= keep_out for stack in stacks):
             tracks.append(y)
         y = snap(y + TRACK_PITCH)
     if len(tracks) < segments * SELECTS:
@@ -92,7 +89,7 @@ def plan(layout, sizing, segments, pitch=None):
 
     return {"slice": slice_cell, "slice_plan": slice_plan, "size": size, "geometry": geometry,
             "width": width, "height": height, "min_width": min_width, "min_height": min_height,
-            "rotator_x": rotator_x, "taps": taps, "hubs": hubs, "lanes": lanes, "tracks": track_of, "segments": segments,
+            "rotator_x": rotator_x, "taps": taps, "stacks": stacks, "lanes": lanes, "tracks": track_of, "segments": segments,
             "channel": channel}
 
 
@@ -134,17 +131,16 @@ def build_base(layout, site):
         canvas.box(METAL4, strip_vias[0] - reach, y - METAL_WIDTH / 2, hub_vias[-1] + reach, y + METAL_WIDTH / 2)
         canvas.vias(VIA3, strip_vias + hub_vias, [y])
 
-    # virtual-ground stacks up to the Metal5 taps
+    # virtual-ground stacks up to Metal5, and risers to the taps
     vg_x = x_rotator + g["vg_hub"]
     stack = via_row(vg_x, STACK_VIAS)
     span = via_span(STACK_VIAS)
-    half = g["vg_hub_width"] / 2
-    for y, (low, high) in zip(site["taps"], site["hubs"]):
-        canvas.box(METAL3, vg_x - half, low, vg_x + half, high)
+    for y, tap in zip(site["stacks"], site["taps"]):
         canvas.vias(VIA3, stack, [y])
         canvas.box(METAL4, vg_x - span / 2, y - METAL_WIDTH / 2, vg_x + span / 2, y + METAL_WIDTH / 2)
         canvas.vias(VIA4, stack, [y])
-        canvas.box(METAL5, TAP_MARGIN, y - TAP_HEIGHT / 2, site["width"] - TAP_MARGIN, y + TAP_HEIGHT / 2)
+        canvas.box(METAL5, vg_x - span / 2, min(y, tap) - METAL_WIDTH / 2, vg_x + span / 2, max(y, tap) + METAL_WIDTH / 2)
+        canvas.box(METAL5, TAP_MARGIN, tap - TAP_HEIGHT / 2, site["width"] - TAP_MARGIN, tap + TAP_HEIGHT / 2)
 
     canvas.box(BOUNDARY, 0, 0, site["width"], site["height"])
     return base
@@ -215,7 +211,9 @@ def unit_record(site, segment, ports):
                    for (seg, select), y in sorted(site["tracks"].items())],
         "select_vias": [{"select": select, "x_um": snap(site["rotator_x"] + g["stubs"][select]), "layer": "Via3"}
                         for select in range(SELECTS)],
-        "vg_taps": [{"net": f"vg_{group}", "layer": "Metal5", "y_um": y} for group, y in enumerate(site["taps"])],
+        "vg_taps": [{"net": f"vg_{group}", "layer": "Metal5", "y_um": y, "height_um": TAP_HEIGHT,
+                     "stack_y_um": stack}
+                    for group, (y, stack) in enumerate(zip(site["taps"], site["stacks"]))],
     }
 
 
