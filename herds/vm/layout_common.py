@@ -1,5 +1,3 @@
-# Helpers of the layout scripts, which find this file through sys.path in KLayout's interpreter.
-
 import contextlib
 import io
 import json

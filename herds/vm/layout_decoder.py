@@ -89,7 +89,7 @@ def build(layout, sizes, selects):
     tie_high = snap(tie_low + TIE_WIDTH)
     height = snap(tie_high + WELL_OVER)
 
-    # transistors: gate index, kind, nets of its left and right column
+    # transistor slots from the left, with the nets of their columns
     slots = []
     x = EDGE
     for name, node_in, node_out in (("i", "i", "i_b"), ("q", "q", "q_b")):

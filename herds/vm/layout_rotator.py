@@ -10,9 +10,9 @@ import klayout.db as db
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import (ACTIV, ACTIV_SPACE, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_SPACE,  # noqa: E402
                            METAL1_VIA_SIDE, METAL2, METAL3, METAL_SPACE, METAL_WIDTH, VIA1, VIA2, VIA_ENDCAP,
-                           VIA_SPACE, VIA_SIDE, VIA_SIZE, WIDE_METAL1_SPACE, WIDE_METAL_SPACE, Canvas, device_size, fail, grid_up,
-                           mos_parameters, new_layout, pcell, read_devices, setting, shapes_of, snap, via_row,
-                           via_span, write, write_report)
+                           VIA_SIDE, VIA_SIZE, VIA_SPACE, WIDE_METAL1_SPACE, WIDE_METAL_SPACE, Canvas, device_size,
+                           fail, grid_up, mos_parameters, new_layout, pcell, read_devices, setting, shapes_of, snap,
+                           via_row, via_span, write)
 
 BRANCHES = 4
 BB_VIAS = 2
@@ -53,10 +53,7 @@ def plan(layout, size, floor, channel):
     switch = pcell(layout, "nmos", mos_parameters(size))
     columns = [(box.left + box.right) / 2 for box in shapes_of(layout, switch, METAL1)]
     fingers = shapes_of(layout, switch, GATPOLY)
-    active = shapes_of(layout, switch, ACTIV)[0]
-    for box in shapes_of(layout, switch, ACTIV):
-        if box.area() > active.area():
-            active = box
+    active = max(shapes_of(layout, switch, ACTIV), key=lambda box: box.area())
     fingers_per_switch = size["ng"]
     if len(columns) != fingers_per_switch + 1 or len(fingers) != fingers_per_switch:
         fail(f"nmos PCell drew {len(fingers)} gates and {len(columns)} contact rows for {fingers_per_switch} fingers")
@@ -70,11 +67,10 @@ def plan(layout, size, floor, channel):
 
     # one hub for each branch, one for the group's own virtual ground, across the rows
     hubs = [hub_width(BB_VIAS)] * BRANCHES + [hub_width(VG_VIAS)]
-    room = finger_width - 2 * HUB_MARGIN - sum(hubs)
-    gap = room / len(hubs[:-1]) if len(hubs) > 1 else 0
+    gap = (finger_width - 2 * HUB_MARGIN - sum(hubs)) / (len(hubs) - 1)
     if gap < WIDE_METAL_SPACE:
         fail(f"rotator finger of {finger_width:g} um leaves no room for its {len(hubs)} hubs "
-             f"({sum(hubs) + 2 * HUB_MARGIN + 4 * WIDE_METAL_SPACE:g} um needed)")
+             f"({sum(hubs) + 2 * HUB_MARGIN + (len(hubs) - 1) * WIDE_METAL_SPACE:g} um needed)")
 
     # groups: the first under the channel, the others above it
     patch = METAL1_VIA_SIDE + VIA_SIZE / 2
@@ -92,7 +88,11 @@ def plan(layout, size, floor, channel):
     # columns from the left side: select stubs, gate contacts, fingers, substrate strip
     stubs = [snap(STUB_EDGE + METAL_WIDTH / 2 + index * STUB_PITCH) for index in range(BRANCHES)]
     contact_x = snap(stubs[-1] + STUB_PITCH)
-    active_left = snap(contact_x + GATE_PAD / 2 + METAL1_SPACE + 0.01)
+
+    # the gate bar starts flush with its contact's pad and reaches the fingers' ends
+    active_left = snap(contact_x - GATE_PAD / 2 + GATE_BAR + endcap)
+    if active_left - (contact_x + GATE_PAD / 2) < METAL1_SPACE:
+        fail("the gate pads come closer than the Metal1 space to the contact rows")
     active_right = snap(active_left + finger_width)
     hub_x = []
     x = active_left + HUB_MARGIN

@@ -11,8 +11,8 @@ import klayout.db as db
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,  # noqa: E402
                            METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, POLY_PAD, VIA1, VIA2,
-                           VIA_ENDCAP, VIA_SIZE, Canvas, fail, mos_parameters, new_layout, pcell, setting, shapes_of, snap,
-                           via_centres)
+                           VIA_ENDCAP, VIA_SIZE, Canvas, fail, mos_parameters, new_layout, pcell, setting, shapes_of,
+                           snap, via_centres)
 
 # rule values used below (um)
 STUB_WIDTH = 0.21

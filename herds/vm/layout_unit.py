@@ -68,9 +68,10 @@ def plan(layout, sizing, segments, pitch=None):
     stacks = [layout_rotator.row_y(geometry, group, middle) for group in range(groups)]
     taps = [snap((2 * group + 1) * height / (2 * groups)) for group in range(groups)]
     for group, (stack, tap) in enumerate(zip(stacks, taps)):
-        low, high = min(stack, tap) - METAL_WIDTH / 2, max(stack, tap) + METAL_WIDTH / 2
+        low = min(stack, tap) - METAL_WIDTH / 2 - WIDE_METAL_SPACE
+        high = max(stack, tap) + METAL_WIDTH / 2 + WIDE_METAL_SPACE
         for other, y in enumerate(taps):
-            if other != group and low - WIDE_METAL_SPACE < y + TAP_HEIGHT / 2 and y - TAP_HEIGHT / 2 < high + WIDE_METAL_SPACE:
+            if other != group and low < y + TAP_HEIGHT / 2 and y - TAP_HEIGHT / 2 < high:
                 fail(f"site height {height:g} um runs the vg_{group} riser across the vg_{other} tap")
 
     # select tracks on the free Metal4 rows, segment by segment
@@ -89,8 +90,8 @@ def plan(layout, sizing, segments, pitch=None):
 
     return {"slice": slice_cell, "slice_plan": slice_plan, "size": size, "geometry": geometry,
             "width": width, "height": height, "min_width": min_width, "min_height": min_height,
-            "rotator_x": rotator_x, "taps": taps, "stacks": stacks, "lanes": lanes, "tracks": track_of, "segments": segments,
-            "channel": channel}
+            "rotator_x": rotator_x, "taps": taps, "stacks": stacks, "lanes": lanes, "tracks": track_of,
+            "segments": segments, "channel": channel}
 
 
 def draw_joined(canvas, site):
@@ -139,7 +140,8 @@ def build_base(layout, site):
         canvas.vias(VIA3, stack, [y])
         canvas.box(METAL4, vg_x - span / 2, y - METAL_WIDTH / 2, vg_x + span / 2, y + METAL_WIDTH / 2)
         canvas.vias(VIA4, stack, [y])
-        canvas.box(METAL5, vg_x - span / 2, min(y, tap) - METAL_WIDTH / 2, vg_x + span / 2, max(y, tap) + METAL_WIDTH / 2)
+        canvas.box(METAL5, vg_x - span / 2, min(y, tap) - METAL_WIDTH / 2, vg_x + span / 2,
+                   max(y, tap) + METAL_WIDTH / 2)
         canvas.box(METAL5, TAP_MARGIN, tap - TAP_HEIGHT / 2, site["width"] - TAP_MARGIN, tap + TAP_HEIGHT / 2)
 
     canvas.box(BOUNDARY, 0, 0, site["width"], site["height"])
@@ -187,13 +189,8 @@ def port_boxes(site, segment):
     return ports
 
 
-def label(canvas, ports, offset=(0, 0), rename=None):
-    records = {}
-    for name, (layer, box) in ports.items():
-        x1, y1, x2, y2 = box
-        shown = rename(name) if rename else name
-        records[shown] = canvas.port(layer, shown, x1 + offset[0], y1 + offset[1], x2 + offset[0], y2 + offset[1])
-    return records
+def label(canvas, ports):
+    return {name: canvas.port(layer, name, *box) for name, (layer, box) in ports.items()}
 
 
 def unit_record(site, segment, ports):
