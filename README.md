@@ -20,7 +20,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Part | State |
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
-| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; no layout |
+| vm_rotator, vm_unit, vm_dummy, vm_decoder and vm_tile, the cells of the VM's array (a unit is a slice and its rotator in one site of 15.34 by 21.785 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
+| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; the array and the LO drivers are not drawn |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
@@ -30,11 +31,12 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 
 | Command | Does |
 | --- | --- |
-| `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice` and `vm_slice.spice`, and prints the prediction table |
+| `herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml` | sizes the VM from its design point and the device tables, writes `build/vm/sizing.json`, `vm.spice`, `vm_slice.spice` and `vm_layout.spice`, and prints the prediction table |
 | `herds size vm --sweep [--grid N]` | sweeps VCM and the switch share with the driver and twotone benches, chooses the design point and writes it into `specs/vm.toml`, see `doc/vm_sizing.rst` |
 | `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, and the ladder from the kick of one comparator in two tt runs of ngspice; writes `build/flash/sizing.json`, `flash.spice`, `offset.sp` and `transfer.sp`, and prints the prediction table |
-| `herds netlist CELL` | writes `build/vm/CELL.spice` (vm or vm_slice) from `build/vm/sizing.json` |
-| `herds layout vm_slice` | draws `build/vm/vm_slice.gds` in KLayout from `build/vm/sizing.json` |
+| `herds netlist CELL` | writes `build/vm/CELL.spice` (vm, vm_slice, or vm_layout with the dummy and the tile) from `build/vm/sizing.json` |
+| `herds layout vm` | draws every cell of the VM in KLayout from `build/vm/sizing.json` into `build/vm/CELL.gds`, writes `build/vm/layout.json` and prints the predicted VM area beside the area row, see `doc/vm_layout.rst` |
+| `herds layout CELL` | draws one cell (vm_slice, vm_rotator, vm_unit, vm_dummy, vm_decoder or vm_tile) into `build/vm/CELL.gds` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
 | `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one, run by `make reference` outside CI |
@@ -44,7 +46,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp`, `offset.sp` and `transfer.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice`, `cells/vm_layout.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp`, `offset.sp` and `transfer.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
 
 ## VM ports
 
