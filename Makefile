@@ -73,4 +73,5 @@ clean:
 reference: build
 	$(BIN)/herds reference weights
 	$(BIN)/herds reference iip3
-	cp build/reference/weights_transient.json build/reference/iip3_in_band.json doc/reference/
+	$(BIN)/herds reference flash
+	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/flash.json doc/reference/

@@ -18,22 +18,22 @@ xcmp13 vin_p vin_n tap_13 tap_3 clk vbias d_13 db_13 vdd vss flash_comparator
 xcmp14 vin_p vin_n tap_14 tap_2 clk vbias d_14 db_14 vdd vss flash_comparator
 xcmp15 vin_p vin_n tap_15 tap_1 clk vbias d_15 db_15 vdd vss flash_comparator
 xenc d_1 d_2 d_3 d_4 d_5 d_6 d_7 d_8 d_9 d_10 d_11 d_12 d_13 d_14 d_15 b_0 b_1 b_2 b_3 vdd vss flash_encoder
-xrl00 tap_1 vrefn vss rppd w=2u l=1.17u b=0 m=1
-xrl01 tap_2 tap_1 vss rppd w=2u l=1.17u b=0 m=1
-xrl02 tap_3 tap_2 vss rppd w=2u l=1.17u b=0 m=1
-xrl03 tap_4 tap_3 vss rppd w=2u l=1.17u b=0 m=1
-xrl04 tap_5 tap_4 vss rppd w=2u l=1.17u b=0 m=1
-xrl05 tap_6 tap_5 vss rppd w=2u l=1.17u b=0 m=1
-xrl06 tap_7 tap_6 vss rppd w=2u l=1.17u b=0 m=1
-xrl07 tap_8 tap_7 vss rppd w=2u l=1.17u b=0 m=1
-xrl08 tap_9 tap_8 vss rppd w=2u l=1.17u b=0 m=1
-xrl09 tap_10 tap_9 vss rppd w=2u l=1.17u b=0 m=1
-xrl10 tap_11 tap_10 vss rppd w=2u l=1.17u b=0 m=1
-xrl11 tap_12 tap_11 vss rppd w=2u l=1.17u b=0 m=1
-xrl12 tap_13 tap_12 vss rppd w=2u l=1.17u b=0 m=1
-xrl13 tap_14 tap_13 vss rppd w=2u l=1.17u b=0 m=1
-xrl14 tap_15 tap_14 vss rppd w=2u l=1.17u b=0 m=1
-xrl15 vrefp tap_15 vss rppd w=2u l=1.17u b=0 m=1
+xrl00 tap_1 vrefn vss rppd w=2u l=660n b=0 m=1
+xrl01 tap_2 tap_1 vss rppd w=2u l=660n b=0 m=1
+xrl02 tap_3 tap_2 vss rppd w=2u l=660n b=0 m=1
+xrl03 tap_4 tap_3 vss rppd w=2u l=660n b=0 m=1
+xrl04 tap_5 tap_4 vss rppd w=2u l=660n b=0 m=1
+xrl05 tap_6 tap_5 vss rppd w=2u l=660n b=0 m=1
+xrl06 tap_7 tap_6 vss rppd w=2u l=660n b=0 m=1
+xrl07 tap_8 tap_7 vss rppd w=2u l=660n b=0 m=1
+xrl08 tap_9 tap_8 vss rppd w=2u l=660n b=0 m=1
+xrl09 tap_10 tap_9 vss rppd w=2u l=660n b=0 m=1
+xrl10 tap_11 tap_10 vss rppd w=2u l=660n b=0 m=1
+xrl11 tap_12 tap_11 vss rppd w=2u l=660n b=0 m=1
+xrl12 tap_13 tap_12 vss rppd w=2u l=660n b=0 m=1
+xrl13 tap_14 tap_13 vss rppd w=2u l=660n b=0 m=1
+xrl14 tap_15 tap_14 vss rppd w=2u l=660n b=0 m=1
+xrl15 vrefp tap_15 vss rppd w=2u l=660n b=0 m=1
 .ends flash
 
 .subckt flash_comparator vin_p vin_n vref_p vref_n clk vbias q qb vdd vss

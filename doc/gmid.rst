@@ -26,6 +26,8 @@ gm/ID tables
 
 The tables hold ID/W, gm/W, gds/W, cgg/W, Vth, gm/ID, gm/gds and ft = gm/(2π cgg). cgg is the whole gate capacitance, the PSP intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol``. PSP reports the overlaps apart, and at W 5 µm, L 0.13 µm they are 6.2 fF of the 8.4 fF that an AC measurement of the gate gave (tt, 27 °C, VGS 0.7 V, VDS 0.6 V). gm/ID is not defined where the drain current vanishes (VDS = 0), and a lookup there is refused.
 
+The drain and source capacitances cdd/W and css/W are the PSP intrinsic ``cdd`` and ``css`` with the overlap and the junction of their side (``cgdol`` and ``cjd``, ``cgsol`` and ``cjs``), and cgdol/W is kept apart for the gate-drain coupling. The junctions are those of a single finger of the table's width, with the drain and source areas that the kit's subcircuit gives it (0.34 µm long), so per micron they read a few percent low for a narrower device.
+
 The switch table holds the on-resistance times width at VDS = 0 against gate voltage (0.6 to 1.2 V) and channel level (0 to 0.6 V) for the nmos, and the mirror of both about 1.2 V for the pmos with its bulk at 1.2 V. It has a width axis of 1, 2, 4, 8, 16 and 32 µm and L of 0.13, 0.18 and 0.25 µm, and a lookup interpolates linearly in log W. A single width is not enough, because ron·W of a single-finger switch falls with width: 971, 885 and 811 Ω·µm at 1.9, 5 and 14 µm (tt, 27 °C, gate 1.2 V, channel 0.2 V). A table at W 5 µm alone predicted the 1.9 µm and 14 µm switches 8 to 11% wrong at tt.
 
 ``herds.gmid.Tables`` interpolates multilinearly and refuses any point outside the grid with an error that names the variable and the range. Every build also writes plots of gm/ID against ID/W and ft against gm/ID for L of 0.13, 0.35, 1 and 2 µm, and of ron·W against channel level, as ``build/gmid/CORNER_DEVICE_gmid.png`` and ``CORNER_nmos_ron.png``.

@@ -154,6 +154,12 @@ def command_reference_iip3(args):
     reference.iip3_command(args)
 
 
+def command_reference_flash(args):
+    from herds.flash import reference
+
+    reference.command(args)
+
+
 def command_sic(args):
     try:
         slices = int(args.slices)
@@ -240,6 +246,13 @@ def parser():
     in_band.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
     in_band.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     in_band.set_defaults(run=command_reference_iip3)
+    flash_runs = runs.add_parser("flash", help="the flash's transfer bench beside DC thresholds, the ladder's settling "
+                                               "transient and 40 offset samples at tt 27 C")
+    flash_runs.add_argument("--sizing", default="build/flash/sizing.json",
+                            help="sizing of herds size flash (default %(default)s)")
+    flash_runs.add_argument("--netlist", default="cells/flash.spice", help="flash netlist (default %(default)s)")
+    flash_runs.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
+    flash_runs.set_defaults(run=command_reference_flash)
 
     layout = commands.add_parser("layout", help="draw a cell's layout in KLayout from a sizing")
     layout.add_argument("cell", choices=sorted(LAYOUT_SCRIPTS), help="cell to draw")

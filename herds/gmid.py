@@ -37,8 +37,8 @@ RON_CHECK_GATE = 1.2
 RON_CHECK_CHANNEL = 0.2
 RON_TOLERANCE = 0.10
 
-PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth")
-QUANTITIES = ("id_w", "gm_w", "gds_w", "cgg_w", "vth", "gm_id", "gm_gds", "ft")
+PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "cdd", "css", "cjd", "cjs")
+QUANTITIES = ("id_w", "gm_w", "gds_w", "cgg_w", "vth", "gm_id", "gm_gds", "ft", "cdd_w", "css_w", "cgdol_w")
 
 
 def axis(start, stop, step):
@@ -177,6 +177,11 @@ def run_corner(corner, folder, kit="ihp-sg13g2"):
         data[f"{device}_gm_id"] = gm_id
         data[f"{device}_gm_gds"] = gm / gds
         data[f"{device}_ft"] = gm / (2 * math.pi * cgg)
+
+        # drain and source: intrinsic, overlap and junction, the junctions of a single finger at the table's width
+        data[f"{device}_cdd_w"] = (raw[device, "cdd"] + raw[device, "cgdol"] + raw[device, "cjd"]) / WIDTH_UM
+        data[f"{device}_css_w"] = (raw[device, "css"] + raw[device, "cgsol"] + raw[device, "cjs"]) / WIDTH_UM
+        data[f"{device}_cgdol_w"] = raw[device, "cgdol"] / WIDTH_UM
 
     # switch on-resistance times width, indexed [temp, l, width, channel, gate]
     data["switch_width_um"] = np.array(SWITCH_WIDTHS_UM)

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import subprocess
@@ -9,7 +10,8 @@ import pytest
 
 from herds import spice
 from herds.errors import HerdsError
-from herds.flash import ladder, transfer
+from herds.flash import cells, ladder, transfer
+from herds.flash import reference as reference_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells" / "flash.spice"
@@ -22,6 +24,13 @@ TOLERANCE = 0.25
 def record():
     path = ROOT / "build" / "flash" / "sizing.json"
     assert path.is_file(), f"run make build first: {path} is missing"
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="module")
+def reference():
+    path = ROOT / "doc" / "reference" / "flash.json"
+    assert path.is_file(), f"{path} is missing; make reference writes it"
     return json.loads(path.read_text())
 
 
@@ -87,12 +96,56 @@ def test_single_bubbles_have_one_or_two_origins():
     assert len(cases) == 196
 
 
-def test_encoder_every_thermometer_and_single_bubble_code(tmp_path):
+def switch_level(cell, inputs):
+    """Static CMOS evaluation of a flat cell: a node is high where conducting pmos reach vdd from it and low
+    where conducting nmos reach vss, level after level from the inputs."""
+    values = {"vdd": 1, "vss": 0, **inputs}
+    fixed = set(values)
+    channels = {cells.PMOS: {}, cells.NMOS: {}}
+    for instance in cell.instances:
+        drain, gate, source, _ = instance.nets
+        for one, other in ((drain, source), (source, drain)):
+            channels[instance.model].setdefault(one, []).append((gate, other))
+    for _ in range(len(cell.instances)):
+        found = {}
+        for rail, model, on in (("vdd", cells.PMOS, 0), ("vss", cells.NMOS, 1)):
+            reached, frontier = {rail}, [rail]
+            while frontier:
+                for gate, other in channels[model].get(frontier.pop(), ()):
+                    if values.get(gate) == on and other not in reached and other not in fixed:
+                        reached.add(other)
+                        frontier.append(other)
+            for node in reached - {rail}:
+                if found.get(node, 1 - on) != 1 - on:
+                    raise AssertionError(f"{node} is driven both ways")
+                found[node] = 1 - on
+        if all(values.get(node) == value for node, value in found.items()):
+            return values
+        values.update(found)
+    raise AssertionError("the cell does not settle")
+
+
+def test_encoder_every_thermometer_and_single_bubble_code_at_switch_level():
+    cell = cells.encoder_cell(BITS, {"n": {"w_um": 0.5, "l_um": 0.13, "ng": 1}, "p": {"w_um": 1.0, "l_um": 0.13, "ng": 1}})
     cases = [(thermometer(ones), ones) for ones in range(COMPARATORS + 1)]
     cases += [(code, sum(origins) // len(origins)) for code, origins in bubbles()]
+    wrong = []
+    for code, expected in cases:
+        values = switch_level(cell, {f"d_{number}": bit for number, bit in enumerate(code, start=1)})
+        read = sum(values[f"b_{bit}"] << bit for bit in range(BITS))
+        if read != expected:
+            wrong.append((code, expected, read))
+    assert wrong == []
+
+
+def test_encoder_thermometer_and_two_origin_bubbles_in_ngspice(tmp_path):
+    # the transistor-level check is cut to the sixteen thermometer codes and the fourteen bubbles that lie
+    # one flip from two codes; the switch-level test above takes every single bubble
+    cases = [(thermometer(ones), ones) for ones in range(COMPARATORS + 1)]
+    cases += [(code, sum(origins) // 2) for code, origins in bubbles() if len(origins) == 2]
     read = encoder_codes([code for code, _ in cases], tmp_path / "run")
     wrong = [(code, expected, int(got)) for (code, expected), got in zip(cases, read) if got != expected]
-    assert wrong == []
+    assert len(cases) == 30 and wrong == []
 
 
 # the post script's parts on written records
@@ -251,68 +304,84 @@ def test_post_script_fails_without_its_record(tmp_path):
     assert result.returncode != 0 and "codes.txt" in result.stderr
 
 
-# second source: thresholds of the preamps from a slow DC sweep at tt against the transfer bench at tt
+# second sources from make reference: the transfer bench beside the DC thresholds, and the ladder's settling
+# in a transient of the whole ADC, both at tt 27 C
 
-def preamp_thresholds(record, folder):
-    """The differential input at which each comparator's preamp output crosses zero, from a DC sweep of the
-    whole ADC with its clock low; a zero-crossing is interpolated between sweep points."""
-    design = record["design"]
-    lsb = design["full_scale_v"] / 2 ** design["bits"]
-    deck = transfer.deck(record).split("\n")
-    kept = [line for line in deck if not line.startswith(("vvin_p", "vvin_n", "vclk"))]
-    control = kept.index(".control")
-    end = kept.index(".endc")
-    probes = " ".join(f"v(xdut.xcmp{number:02d}.pre_p) v(xdut.xcmp{number:02d}.pre_n)"
-                      for number in range(1, COMPARATORS + 1))
-    step = lsb / 64
-    body = kept[:control] + [
-        "vvin vdiff 0 0", "evin_p vin_p 0 vol='vcm + v(vdiff) / 2'", "evin_n vin_n 0 vol='vcm - v(vdiff) / 2'",
-        "vclk clk 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
-        f"dc vvin {-design['full_scale_v'] / 2:.6g} {design['full_scale_v'] / 2:.6g} {step:.6g}",
-        f"wrdata sweep.txt {probes}", ".endc"] + kept[end + 1:]
-    spice.run(as_run("\n".join(body)), folder)
-    columns = [f"v(xdut.xcmp{number:02d}.pre_{side})" for number in range(1, COMPARATORS + 1) for side in "pn"]
-    table = spice.read_table(Path(folder) / "sweep.txt", ["v-sweep", *columns])
-    sweep = table["v-sweep"]
-    levels = []
-    for number in range(1, COMPARATORS + 1):
-        difference = table[f"v(xdut.xcmp{number:02d}.pre_p)"] - table[f"v(xdut.xcmp{number:02d}.pre_n)"]
-        crossing = np.nonzero(np.diff(np.sign(difference)) != 0)[0]
-        assert len(crossing) == 1, f"comparator {number} crosses zero {len(crossing)} times"
-        index = crossing[0]
-        low, high = difference[index], difference[index + 1]
-        levels.append(sweep[index] + (sweep[index + 1] - sweep[index]) * low / (low - high))
-    return np.array(levels), lsb
+def test_reference_is_of_this_build(reference, record):
+    assert reference["generator"].startswith("herds reference flash")
+    assert reference["netlist_sha256"] == hashlib.sha256(CELLS.read_bytes()).hexdigest(), \
+        "cells/flash.spice changed since the reference run; run make reference"
+    for name, value in reference["predictions"].items():
+        assert record["predictions"][name]["value"] == pytest.approx(value, rel=1e-9), name
 
 
-def test_preamp_thresholds_against_the_transfer_bench(record, tmp_path):
-    levels, lsb = preamp_thresholds(record, tmp_path / "sweep")
-    # by hand: code widths over the mean width, and the levels against their endpoint line
-    width = (levels[-1] - levels[0]) / (COMPARATORS - 1)
-    hand_dnl = np.max(np.abs(np.diff(levels) / width - 1))
-    line = levels[0] + width * np.arange(COMPARATORS)
-    hand_inl = np.max(np.abs((levels - line) / width))
-    folder = tmp_path / "transfer"
-    spice.run(as_run(transfer.deck(record)), folder)
-    figures = spice.parse_figures("\n".join(transfer.figures(folder)))
-    assert abs(figures["dnl_lsb"] - hand_dnl) <= 0.1
-    assert abs(figures["inl_lsb"] - hand_inl) <= 0.1
+def test_transfer_bench_against_the_dc_thresholds(reference):
+    ramp = reference["transfer"]
+    assert ramp["missing_codes"] == 0
+    assert abs(ramp["dnl_lsb"] - ramp["threshold_dnl_lsb"]) <= 0.1
+    assert abs(ramp["inl_lsb"] - ramp["threshold_inl_lsb"]) <= 0.1
+    assert ramp["threshold_levels_lsb"] == pytest.approx(np.arange(1, COMPARATORS + 1) - 8, abs=0.25)
 
 
-# ladder settling: the prediction of herds size flash beside a transient of the whole ADC
+def test_preamp_gain_against_the_dc_sweep(reference, record):
+    swept = reference["transfer"]["threshold_gains"][COMPARATORS // 2]
+    assert record["predictions"]["preamp_gain"]["value"] == pytest.approx(swept, rel=TOLERANCE)
 
-def test_pending_lists_the_ladder_settling_miss(record, tmp_path):
-    folder = tmp_path / "settle"
-    spice.run(as_run(ladder.settle_deck(record)), folder)
-    lsb = record["predictions"]["lsb_v"]["value"]
-    simulated = ladder.simulated_settle(folder, lsb / 16)
-    predicted = record["predictions"]["ladder_settle_s"]["value"]
+
+def test_ladder_settles_within_a_quarter_period(reference):
+    settling = reference["settling"]
+    assert settling["allowed_s"] == pytest.approx(0.5e-9)
+    assert settling["simulated_s"] <= settling["allowed_s"]
+
+
+def test_pending_lists_the_ladder_settling_miss(reference):
+    simulated, predicted = reference["settling"]["simulated_s"], reference["settling"]["predicted_s"]
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in lines if line.startswith("herds:accuracy:ladder_settling")]
     if abs(predicted / simulated - 1) <= TOLERANCE:
         assert listed == []
     else:
         assert len(listed) == 1 and f"{predicted * 1e12:.0f} ps" in listed[0] and f"{simulated * 1e12:.0f} ps" in listed[0]
+
+
+def test_level_linearity_of_known_levels():
+    levels = ideal_levels().copy()
+    assert reference_runs.level_linearity(levels) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+    # code 6 is 0.2 LSB wider, so the mean width grows and level 7 stands furthest above the end-point line
+    levels[6:] += 0.01
+    width = (0.35 + 0.01 + 0.35) / 14
+    dnl, inl = reference_runs.level_linearity(levels)
+    assert dnl == pytest.approx(0.06 / width - 1, rel=1e-9)
+    assert inl == pytest.approx((-0.04 - (-0.35 + 6 * width)) / width, rel=1e-9)
+
+
+def write_sweep(folder, crossings, points=201, gain=2.5):
+    folder.mkdir(parents=True, exist_ok=True)
+    sweep = np.linspace(-0.4, 0.4, points)
+    columns = []
+    for number in range(1, COMPARATORS + 1):
+        difference = gain * (sweep - crossings[number - 1])
+        columns += [0.7 + difference / 2, 0.7 - difference / 2]
+    header = "v-sweep " + " ".join(f"v(xdut.xcmp{number:02d}.pre_{side})" for number in range(1, COMPARATORS + 1)
+                                   for side in "pn")
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack([sweep, *columns])]
+    (folder / "sweep.txt").write_text("\n".join([header, *rows]) + "\n")
+    (folder / "run.log").write_text(f"comparators = {COMPARATORS}\n")
+    return folder
+
+
+def test_thresholds_are_interpolated_between_sweep_points(tmp_path):
+    crossings = ideal_levels() + 0.0013
+    levels, gains = transfer.thresholds(write_sweep(tmp_path / "run", crossings))
+    assert levels == pytest.approx(crossings, abs=1e-9) and gains == pytest.approx(2.5, rel=1e-6)
+
+
+def test_thresholds_refuse_a_preamp_that_never_crosses(tmp_path):
+    crossings = ideal_levels().copy()
+    crossings[3] = 1.0
+    with pytest.raises(HerdsError, match="comparator 4 crosses zero 0 times"):
+        transfer.thresholds(write_sweep(tmp_path / "run", crossings))
 
 
 def square_taps(amplitude, tau, period=2e-9, step=1e-12):
@@ -367,6 +436,19 @@ def test_the_ladder_model_against_a_hand_time_constant():
     tau = resistance / 2 * capacitance
     expected = 1e-15 / capacitance * np.exp(-time[200:] / tau)
     assert taps[200:, 0] == pytest.approx(expected, rel=0.02, abs=1e-7)
+
+
+@pytest.mark.parametrize("samples", [1, 2])
+def test_ladder_response_just_inside_and_past_its_shortest_grid(samples):
+    time = np.arange(samples) * 1e-12
+    current = np.full(samples, 1e-6)
+    if samples == 2:
+        assert ladder.ladder_response(100.0, 60e-15, 16, time, current).shape == (2, 15)
+        return
+    with pytest.raises(HerdsError, match="two samples"):
+        ladder.ladder_response(100.0, 60e-15, 16, time, current)
+    with pytest.raises(HerdsError, match="two samples"):
+        ladder.predicted_settle(100.0, 60e-15, 16, time, current, 1e-3)
 
 
 def kick_pulses(charge=2e-15, tail=400e-12, period=2e-9, step=1e-12):

@@ -104,9 +104,12 @@ def ladder_response(segment_ohm, tap_cap, segments, time, current):
     current = np.asarray(current, dtype=float)
     if current.ndim == 1:
         current = np.repeat(current[:, None], segments - 1, axis=1)
-    if time.size < 2 or current.shape != (time.size, segments - 1):
-        raise HerdsError("the kick current needs a time grid of the same length and a column a tap")
+    if time.ndim != 1 or time.size < 2 or current.shape != (time.size, segments - 1):
+        raise HerdsError("the kick current needs a time grid of two samples at least, of its own length, and a "
+                         "column a tap")
     step = time[1] - time[0]
+    if not step > 0:
+        raise HerdsError(f"the time grid must rise, not step by {step:g} s")
     period = step * time.size
     taps = np.arange(1, segments)
     modes = np.arange(1, segments)
@@ -153,11 +156,11 @@ def settle_time(time, taps, edges, epsilon):
 def predicted_settle(segment_ohm, tap_cap, segments, time, currents, epsilon):
     """The worst settling over the given tap currents, one array (time by tap, or one waveform for all) for
     each input code considered."""
-    period = (time[1] - time[0]) * len(time)
     if not isinstance(currents, (list, tuple)):
         currents = [currents]
-    return max(settle_time(time, ladder_response(segment_ohm, tap_cap, segments, time, current),
-                           [0.0, period / 2, period], epsilon) for current in currents)
+    responses = [ladder_response(segment_ohm, tap_cap, segments, time, current) for current in currents]
+    period = (time[1] - time[0]) * len(time)
+    return max(settle_time(time, response, [0.0, period / 2, period], epsilon) for response in responses)
 
 
 def size_segment(tap_cap, segments, time, currents, epsilon, allowed, low_ohm=1.0, high_ohm=1e5, ratio=1.1):
@@ -191,7 +194,8 @@ SETTLE_STEP_S = 2e-12
 
 def settle_deck(record, title="ladder settling of the whole flash ADC at a steady input"):
     """The whole flash ADC with its ladder between ideal references, clocked at the sample rate with the input
-    KICK_INPUT_LSB above the middle threshold; every tap over SETTLE_PERIODS periods."""
+    KICK_INPUT_LSB above the middle threshold; every tap until the end of the last full period that
+    simulated_settle reads."""
     design = record["design"]
     period = 1 / design["fs_hz"]
     lsb = design["full_scale_v"] / 2 ** design["bits"]
@@ -207,7 +211,8 @@ def settle_deck(record, title="ladder settling of the whole flash ADC at a stead
              "vvin_p vin_p 0 {vcm + vin / 2}", "vvin_n vin_n 0 {vcm - vin / 2}",
              f"vclk clk 0 pulse(0 {{vdd}} {period / 2:.6g} {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:.6g} {period:.6g})",
              "", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {SETTLE_STEP_S:g} {SETTLE_PERIODS * period:.9g} 0 {SETTLE_STEP_S:g}",
+             f"tran {SETTLE_STEP_S:g} {period / 2 + (SETTLE_PERIODS - 1) * period + 2 * SETTLE_STEP_S:.9g} 0 "
+             f"{SETTLE_STEP_S:g}",
              f"linearize {probes}", f"wrdata taps.txt {probes}",
              f"let period = {period:.9g}", "print period", f"let comparators = {comparators}", "print comparators",
              ".endc", ".end", ""]

@@ -7,7 +7,7 @@ from herds import spice
 from herds.errors import HerdsError
 from herds.flash import cells
 
-DECISIONS = 12
+DECISIONS = 10
 RANGE_LSB = 2.0
 EDGE_S = 20e-12
 THRESHOLD_FRACTION = 0.5
@@ -15,65 +15,131 @@ THRESHOLD_FRACTION = 0.5
 # the decision is read this fraction of a period after the clock's rising edge, within its half period
 DECIDE_FRACTION = 0.45
 
+# the operating point is the settled tracking phase, so the rising edge comes early to save the flat part
+EDGE_AT_S = 0.1e-9
 
-def deck(record, title="offset bench of the flash comparator: trip point by bisection of clocked decisions"):
-    """One comparator, one Monte Carlo sample: a fixed count of decisions, each a fresh operating point and
-    one clock at the sample rate, halving the interval that holds the trip point."""
+
+def positions(record):
+    """The comparators of the offset bench by position, lowest, middle and highest tap, and the position
+    that the offset_sigma row takes: the largest predicted sigma, the lower tap where two are equal."""
+    comparators = record["design"]["comparators"]
+    chosen = {"low": 1, "mid": (comparators + 1) // 2, "high": comparators}
+    predicted = {position: record["predictions"][f"offset_{position}_lsb"]["value"] for position in chosen}
+    largest = max(predicted.values())
+    row = next(position for position in chosen if predicted[position] >= largest * (1 - 1e-9))
+    return chosen, row
+
+
+def deck(record, only=None, title="offset bench of the flash comparators: trip points by bisection of clocked decisions"):
+    """The comparators at the lowest, middle and highest taps (or those named in only), one Monte Carlo
+    sample: a fixed count of decisions, each a fresh operating point and one clock at the sample rate,
+    halving for each comparator the interval that holds its trip point. Each compares the input with ideal
+    references at its own taps, so its pairs stand at the common modes of the flash."""
     design = record["design"]
+    comparators, row = positions(record)
+    chosen = {position: comparators[position] for position in (only or comparators)}
     period = 1 / design["fs_hz"]
-    half = design["full_scale_v"] / 2 ** design["bits"] * RANGE_LSB
+    lsb = design["full_scale_v"] / 2 ** design["bits"]
+    half = lsb * RANGE_LSB
+    span = record["predictions"]["reference_span_v"]["value"]
     ibias = record["predictions"]["bias_current_a"]["value"]
     vcm = design["vcm_v"]
-    decide_at = period / 2 + period * DECIDE_FRACTION
+    decide_at = EDGE_AT_S + period * DECIDE_FRACTION
+
+    def tap(number):
+        return vcm - span / 2 + number * span / (design["comparators"] + 1)
+
     lines = [f"* {title}", "* written by herds size flash; rebuild instead of editing", "",
              f".param vcm={vcm:g} ibias={ibias:.6g}", "",
-             "xdut vin_p vin_n vref_p vref_n clk vbias q qb vdd vss flash_comparator",
              "vvdd vdd 0 {vdd}", "vvss vss 0 0",
              "* the tails' mirror input, as in the flash cell, on a bias current",
              cells.bias_line(record["devices"]), "ivbias vdd vbias {ibias}",
-             "vvref_p vref_p 0 {vcm}", "vvref_n vref_n 0 {vcm}", "vvin_p vin_p 0 {vcm}", "vvin_n vin_n 0 {vcm}",
-             f"vclk clk 0 pulse(0 {{vdd}} {period / 2:.6g} {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:.6g} {period:.6g})",
+             f"vclk clk 0 pulse(0 {{vdd}} {EDGE_AT_S:.6g} {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:.6g} {period:.6g})"]
+    control = []
+    for position, number in chosen.items():
+        name = f"c{number:02d}"
+        threshold = tap(number) - tap(design["comparators"] + 1 - number)
+        lines += ["", f"* comparator {number}, at the {position} tap",
+                  f"x{name} vin_p_{name} vin_n_{name} vref_p_{name} vref_n_{name} clk vbias q_{name} qb_{name} vdd vss "
+                  "flash_comparator",
+                  f"vvref_p_{name} vref_p_{name} 0 {tap(number):.9g}",
+                  f"vvref_n_{name} vref_n_{name} 0 {tap(design['comparators'] + 1 - number):.9g}",
+                  f"vvin_p_{name} vin_p_{name} 0 {vcm + threshold / 2:.9g}",
+                  f"vvin_n_{name} vin_n_{name} 0 {vcm - threshold / 2:.9g}",
+                  # the holding latch has a metastable operating point with both inputs high, so q starts low
+                  f".nodeset v(q_{name})=0 v(qb_{name})={{vdd}}"]
+        control.append((name, threshold))
 
-             # the holding latch has a metastable operating point with both inputs high, so q starts low
-             ".nodeset v(q)=0 v(qb)={vdd}",
-             "", ".control",
-             f"let low = {-half:.9g}", f"let high = {half:.9g}", "let moves_low = 0", "let moves_high = 0",
-             f"repeat {DECISIONS}",
-             "let middle = (low + high) / 2",
-             f"alter vvin_p dc = {vcm:g} + middle / 2",
-             f"alter vvin_n dc = {vcm:g} - middle / 2",
-             f"tran {EDGE_S / 4:g} {period:.6g}",
-             f"meas tran decision find v(q) at={decide_at:.6g}",
-             f"if decision > {THRESHOLD_FRACTION * design['vdd_v']:g}",
-             "let high = middle", "let moves_high = moves_high + 1",
-             "else", "let low = middle", "let moves_low = moves_low + 1", "end",
-             "end",
-             "print low", "print high", "print moves_low", "print moves_high",
-             f"let lsb = {design['full_scale_v'] / 2 ** design['bits']:.9g}", "print lsb",
-             ".endc", ".end", ""]
+    lines += ["", ".control"]
+    for name, _ in control:
+        lines += [f"let low_{name} = {-half:.9g}", f"let high_{name} = {half:.9g}", f"let moves_low_{name} = 0",
+                  f"let moves_high_{name} = 0"]
+    lines.append(f"repeat {DECISIONS}")
+    for name, threshold in control:
+        lines += [f"let middle_{name} = (low_{name} + high_{name}) / 2",
+                  f"alter vvin_p_{name} dc = {vcm:g} + ({threshold:.9g} + middle_{name}) / 2",
+                  f"alter vvin_n_{name} dc = {vcm:g} - ({threshold:.9g} + middle_{name}) / 2"]
+    lines.append(f"tran {EDGE_S / 4:g} {decide_at:.6g}")
+    for name, _ in control:
+        lines += [f"meas tran decision_{name} find v(q_{name}) at={decide_at:.6g}",
+                  f"if decision_{name} > {THRESHOLD_FRACTION * design['vdd_v']:g}",
+                  f"let high_{name} = middle_{name}", f"let moves_high_{name} = moves_high_{name} + 1",
+                  "else", f"let low_{name} = middle_{name}", f"let moves_low_{name} = moves_low_{name} + 1", "end"]
+    lines.append("end")
+    for name, _ in control:
+        lines += [f"print low_{name}", f"print high_{name}", f"print moves_low_{name}", f"print moves_high_{name}"]
+    lines += [f"let lsb = {lsb:.9g}", "print lsb"]
+
+    # the Pelgrom prediction of each comparator and the comparator that offset_lsb holds, beside the figures
+    for position, number in chosen.items():
+        lines += [f"let comparator_{position} = {number}", f"print comparator_{position}",
+                  f"let predicted_{position}_lsb = {record['predictions'][f'offset_{position}_lsb']['value']:.6g}",
+                  f"print predicted_{position}_lsb"]
+    lines += [f"let offset_comparator = {comparators[row]}", "print offset_comparator", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def trip_lsb(figures):
+def trip_lsb(figures, name=None):
     """The trip point in LSB from the bisection's last interval; a trip point outside the searched range
     leaves one side unmoved, which is refused rather than read as the range's end."""
-    missing = [name for name in ("low", "high", "moves_low", "moves_high", "lsb") if name not in figures]
+    suffix, label = (f"_{name}", f" of {name}") if name else ("", "")
+    keys = {key: f"{key}{suffix}" for key in ("low", "high", "moves_low", "moves_high")}
+    missing = [keys[key] for key in keys if keys[key] not in figures] + (["lsb"] if "lsb" not in figures else [])
     if missing:
         raise HerdsError(f"the bisection printed no {', '.join(missing)}")
-    low, high, lsb = figures["low"], figures["high"], figures["lsb"]
+    low, high, lsb = figures[keys["low"]], figures[keys["high"]], figures["lsb"]
+    moves_low, moves_high = figures[keys["moves_low"]], figures[keys["moves_high"]]
     if not (math.isfinite(low) and math.isfinite(high) and lsb > 0 and low < high):
-        raise HerdsError(f"the bisection ended with low {low!r} and high {high!r}")
-    if figures["moves_low"] == 0 or figures["moves_high"] == 0:
-        side = "below" if figures["moves_low"] == 0 else "above"
-        raise HerdsError(f"the trip point lies {side} the searched range, every decision fell one way")
-    if figures["moves_low"] + figures["moves_high"] != DECISIONS:
-        raise HerdsError(f"the bisection made {figures['moves_low'] + figures['moves_high']:g} decisions, "
+        raise HerdsError(f"the bisection{label} ended with low {low!r} and high {high!r}")
+    if moves_low == 0 or moves_high == 0:
+        side = "below" if moves_low == 0 else "above"
+        raise HerdsError(f"the trip point{label} lies {side} the searched range, every "
+                         "decision fell one way")
+    if moves_low + moves_high != DECISIONS:
+        raise HerdsError(f"the bisection{label} made {moves_low + moves_high:g} decisions, "
                          f"not {DECISIONS}")
     return (low + high) / 2 / lsb
 
 
+def trips(figures):
+    """Trip points in LSB by position, for every comparator whose number the log gives."""
+    numbers = {position: int(figures[f"comparator_{position}"]) for position in ("low", "mid", "high")
+               if f"comparator_{position}" in figures}
+    if not numbers:
+        raise HerdsError("the log names no comparator")
+    return {position: (number, trip_lsb(figures, f"c{number:02d}")) for position, number in numbers.items()}
+
+
 def offset_figures(folder):
-    return [f"offset_lsb = {trip_lsb(spice.log_figures(folder)):.6g}"]
+    """offset_lsb for the comparator that the log names, and the others under their positions."""
+    figures = spice.log_figures(folder, ("offset_comparator",))
+    found = trips(figures)
+    row = int(figures["offset_comparator"])
+    lines = [f"offset_lsb = {trip:.6g}" for number, trip in found.values() if number == row]
+    if not lines:
+        raise HerdsError(f"the log names comparator {row} for offset_lsb, whose bisection it does not hold")
+    lines += [f"offset_{position}_lsb = {trip:.6g}" for position, (number, trip) in found.items() if number != row]
+    return lines
 
 
 def regeneration_tau(time, difference, low=0.02, high=0.3):

@@ -3,7 +3,8 @@ import math
 from pathlib import Path
 
 from herds.errors import HerdsError
-from herds.flash import ladder
+from herds.flash import ladder, latch
+from herds.flash.latch import bisect
 from herds.vm.sizing import GRID_UM, figure, snap
 
 LENGTH_UM = 0.13
@@ -42,6 +43,10 @@ ENCODER = {"n": {"w_um": 0.5, "l_um": LENGTH_UM, "ng": 1}, "p": {"w_um": 1.0, "l
 # resolution, within a quarter of the sample period
 LADDER_WIDTH_UM = 2.0
 SETTLE_FRACTION = 1 / 16
+
+# the transient of the whole ADC settled 1.20 and 1.22 times slower than this model on the ladders of 186
+# and 136 Ohm, and the ratio grows as the segment shrinks, so the model is held to the allowed time over 1.3
+SETTLE_OPTIMISM = 1.3
 
 
 def read_pelgrom(path):
@@ -90,23 +95,68 @@ def gate_at(table, quantity, target, l_um, vds, vsb, low=0.2, high=1.0, rising=T
     return (low + high) / 2
 
 
-def size_flash(spec, tables, pelgrom, rppd):
-    table = tables["tt"]
+def tap_level(spec, tap):
+    """DC level of a ladder tap, tap 0 being vrefn and tap n + 1 vrefp."""
+    span = spec.full_scale_v / 2
+    return spec.vcm_v - span / 2 + tap * span / (spec.comparators + 1)
+
+
+def offset_positions(spec):
+    """The comparators that the offset bench holds: the lowest, middle and highest taps."""
+    return {"low": 1, "mid": (spec.comparators + 1) // 2, "high": spec.comparators}
+
+
+def preamp_at_threshold(table, spec, preamp, load_ohm, bias_current, comparator):
+    """Each pair's bias and the preamp's gain when comparator k stands at its threshold: pair s with its gates
+    at tap k, pair r at tap n + 1 - k, both balanced, the tails mirrored from the bias current and each load
+    carrying one device of either pair."""
+    pair, tail = preamp["pair"], preamp["tail"]
+    length = pair["l_um"]
+    vbias = bisect(lambda gate: tail["w_um"] * table.value("nmos", "id_w", length, gate, gate, 0.0) - bias_current,
+                   0.1, spec.vdd_v)
+    levels = (tap_level(spec, comparator), tap_level(spec, spec.comparators + 1 - comparator))
+    drain = spec.vdd_v - LOAD_DROP_V
+    for _ in range(6):
+        states = []
+        for level in levels:
+            def excess(source):
+                pair_current = 2 * pair["w_um"] * table.value("nmos", "id_w", length, level - source, drain - source,
+                                                              source)
+                return pair_current - tail["w_um"] * table.value("nmos", "id_w", length, vbias, source, 0.0)
+
+            source = bisect(excess, 0.0, min(level, drain, float(table.arrays["vsb"][-1])) - 1e-3)
+            current = tail["w_um"] * table.value("nmos", "id_w", length, vbias, source, 0.0) / 2
+            point = (length, level - source, drain - source, source)
+            # gm from gm/ID times the tail's current, because id_w is interpolated linearly across the coarse
+            # VSB axis
+            states.append({"gate_v": level, "source_v": source, "current_a": current,
+                           "gm_s": table.value("nmos", "gm_id", *point) * current,
+                           "gds_s": table.value("nmos", "gds_w", *point) * pair["w_um"]})
+        drain = spec.vdd_v - load_ohm * sum(state["current_a"] for state in states)
+    load = 1 / (1 / load_ohm + sum(state["gds_s"] for state in states))
+    gm_s, gm_r = states[0]["gm_s"], states[1]["gm_s"]
+    return {"comparator": comparator, "pairs": states, "drain_v": drain, "vbias_v": vbias,
+            "gain": (gm_s + gm_r) / 2 * load,
+            "pair_factor": 2 * math.hypot(gm_s, gm_r) / (gm_s + gm_r)}
+
+
+def latch_offset_mv(pelgrom):
+    """Pelgrom sigma of the latch's input pair and both cross-coupled pairs, summed in power."""
+    return math.sqrt(sum((pelgrom[key] / math.sqrt(LATCH[part]["w_um"] * LATCH[part]["l_um"])) ** 2
+                         for part, key in (("input", "coefficient_mv_um"), ("cross_n", "coefficient_mv_um"),
+                                           ("cross_p", "pmos_coefficient_mv_um"))))
+
+
+def size_preamp(spec, table, pelgrom, rppd, gain):
+    """Pairs, tails and loads for an offset budget that refers the latch's offset over the given gain."""
     period = 1 / spec.fs_hz
     target_mv = spec.lsb_v * 1e3 * OFFSET_FRACTION / OFFSET_MARGIN
-
-    # latch offset over the preamp's gain, from the Pelgrom coefficient at its input pair
-    gain = GM_ID * LOAD_DROP_V / 2
-    latch_in = LATCH["input"]
-    latch_sigma = math.sqrt(sum((pelgrom[key] / math.sqrt(LATCH[part]["w_um"] * LATCH[part]["l_um"])) ** 2
-                                for part, key in (("input", "coefficient_mv_um"), ("cross_n", "coefficient_mv_um"),
-                                                  ("cross_p", "pmos_coefficient_mv_um"))))
+    latch_sigma = latch_offset_mv(pelgrom)
     budget = (target_mv ** 2 - (latch_sigma / gain) ** 2) / 2
     if budget <= 0:
         raise HerdsError(f"the latch alone gives {latch_sigma / gain:.3g} mV of offset, above the target "
                          f"{target_mv:.3g} mV")
-    budget = math.sqrt(budget)
-    offset_width, length, listed_width, listed_sigma = pair_width(pelgrom, budget)
+    offset_width, length, listed_width, listed_sigma = pair_width(pelgrom, math.sqrt(budget))
 
     # bias of the pairs at the chosen gm/ID, their sources one VGS below the common mode
     vsb, vgs = 0.2, 0.4
@@ -118,67 +168,110 @@ def size_flash(spec, tables, pelgrom, rppd):
 
     # the load settles within the tracking half period: its time constant against the latch's input gates
     latch_gate = table.value("nmos", "cgg_w", LENGTH_UM, spec.vdd_v - LOAD_DROP_V - 0.2, 0.4, 0.0, 27.0)
-    load_cap = latch_gate * latch_in["w_um"]
+    load_cap = latch_gate * LATCH["input"]["w_um"]
     tau_target = period / 2 / SETTLE_TAUS
     bandwidth_width = LOAD_DROP_V * load_cap / (2 * tau_target) / current_density
     width = snap(max(offset_width, bandwidth_width))
     drain_current = current_density * width
-    resistance = LOAD_DROP_V / (2 * drain_current)
-    load_length = snap(rppd.length_um(LOAD_WIDTH_UM, resistance))
-    resistance = rppd.resistance(LOAD_WIDTH_UM, load_length)
-    gm = GM_ID * drain_current
-    gain = gm * resistance
-    tau = resistance * load_cap
+    load_length = snap(rppd.length_um(LOAD_WIDTH_UM, LOAD_DROP_V / (2 * drain_current)))
+    preamp = {"pair": {"w_um": width, "l_um": length, "ng": 1},
+              "tail": {"w_um": snap(2 * width), "l_um": length, "ng": 1},
+              "load": {"w_um": LOAD_WIDTH_UM, "l_um": load_length, "b": 0}}
+    return preamp, {"target_mv": target_mv, "latch_sigma_mv": latch_sigma, "budget_gain": gain, "vgs": vgs,
+                    "vds": vds, "vsb": vsb, "drain_current": drain_current, "load_cap": load_cap,
+                    "tau_target": tau_target, "listed": (listed_width, length, listed_sigma),
+                    "pair_sigma_mv": listed_sigma * math.sqrt(listed_width / width),
+                    "vbias": gate_at(table, "id_w", current_density, length, vsb, 0.0)}
 
-    # tails at the same current density, twice the width, with their sources at vss
-    tail_width = snap(2 * width)
-    vbias = gate_at(table, "id_w", current_density, length, vsb, 0.0)
 
-    # predicted input-referred offset: both pairs and the latch over the gain
-    pair_sigma = listed_sigma * math.sqrt(listed_width / width)
-    offset_mv = math.sqrt(2 * pair_sigma ** 2 + (latch_sigma / gain) ** 2)
+def comparator_offsets(spec, table, preamp, load_ohm, bias_current, pair_sigma_mv, latch_sigma_mv):
+    """Predicted input-referred sigma of the comparators at the lowest, middle and highest taps: both pairs,
+    weighted by their gm at the threshold, and the latch over the preamp's gain there."""
+    found = {}
+    for position, comparator in offset_positions(spec).items():
+        state = preamp_at_threshold(table, spec, preamp, load_ohm, bias_current, comparator)
+        sigma = math.hypot(state["pair_factor"] * pair_sigma_mv, latch_sigma_mv / state["gain"])
+        found[position] = {**state, "sigma_mv": sigma}
+    return found
 
-    # regeneration: the gates and gm of the cross-coupled inverters at mid swing
-    middle = spec.vdd_v / 2
-    cross_n, cross_p = LATCH["cross_n"]["w_um"], LATCH["cross_p"]["w_um"]
-    node_cap = (table.value("nmos", "cgg_w", LENGTH_UM, middle, middle, 0.0, 27.0) * (cross_n + HOLD["n"]["w_um"])
-                + table.value("pmos", "cgg_w", LENGTH_UM, middle, middle, 0.0, 27.0) * (cross_p + HOLD["p"]["w_um"]))
-    node_gm = (table.value("nmos", "gm_w", LENGTH_UM, middle, middle, 0.0, 27.0) * cross_n
-               + table.value("pmos", "gm_w", LENGTH_UM, middle, middle, 0.0, 27.0) * cross_p)
-    regeneration = node_cap / node_gm
-    resolve = regeneration * math.log(middle / (RESOLVE_INPUT_V * gain))
 
-    devices = {
-        "preamp": {"pair": {"w_um": width, "l_um": length, "ng": 1},
-                   "tail": {"w_um": tail_width, "l_um": length, "ng": 1},
-                   "load": {"w_um": LOAD_WIDTH_UM, "l_um": load_length, "b": 0}},
-        "latch": LATCH,
-        "hold": HOLD,
-        "encoder": ENCODER,
-    }
+def size_flash(spec, tables, pelgrom, rppd):
+    table = tables["tt"]
+    period = 1 / spec.fs_hz
+
+    # the budget first refers the latch over the design gain, then over the lowest gain the tables give at
+    # the three thresholds, until the worst comparator meets the target
+    gain = GM_ID * LOAD_DROP_V / 2
+    for _ in range(4):
+        preamp, basis = size_preamp(spec, table, pelgrom, rppd, gain)
+        load_ohm = rppd.resistance(LOAD_WIDTH_UM, preamp["load"]["l_um"])
+        bias_current = 2 * basis["drain_current"]
+        offsets = comparator_offsets(spec, table, preamp, load_ohm, bias_current, basis["pair_sigma_mv"],
+                                     basis["latch_sigma_mv"])
+        worst = max(offsets, key=lambda position: offsets[position]["sigma_mv"])
+        if offsets[worst]["sigma_mv"] <= basis["target_mv"] * (1 + 1e-9):
+            break
+        gain = min(gain, min(state["gain"] for state in offsets.values()) * 0.99)
+    else:
+        raise HerdsError(f"the comparator at tap {offsets[worst]['comparator']} stays at "
+                         f"{offsets[worst]['sigma_mv']:.3g} mV of offset sigma, above the target "
+                         f"{basis['target_mv']:.3g} mV")
+
+    middle = offsets["mid"]
+    devices = {"preamp": preamp, "latch": LATCH, "hold": HOLD, "encoder": ENCODER}
+    drain_current = basis["drain_current"]
+    design_gain = GM_ID * drain_current * load_ohm
+    tau = load_ohm * basis["load_cap"]
+    regeneration = latch.regeneration(table, devices, spec.vdd_v, middle["drain_v"])
+    resolve = regeneration["tau_s"] * math.log(spec.vdd_v / 2 / (RESOLVE_INPUT_V * middle["gain"]))
+    listed_width, length, listed_sigma = basis["listed"]
+    width = preamp["pair"]["w_um"]
+    levels = regeneration["levels"]
+
     predictions = {
         "lsb_v": figure(spec.lsb_v, "V", f"full scale {spec.full_scale_v:g} V over 2^{spec.bits}"),
-        "offset_target_v": figure(target_mv * 1e-3, "V", f"LSB/4 over a margin of {OFFSET_MARGIN:g}"),
-        "pair_sigma_v": figure(pair_sigma * 1e-3, "V", f"Vth pair sigma {listed_sigma:.3g} mV of the listed "
-                                                      f"{listed_width:g} x {length:g} um, scaled to {width:g} um"),
-        "latch_sigma_v": figure(latch_sigma * 1e-3, "V", "Pelgrom coefficients at the latch's input pair and both "
-                                                         "cross-coupled pairs, summed in power"),
-        "offset_sigma_v": figure(offset_mv * 1e-3, "V", "both pairs and the latch over the preamp gain"),
-        "offset_sigma_lsb": figure(offset_mv * 1e-3 / spec.lsb_v, "LSB", "offset_sigma_v over the LSB"),
+        "offset_target_v": figure(basis["target_mv"] * 1e-3, "V", f"LSB/4 over a margin of {OFFSET_MARGIN:g}"),
+        "pair_sigma_v": figure(basis["pair_sigma_mv"] * 1e-3, "V",
+                               f"Vth pair sigma {listed_sigma:.3g} mV of the listed {listed_width:g} x {length:g} um, "
+                               f"scaled to {width:g} um"),
+        "latch_sigma_v": figure(basis["latch_sigma_mv"] * 1e-3, "V", "Pelgrom coefficients at the latch's input pair "
+                                                                    "and both cross-coupled pairs, summed in power"),
+        "offset_sigma_v": figure(offsets[worst]["sigma_mv"] * 1e-3, "V",
+                                 f"the largest of the three below, comparator {offsets[worst]['comparator']}, which "
+                                 "the offset_sigma row takes"),
+        "offset_sigma_lsb": figure(offsets[worst]["sigma_mv"] * 1e-3 / spec.lsb_v, "LSB", "offset_sigma_v over the LSB"),
+    }
+    for position, state in offsets.items():
+        gm_s, gm_r = (pair["gm_s"] for pair in state["pairs"])
+        predictions[f"offset_{position}_lsb"] = figure(
+            state["sigma_mv"] * 1e-3 / spec.lsb_v, "LSB",
+            f"comparator {state['comparator']}: pairs at {state['pairs'][0]['gate_v']:.3f} and "
+            f"{state['pairs'][1]['gate_v']:.3f} V with gm {gm_s * 1e6:.4g} and {gm_r * 1e6:.4g} uS, "
+            f"{state['pair_factor']:.4f} times the pair sigma, latch over a gain of {state['gain']:.3g}")
+    predictions.update({
         "drain_current_a": figure(drain_current, "A", f"id_w table at gm/ID {GM_ID:g}, L {length:g} um, VGS "
-                                                      f"{vgs:.3f} V, VDS {vds:.3f} V, VSB {vsb:.3f} V, tt 27 C"),
-        "vbias_v": figure(vbias, "V", "id_w table of the tails at the pairs' current density, VDS at the pairs' sources"),
-        "bias_current_a": figure(2 * drain_current, "A", "the current a bench puts into vbias: one tail's, the mirror "
-                                                         "input being a tail's size"),
-        "load_ohm": figure(resistance, "Ohm", f"rppd w {LOAD_WIDTH_UM:g} um, l {load_length:g} um, typ"),
-        "preamp_gain": figure(gain, "", f"gm {gm * 1e6:.4g} uS times the load"),
-        "preamp_tau_s": figure(tau, "s", f"load against {load_cap * 1e15:.3g} fF of latch input gate; target "
-                                         f"{tau_target * 1e12:.4g} ps, a fifth of the tracking half period"),
-        "regeneration_tau_s": figure(regeneration, "s", f"{node_cap * 1e15:.3g} fF of gates at a latch node over "
-                                                        f"{node_gm * 1e6:.4g} uS of the cross-coupled inverter, mid swing"),
+                                                      f"{basis['vgs']:.3f} V, VDS {basis['vds']:.3f} V, VSB "
+                                                      f"{basis['vsb']:.3f} V, tt 27 C"),
+        "vbias_v": figure(basis["vbias"], "V", "id_w table of the tails at the pairs' current density, VDS at the "
+                                               "pairs' sources"),
+        "bias_current_a": figure(bias_current, "A", "the current a bench puts into vbias: one tail's, the mirror "
+                                                    "input being a tail's size"),
+        "load_ohm": figure(load_ohm, "Ohm", f"rppd w {LOAD_WIDTH_UM:g} um, l {preamp['load']['l_um']:g} um, typ"),
+        "preamp_gain": figure(middle["gain"], "", f"comparator {middle['comparator']} at its threshold: the mean gm of both "
+                                                  f"pairs times the load in parallel with the pairs' gds, outputs at "
+                                                  f"{middle['drain_v']:.3f} V; {design_gain:.3g} at gm/ID {GM_ID:g} "
+                                                  "times the load alone"),
+        "preamp_tau_s": figure(tau, "s", f"load against {basis['load_cap'] * 1e15:.3g} fF of latch input gate; target "
+                                         f"{basis['tau_target'] * 1e12:.4g} ps, a fifth of the tracking half period"),
+        "regeneration_tau_s": figure(
+            regeneration["tau_s"], "s",
+            f"growth from the metastable point with the preamp outputs at {middle['drain_v']:.3f} V (x "
+            f"{levels['x']:.3f} V, side {levels['side_p']:.3f} V, {regeneration['current_a'] * 1e6:.3g} uA), "
+            f"{regeneration['node_x_f'] * 1e15:.3g} fF at x, {regeneration['node_side_f'] * 1e15:.3g} fF at the side "
+            f"node, {regeneration['node_hold_f'] * 1e15:.3g} fF at the holding inverter"),
         "resolve_s": figure(resolve, "s", f"regeneration of {RESOLVE_INPUT_V * 1e3:g} mV times the preamp gain to "
                                           f"half the supply; {period / 4 * 1e12:.4g} ps allowed"),
-    }
+    })
     return devices, predictions
 
 
@@ -191,9 +284,10 @@ def size_ladder(spec, rppd, time, positive, negative, tap_cap):
     segments = spec.comparators + 1
     epsilon = spec.lsb_v * SETTLE_FRACTION
     allowed = period / 4
+    held = allowed / SETTLE_OPTIMISM
     current = [ladder.tap_currents(positive, negative, spec.comparators, code)
                for code in range(spec.comparators + 1)]
-    largest = ladder.size_segment(tap_cap, segments, time, current, epsilon, allowed)
+    largest = ladder.size_segment(tap_cap, segments, time, current, epsilon, held)
     # rounded down to the grid, so that the ladder stays within its settling
     length = math.floor(rppd.length_um(LADDER_WIDTH_UM, largest) / GRID_UM) * GRID_UM
     if length <= 0:
@@ -220,7 +314,9 @@ def size_ladder(spec, rppd, time, positive, negative, tap_cap):
                                    f"{segments} segments across the span"),
         "ladder_settle_s": figure(settle, "s", f"every tap to {SETTLE_FRACTION:g} LSB of its level at the next edge, "
                                                f"the chain of {segments} segments driven at every tap by the kicks of its "
-                                               f"two comparators, the worst output code; {allowed * 1e12:.4g} ps allowed"),
+                                               f"two comparators, the worst output code; held to {held * 1e12:.4g} ps, "
+                                               f"the {allowed * 1e12:.4g} ps allowed over the model's optimism of "
+                                               f"{SETTLE_OPTIMISM:g}"),
     }
     return device, predictions
 

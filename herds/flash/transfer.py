@@ -118,3 +118,44 @@ def figures(folder):
     dnl, inl, _ = linearity(codes[kept], inputs[kept], bits)
     return [f"dnl_lsb = {float(np.max(np.abs(dnl))):.6g}", f"inl_lsb = {float(np.max(np.abs(inl))):.6g}",
             f"missing_codes = {int(np.count_nonzero(dnl <= -1 + 1e-9))}"]
+
+
+SWEEP_STEPS_PER_LSB = 64
+
+
+def threshold_deck(record):
+    """The transfer deck's ADC with its clock low and the input swept over the full scale at DC, in steps of
+    LSB/64, recording both preamp outputs of every comparator."""
+    design = record["design"]
+    lsb = design["full_scale_v"] / 2 ** design["bits"]
+    kept = [line for line in deck(record).split("\n") if not line.startswith(("vvin_p", "vvin_n", "vclk"))]
+    control, end = kept.index(".control"), kept.index(".endc")
+    probes = " ".join(f"v(xdut.xcmp{number:02d}.pre_p) v(xdut.xcmp{number:02d}.pre_n)"
+                      for number in range(1, design["comparators"] + 1))
+    body = kept[:control] + [
+        "vvin vdiff 0 0", "evin_p vin_p 0 vol='vcm + v(vdiff) / 2'", "evin_n vin_n 0 vol='vcm - v(vdiff) / 2'",
+        "vclk clk 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"dc vvin {-design['full_scale_v'] / 2:.6g} {design['full_scale_v'] / 2:.6g} {lsb / SWEEP_STEPS_PER_LSB:.6g}",
+        f"wrdata sweep.txt {probes}", f"let comparators = {design['comparators']}", "print comparators", ".endc"]
+    return "\n".join(body + kept[end + 1:])
+
+
+def thresholds(folder):
+    """The input at which each comparator's preamp output difference crosses zero, interpolated between the
+    sweep's points, and the slope there, the preamp's gain at its threshold."""
+    folder = Path(folder)
+    comparators = int(spice.log_figures(folder, ("comparators",))["comparators"])
+    columns = [f"v(xdut.xcmp{number:02d}.pre_{side})" for number in range(1, comparators + 1) for side in "pn"]
+    table = spice.read_table(folder / "sweep.txt", ["v-sweep", *columns])
+    sweep = table["v-sweep"]
+    levels, gains = [], []
+    for number in range(1, comparators + 1):
+        difference = table[f"v(xdut.xcmp{number:02d}.pre_p)"] - table[f"v(xdut.xcmp{number:02d}.pre_n)"]
+        crossing = np.nonzero(np.diff(difference > 0))[0]
+        if len(crossing) != 1:
+            raise HerdsError(f"the preamp of comparator {number} crosses zero {len(crossing)} times in {folder}")
+        index = crossing[0]
+        low, high = difference[index], difference[index + 1]
+        levels.append(sweep[index] + (sweep[index + 1] - sweep[index]) * low / (low - high))
+        gains.append((high - low) / (sweep[index + 1] - sweep[index]))
+    return np.array(levels), np.array(gains)
