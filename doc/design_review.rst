@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of HERDS was reviewed once before design work, and eight faults were found. After the first landings the change to a rotator in every slice was reviewed once more, and five more were found (D9 to D13). The plan was changed for each without easing a limit. This table keeps each finding with the test or run that covers it. A cell that reads *not covered yet* names a finding whose covering test or run does not exist in the project yet. It stays open in ``signoff/pending`` through the part of the plan that it belongs to.
+The plan of HERDS was reviewed once before design work, and eight faults were found. After the first landings the change to a rotator in every slice was reviewed once more, and five more were found (D9 to D13), and the landed schematics brought seven more (D14 to D20). The plan was changed for each without easing a limit. This table keeps each finding with the test or run that covers it. Every figure in it comes from the run of ``signoff run signoff/vm.toml`` that ``doc/vm_benches.rst`` names, unless another run is named. A cell that reads *not covered yet* names a finding whose covering test or run does not exist in the project yet. It stays open in ``signoff/pending`` through the part of the plan that it belongs to.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
      - Dummies with resistors and mixer switches only, static operating points for the weights, a shorter twotone bench, and the long runs kept as reference checks at tt. The later review (D9, D11) replaced the segment rotators and set δ = f_LO/16.
-     - Not covered yet for the benches, which are not built. The wall time of each whole ``.ci/run`` is recorded in the closing note of the change that ran it.
+     - Partly covered. The signed-off weights come from static operating points, the dummies carry resistors and mixer switches only, the twotone bench runs 19 LO cycles, and the transient weights, the in-band IIP3 and the long flash runs are reference checks of ``make reference``. The whole VM on the schematic costs 73 core-minutes in signoff (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``). The time of each step of ``.ci/run`` is recorded in the closing note of the change that ran it.
    * - D3
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
@@ -41,37 +41,37 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high
      - The sideband convention is stated once, and the twotone bench reads the bins where the wanted tones and their third-order products land.
-     - Covered on the schematic. The twotone bench reads the wanted tones at -2δ and -3δ and their products at -δ and -4δ. On a deck of ideal switches the wanted bins stand at least 40 dB above their images and the gain lies within 1 dB of the hand value, and with lo_90 and lo_270 exchanged the tones land in the image bins and the post script fails (``tests/test_twotone.py``). On the schematic the image rejection is 114 to 129 dB at the nine points.
+     - Covered on the schematic. The twotone bench reads the wanted tones at -2δ and -3δ and their products at -δ and -4δ. On a deck of ideal switches the wanted bins stand at least 40 dB above their images and the gain lies within 1 dB of the hand value, and with lo_90 and lo_270 exchanged the tones land in the image bins and the post script fails (``tests/test_twotone.py``). On the schematic the image rejection is 110.8 to 148.6 dB at the nine points.
    * - D7
      - Sixteen readings of the totals cannot identify twenty complex segment weights, so a half slice moved between segments 3 and 4 goes unseen.
      - medium
      - With the LO phases static and one segment at a select one step from the others, that segment's current reaches other virtual grounds than the rest, so each segment is measured alone. Benches report only what their settings identify.
-     - Covered. ``tests/test_constellation.py`` holds that two weight sets differing by a null vector of the code points (half a slice moved from segment 4 to segment 3 in every select) give identical code points, sic and gain spread, while the per-segment weight error reads 0.5 LSB. The weights bench measures each segment alone, and in ``tests/test_weights_bench.py`` a deliberate test bug applied to a copy of the generator, half a slice of conductance moved from the 16-slice to the 8-slice segment, reads 0.5 LSB of weight error while the four full-code sums stay within 1e-4.
+     - Covered. ``tests/test_constellation.py`` holds that two weight sets differing by a null vector of the code points (half a slice moved from segment 4 to segment 3 in every select) give identical code points, sic and gain spread, while the per-segment weight error reads 0.5 LSB. The weights bench measures each segment alone, and in ``tests/test_weights_bench.py`` a deliberate test bug applied to a copy of the generator, half a slice of conductance moved from the largest segment to the next, reads 0.5 LSB of weight error on the 3-slice VM while the four full-code sums stay within 1e-4.
    * - D8
      - The first-cut half circuit met the binding +10 dBm by about 4 dB and missed the +20 dBm stretch by about 6 dB. Sizes that met the stretch row either needed 12 to 14 mA of LO current or left the quarter-width fault uncaught.
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
-     - Partly covered. ``herds size vm --sweep`` runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V and a switch share of 0.3, which meets the binding rows with margin and the +20 dBm stretch row at every point on the schematic. Its quarter-width copy reads +11.3 dBm, so switch_w_quarter would not be caught, and the design is kept: the point that catches it gives up 2.7 dB of IIP3. The fault is not written yet (``unbuilt:fault:switch_w_quarter``).
+     - Partly covered. ``herds size vm --sweep`` searches the LO driver, then runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V, a switch share of 0.3 and the driver nand2_3, which meet the binding rows with margin. With the 25% pulses no point meets the +20 dBm stretch row, and the quarter-width copy reads +9.06 dBm at ss -40 °C, below the binding +10 dBm row too, so switch_w_quarter is caught without weakening the design. The fault is not written yet (``unbuilt:fault:switch_w_quarter``).
    * - D9
      - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
      - high
      - Every slice has its own rotator, so no wire carries one segment's current alone.
-     - Partly covered. ``cells/vm.spice`` builds the VM from vm_unit, a slice with its own rotator, and ``tests/test_vm_netlist.py`` counts the units of each segment on its own selects. The weights bench on the extracted VM is not written (``unbuilt:bench:weights``).
+     - Partly covered. ``cells/vm.spice`` builds the VM from vm_unit, a slice with its own rotator, ``tests/test_vm_netlist.py`` counts the units of each segment on its own selects, and vm_unit is drawn as one cell (``doc/vm_layout.rst``). The weights bench on the extracted VM waits for the array (``unbuilt:layout:vm-array``).
    * - D10
      - A virtual-ground bus of resistance R_b compresses each slice's current by up to R_b/50 Ω depending on the code, so summed segment weights miss it.
      - medium
      - Each bus stays below 0.25 Ω, and the weights bench measures the full-code, corner and axis codes directly and prints superposition_error_lsb.
-     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.0023 LSB on the schematic over the nine points. The buses that cause it are in the array layout, which is not drawn (``unbuilt:layout:vm-array``).
+     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.00013 LSB on the schematic over the nine points. The buses that cause it are in the array layout, which is not drawn (``unbuilt:layout:vm-array``).
    * - D11
      - With a rotator in every slice, 976 PSP devices take 2.5 to 3.5 s of CPU a LO cycle, so the benches came to about 110 core-minutes against 90.
      - high
      - δ = f_LO/16 for the twotone bench, a mismatch deck of only the identifying settings, and the superposition codes in the nominal weights run only.
-     - Partly covered. The whole-VM schematic holds 954 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting: a weights run 25 to 30 s and a mismatch sample 8 to 12 s, whose 120 samples are about 16 core-minutes against the plan's 12 (``doc/vm_benches.rst``). The twotone bench is not written (``unbuilt:bench:twotone``).
+     - Partly covered. The whole-VM schematic holds 970 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting, and the mismatch deck measures only the identifying settings. The whole spec check of the schematic took 73 core-minutes, of which the nine twotone runs took about 12 (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``).
    * - D12
      - The inner sites of the array lie 30 µm or more from the guard ring, beyond the 20 µm of the latch-up rule LU.b.
      - medium
      - Every unit and dummy cell carries a ptap strip on vss.
-     - Partly covered. vm_slice carries its substrate tap and vss rail, and signoff's DRC of the slice passes. The unit and array layouts are not drawn (``unbuilt:layout:vm-array``).
+     - Partly covered. vm_unit and vm_dummy carry a ptap strip on vss, every nmos of either lies within 10.2 and 14.5 µm of a tie read from the GDS, and signoff's DRC of both cells and of the tile passes (``doc/vm_layout.rst``, ``tests/test_vm_layout.py``). The array is not drawn (``unbuilt:layout:vm-array``).
    * - D13
      - The centre of a 4 by 8 array is a corner shared by four sites, so the 1-slice segment's centroid lies 12.5 µm from it.
      - medium
@@ -87,8 +87,28 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - high
      - The bench loads each phase with one nmos of the mixer switch's size with m = 62, its channel at VCM, and the phase's wire. Its duty and current at tt 27 °C are held against the twotone bench.
      - Covered on the schematic. ``benches/driver.sp`` drives the real switch load. At ss 85 °C with 0.1 pF of wire on the VM's phases, the bench's peak and duty lie within 0.05 V and 1.5 points of a short run of the twotone deck with its tones at zero (``tests/test_lo_driver.py``). At tt 27 °C the bench predicts 23.63% and 8.22 mA against the twotone bench's 24.49% and 7.25 mA on the schematic, which lacks the wire, within the 1.5 points and 25% of the tool-accuracy table (``tests/test_twotone.py``).
+   * - D16
+     - The review table gave the image rejection as 114 to 129 dB and the superposition error as at most 0.0023 LSB, where the benches' results gave 94.3 to 130.5 dB and 0.0009 LSB, and it called the LO current and the benches unmeasured or unbuilt after they were built.
+     - low
+     - Every figure of the review table comes from the signoff run that the benches' document names, and the table is renewed with each such run.
+     - Covered. The figures of this table come from the run of ``signoff run signoff/vm.toml`` that ``doc/vm_benches.rst`` names, and the cells name no bench as unbuilt.
+   * - D17
+     - The flash rows carry no temperature and the transfer bench runs nominal models. The preamp gain at the threshold fell to 2.22 at ff 85 °C against 2.74 at tt and 3.38 predicted, and the outer comparators' offset was not run.
+     - medium
+     - The offset bench runs the comparators at the lowest, middle and highest taps, and the flash release judges its rows at three temperatures with Monte Carlo transfer runs.
+     - Partly covered. The offset bench holds comparators 1, 8 and 15 at their own taps, the offset_sigma row takes the one with the largest predicted sigma, and the sizing predicts each comparator's gain at its threshold within 1% of a DC sweep (``doc/flash.rst``). At tt 27 °C the 40 samples gave 0.095, 0.110 and 0.123 LSB against 0.150, 0.149 and 0.150 LSB predicted (``herds:accuracy:offset_sigma``). The three temperatures and the Monte Carlo transfer runs wait for the flash layout (``unbuilt:next:flash-layout``).
    * - D18
      - A NOR and two inverters into the real load spread by 17 to 26 ps over the nine points within 9 mA, and the widest pulse came at a typical point that a three-point bench never saw.
      - high
      - lo_duty is 20%, the driver bench runs all nine points, and the former is chosen by its spread at the nine points before it is sized. A NAND2 of the buffered clocks and three tapered inverters is tried first.
      - Covered on the schematic. ``herds size vm --sweep`` runs five candidates at the nine points (``doc/vm_sizing.rst``, ``doc/vm_schematic.rst``): a NOR2 and two inverters overlapped its phases by up to 3.4 ps at 10.3 mA, a NAND2 and one inverter met the pulse marks only at 9.2 to 10.3 mA, and the NAND2 and three inverters kept 88.0 to 98.9 ps above 0.6 V at 8.82 mA. ``herds size vm`` runs the chosen driver at the nine points in every build.
+   * - D19
+     - The nine-point benches, the 120 Monte Carlo samples and six faults on the extracted VM came to 101 to 119 core-minutes against a ceiling of 90.
+     - high
+     - The budget is repriced from measured runs at every landing that adds simulation, CI is held to 30 minutes on eight cores with the two-core time recorded, make test to 10 core-minutes, and each fault's cost is measured before its entry lands.
+     - Partly covered. ``make test`` repeats no long signoff run: the long flash runs, the whole VM's second input level and the transient weights are runs of ``make reference`` with committed results, and the D7 planted bug runs on the 3-slice VM. The time of each step of ``.ci/run`` is in the closing note. The extracted VM and the faults are not run yet (``unbuilt:layout:vm-array``, ``unbuilt:fault:*``).
+   * - D20
+     - TopMetal2 needs 2 µm width and 2 µm space, so a virtual-ground strap from an outer unit and its trunk came to 0.30 to 0.41 Ω, which the cancellation loop prices at 0.3 to 0.4 dB.
+     - medium
+     - Every virtual-ground strap and trunk runs on TopMetal1 and TopMetal2 in parallel, rf_p and rf_n move to the lower metals, and the buses are judged by the extracted superposition error and sic.
+     - Not covered yet. vm_unit gives each virtual ground a tap for the top metals (``doc/vm_layout.rst``). The buses are drawn with the array (``unbuilt:layout:vm-array``).

@@ -35,7 +35,7 @@ The switch table holds the on-resistance times width at VDS = 0 against gate vol
 Switch on-resistance accuracy
 -----------------------------
 
-The build compares the table's on-resistance of sg13_lv_nmos switches of W 1.9 µm (mixer) and 14 µm (rotator unit), L 0.13 µm, gate 1.2 V and channel 0.2 V, with a direct operating point of the same device in the same ngspice process, at every corner and temperature. The comparison goes to ``build/gmid/accuracy_ron.json``, and a difference beyond 10% is a miss listed as ``herds:accuracy:switch_ron``. In the build of this release all 18 points agreed within 0.1%. The direct values ranged from 444.5 Ω (ff, -40 °C) to 610.0 Ω (ss, 85 °C) at 1.9 µm, and from 50.7 to 68.7 Ω at 14 µm.
+The build compares the table's on-resistance of sg13_lv_nmos switches of W 1.9 µm (mixer) and 14 µm (rotator unit), L 0.13 µm, gate 1.2 V and channel at the design's VCM of 0.15 V, with a direct operating point of the same device in the same ngspice process, at every corner and temperature. The comparison goes to ``build/gmid/accuracy_ron.json``, and a difference beyond 10% is a miss listed as ``herds:accuracy:switch_ron``. In ``make build`` all 18 points agreed within 0.1%. The direct values ranged from 398.5 Ω (ff, -40 °C) to 540.4 Ω (ss, 85 °C) at 1.9 µm, and from 46.2 to 62.0 Ω at 14 µm. ``tests/test_gmid.py`` holds the check at that bias, the gate on the 1.2 V source and drain and source on the VCM source, because a check with the two exchanged would compare nothing the sizing uses.
 
 Pelgrom fits
 ------------

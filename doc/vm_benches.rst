@@ -25,7 +25,7 @@ Phase 0 is held on at full code, and the deck prints the resistance of each side
 Twotone bench
 -------------
 
-The VM runs at full code in select 0 with its own LO drivers, clocked by ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges, and en high. Two tones at f_LO + 2δ and f_LO + 3δ (δ = f_LO/16) come from a 100 Ω differential source, each with -10 dBm of available power. The virtual grounds are ideal sources at VCM. The transient runs three settling LO cycles and one period of δ, 19 LO cycles. The clocks are piecewise-linear sources whose corners all lie on one quarter-period grid, because PULSE sources put the fall of lo_270 and the rise of lo_90 a rounding apart, where ngspice stopped with a time step too small. ngspice steps up to four samples of T/256, and the record is linearized onto that grid.
+The VM runs at full code in select 0 with its own LO drivers, clocked by ideal 50% quadrature clocks at 2.4 GHz with 20 ps edges, and en high. Two tones at f_LO + 2δ and f_LO + 3δ (δ = f_LO/16) come from a 100 Ω differential source, each with -20 dBm of available power. The virtual grounds are ideal sources at VCM. The transient runs three settling LO cycles and one period of δ, 19 LO cycles. The clocks are piecewise-linear sources whose corners all lie on one quarter-period grid, because PULSE sources put the fall of lo_270 and the rise of lo_90 a rounding apart, where ngspice stopped with a time step too small. ngspice steps up to four samples of T/256, and the record is linearized onto that grid.
 
 The post script takes the complex baseband current (i_ip - i_in) + j (i_qp - i_qn) over the period of δ and reads the bins at multiples of δ. With lo_90 lagging lo_0 the wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ, and the images at +2δ and +3δ (finding D6). It prints:
 
@@ -49,14 +49,16 @@ The post script takes the complex baseband current (i_ip - i_in) + j (i_qp - i_q
 
 The deck probes the mixer gates inside the VM as ``v(xdut.ph_0)`` to ``v(xdut.ph_3)``, the nets that the LO drivers drive, and records ``v(vdd_lo)``, whose mean over the cycles halved is the level. The name is the instance ``xdut`` and the net as the top cell names it, so the same deck reads the schematic and the extracted netlist, where ph_0 to ph_3 are labelled on metal in the top cell and keep their names. Each crossing of the level is interpolated between the samples, and a stretch of overlap is counted whole in the period that holds its middle, so a period boundary never splits it.
 
+The tones were first at -10 dBm, about 28 dB below the result. With the 25% pulses the products then moved by only 16.9 dB for 6 dB less input at tt 27 °C, so the fifth order still pulled them off the slope of 3 and the IIP3 read about 0.8 dB high. From -20 to -26 dBm they moved by 18.4 and 18.5 dB, and the bench now takes -20 dBm.
+
 The script refuses a record whose wanted tones do not stand 20 dB above their images, an input less than 15 dB below the result, and a product within 20 dB of the numerical floor. The floor is read at bins that neither the tones, their products up to the fifth order nor their images reach (-8, -7, -6, +1 and +4 δ). The bins at +5 to +8 δ held -127 to -155 dB components in a tt run at 27 °C and are left out of it.
 
-On a deck of ideal switches behind the VM's ports (``tests/cases/vm_ideal_switches.spice``) the wanted bins stand at least 40 dB above their images, and the gain lies within 1 dB of the hand value, 0.9003 × 50/96, while the same deck with lo_90 and lo_270 exchanged puts the tones in the image bins and the post script fails. On the schematic at tt 27 °C, 6 dB less input moved the wanted tones by 6 ± 0.2 dB and the products by 18 ± 1 dB (``tests/test_twotone.py``).
+On a deck of ideal switches behind the VM's ports (``tests/cases/vm_ideal_switches.spice``) the wanted bins stand at least 40 dB above their images, and the gain lies within 1 dB of the hand value, 0.9003 × 50/96, while the same deck with lo_90 and lo_270 exchanged puts the tones in the image bins and the post script fails. On the whole VM's schematic at tt 27 °C, 6 dB less input moved the wanted tones by 6.00 dB and the products by 18.41 and 18.51 dB, a run of ``make reference`` (``doc/vm_sizing.rst``) that ``tests/test_reference.py`` holds to 6 ± 0.2 and 18 ± 1 dB for the committed netlist. ``tests/test_twotone.py`` runs the same check on the 3-slice VM of the same slice at a tenth of the cost, with the tones 10 dB lower because its resistance is ten times the whole VM's.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/vm.toml`` at the design point VCM 0.15 V, switch share 0.3 and LO driver nand2_3, at the nine points of the specification:
+``signoff run signoff/vm.toml`` at the design point VCM 0.15 V, switch share 0.3 and LO driver nand2_3, at the nine points of the specification, with the twotone bench's tones at -20 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -91,70 +93,70 @@ Results on the schematic
      - Duty (%)
      - Overlap (ps)
    * - tt -40 °C
-     - 17.95
-     - -7.55
-     - 113.0
+     - 17.09
+     - -7.51
+     - 122.6
      - 7.31
-     - 24.44
+     - 24.45
      - 0
    * - tt 27 °C
-     - 17.93
-     - -7.60
-     - 112.7
+     - 17.14
+     - -7.57
+     - 110.8
      - 7.25
-     - 24.49
+     - 24.50
      - 0
    * - tt 85 °C
-     - 17.51
-     - -7.83
-     - 114.2
+     - 16.87
+     - -7.79
+     - 123.4
      - 7.20
      - 23.99
      - 0
    * - ss -40 °C
-     - 15.97
-     - -8.36
-     - 112.1
-     - 6.83
-     - 24.38
+     - 14.58
+     - -8.30
+     - 133.5
+     - 6.84
+     - 24.39
      - 0
    * - ss 27 °C
-     - 15.66
-     - -8.53
-     - 110.7
+     - 14.21
+     - -8.46
+     - 117.4
      - 6.71
-     - 24.11
+     - 24.12
      - 0
    * - ss 85 °C
-     - 15.20
-     - -9.04
-     - 96.4
+     - 13.60
+     - -8.96
+     - 115.0
      - 6.55
-     - 23.00
+     - 23.01
      - 0
    * - ff -40 °C
-     - 19.38
-     - -6.96
-     - 116.5
+     - 18.80
+     - -6.93
+     - 142.5
      - 7.71
      - 23.93
      - 0
    * - ff 27 °C
-     - 19.43
-     - -7.04
-     - 119.8
+     - 19.07
+     - -7.02
+     - 148.6
      - 7.68
      - 23.83
      - 0
    * - ff 85 °C
-     - 19.02
-     - -7.24
-     - 126.9
+     - 18.53
+     - -7.22
+     - 131.7
      - 7.67
      - 23.48
      - 0
 
-The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about. The binding rows hold with margin: the IIP3 by 5.2 dB at ss 85 °C, the LO current by 2.3 mA at ff -40 °C, the narrowest phase by 3.0 points at ss 85 °C, and no two phases overlap at any point. The +20 dBm stretch row is missed at every point, by 0.6 dB at ff 27 °C and by 4.8 dB at ss 85 °C (``doc/vm_sizing.rst`` gives the cause). The mismatch samples differ from the earlier build's, because the drivers' four more devices a phase move the random draws of every device after them.
+The schematic has no wiring, so the weights are exact copies of one slice and the cancellation is that of ideal weights, 27.09 dB. The layout's buses and the extracted benches will show what the weight accuracy budget of the plan is about. The binding rows hold with margin: the IIP3 by 3.6 dB at ss 85 °C, the LO current by 2.3 mA at ff -40 °C, the narrowest phase by 3.0 points at ss 85 °C, and no two phases overlap at any point. The +20 dBm stretch row is missed at every point, by 0.9 dB at ff 27 °C and by 6.4 dB at ss 85 °C (``doc/vm_sizing.rst`` gives the cause). The mismatch samples differ from the earlier build's, because the drivers' four more devices a phase move the random draws of every device after them.
 
 The driver bench predicted 23.63% of duty and 8.22 mA at tt 27 °C (``doc/vm_schematic.rst``), against the twotone bench's 24.49% and 7.25 mA. Both lie within the tool-accuracy table's tolerances, 0.86 points against 1.5 and 13% against 25%. The bench carries the 0.1 pF of first-cut LO wire that the schematic lacks, which accounts for most of the difference.
 
@@ -176,16 +178,16 @@ The run of ``make reference`` at the chosen design point (``doc/reference/weight
      - Value
      - Limit
    * - common gain of the transient totals over the static ones
-     - 0.945 at 154.9°
+     - 0.847 at 165.7°
      -
    * - fifth against sixth LO cycle
      - below 0.00001 LSB
      - 0.01 LSB
    * - transient against static total, worst of 24 settings
-     - below 0.00001 LSB
+     - 0.00001 LSB
      - 0.02 LSB
    * - CPU time
-     - 540 s
+     - 1,619 s
      -
 
 The transient totals of the schematic are the static ones times one gain, because every slice sees the same LO and the same paths. What the static method leaves out, skew and buses across the array, needs the extracted layout.

@@ -36,7 +36,7 @@ BENCH_DECKS = ("weights.sp", "mismatch.sp", "noise.sp", "twotone.sp")
 
 def netlist_texts(record):
     """Both netlists from one device list, taken from the Hdl21 path or, where it fails, the plain one."""
-    cells, generator = paths.vm_cells(record)
+    cells, generator = paths.vm_cells(record, vm_cells.vm_cells)
     by_name = {cell.name: cell for cell in cells}
     source = f"{record['spec']} by herds size vm"
     texts = {"vm_slice": spice.write([by_name["vm_slice"]], source=source), "vm": spice.write(cells, source=source),

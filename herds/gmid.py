@@ -34,7 +34,8 @@ SWITCH_L_UM = (0.13, 0.18, 0.25)
 RON_CHECK_WIDTHS_UM = (1.9, 14.0)
 RON_CHECK_L_UM = 0.13
 RON_CHECK_GATE = 1.2
-RON_CHECK_CHANNEL = 0.2
+# the design's VCM, where the mixer and rotator switches work
+RON_CHECK_CHANNEL = 0.15
 RON_TOLERANCE = 0.10
 
 PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "cdd", "css", "cjd", "cjs")

@@ -3,6 +3,11 @@ from pathlib import Path
 from herds.errors import HerdsError
 
 
+def figure(value, unit, basis):
+    """A predicted or measured figure as the sizing records keep it."""
+    return {"value": value, "unit": unit, "basis": basis}
+
+
 def clear(path):
     """Removes an earlier output before any input is read, so that a failed run leaves none."""
     path = Path(path)

@@ -151,6 +151,14 @@ def run(deck, folder, expect=(), kit="ihp-sg13g2"):
     return figures
 
 
+def workers():
+    """Cores this process may use, one ngspice run on each."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
 @functools.cache
 def version():
     """The ngspice version line, such as 'ngspice-45', for the record of a run."""

@@ -43,20 +43,23 @@ def run_klayout(script, **variables):
     return result
 
 
-# three slices of the 31-slice VM's own slice, since a 3-slice VM of 50 Ohm needs switches the kit
-# cannot draw in one finger
+# three slices of the 31-slice VM's own slice, which keeps the netlist small and the slice the same
 THREE_SLICES = CASES / "spec_three_slices.toml"
 
 
 @pytest.fixture(scope="session")
 def three_slice_vm(tmp_path_factory):
-    """A 3-slice VM sized once for the session: its sizing record and netlist."""
-    import json
-
-    from herds.cli import main
+    """A 3-slice VM sized once for the session, without the driver bench: its sizing record and netlist."""
+    from herds import resistor
+    from herds.cli import netlist_texts
+    from herds.spec import load_vm_spec
+    from herds.vm import sizing
 
     out = tmp_path_factory.mktemp("vm3")
-    status = main(["size", "vm", "--slices", "3", "--spec", str(THREE_SLICES),
-                   "--tables", str(ROOT / "build" / "gmid"), "--out", str(out)])
-    assert status == 0
-    return json.loads((out / "sizing.json").read_text()), out / "vm.spice"
+    spec = load_vm_spec(THREE_SLICES, slices=3)
+    tables = sizing.load_tables(ROOT / "build" / "gmid")
+    devices, predictions = sizing.size_vm(spec, tables, resistor.rppd(spec.kit))
+    record = sizing.record(spec, devices, predictions, tables, {"slices": 3}, None)
+    texts, record["generator"] = netlist_texts(record)
+    (out / "vm.spice").write_text(texts["vm"])
+    return record, out / "vm.spice"

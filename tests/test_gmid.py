@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from herds import gmid, spice
+from herds.spec import load_vm_spec
 from herds.errors import HerdsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -181,3 +182,21 @@ def test_pending_lists_exactly_the_ron_misses_of_the_build():
             assert f"{miss['corner']} {miss['temp_c']:g} C W {miss['w_um']:g} um" in listed[0]
     else:
         assert listed == []
+
+
+def test_the_ron_check_point_is_the_switches_own_bias():
+    # gate at the supply and channel at the design's VCM; a check with the two exchanged compares nothing
+    report = json.loads((ROOT / "build" / "gmid" / "accuracy_ron.json").read_text())
+    vcm = load_vm_spec(ROOT / "specs" / "vm.toml").vcm_v
+    assert (report["gate_v"], report["channel_v"]) == (1.2, vcm)
+    for row in report["rows"]:
+        tables = gmid.Tables.load(ROOT / "build" / "gmid" / f"{row['corner']}.npz")
+        own = tables.ron("nmos", row["w_um"], report["l_um"], 1.2, vcm, row["temp_c"])
+        assert row["predicted_ohm"] == pytest.approx(own, rel=1e-9)
+        assert own == pytest.approx(row["simulated_ohm"], rel=0.10)
+
+    # the direct operating point: gate on the 1.2 V source, drain and source on the VCM one
+    deck = gmid.build_deck(spice.Corner()).splitlines()
+    assert "vcheckgate cg 0 1.2" in deck and f"vcheckchannel cc 0 {vcm:g}" in deck
+    checks = [line.split() for line in deck if line.startswith("xcheck")]
+    assert checks and all(words[1:5] == ["cc", "cg", "cc", "0"] for words in checks)

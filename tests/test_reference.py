@@ -6,7 +6,7 @@ import pytest
 
 from herds.constellation import ideal_weights
 from herds.errors import HerdsError
-from herds.vm import reference
+from herds.vm import reference, twotone
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "doc" / "reference" / "weights_transient.json"
@@ -84,3 +84,15 @@ def test_pending_lists_exactly_the_in_band_miss():
         assert len(listed) == 1 and f"{result['in_band']['iip3_dbm']:.2f} dBm" in listed[0]
     else:
         assert listed == []
+
+
+def test_six_db_less_input_moved_the_products_by_18_db():
+    # the whole VM's bench at a second level, run by make reference because it repeats signoff's bench twice
+    result = json.loads((ROOT / "doc" / "reference" / "iip3_in_band.json").read_text())
+    assert result["netlist_sha256"] == reference.fingerprint(ROOT / "cells" / "vm.spice"), \
+        "cells/vm.spice changed since make reference ran"
+    assert result["tone_dbm"] == twotone.TONE_DBM
+    lower = result["lower"]
+    assert lower["tone_dbm"] == twotone.TONE_DBM - reference.LOWER_DB
+    assert lower["wanted_db"] == pytest.approx([6.0, 6.0], abs=0.2)
+    assert lower["products_db"] == pytest.approx([18.0, 18.0], abs=1.0)

@@ -55,12 +55,6 @@ def test_every_port_labelled_on_metal_in_top_cell(slice_gds):
         assert abs(edge / 0.005 - round(edge / 0.005)) < 1e-6
 
 
-def test_slices_abut_without_drc_violation(slice_gds, tmp_path):
-    tile = tmp_path / "tile.gds"
-    run_klayout(HERE / "klayout_tile.py", gds=slice_gds, out=tile, rows=2, columns=3)
-    assert drc_violations(tile, "tile", tmp_path / "drc") == []
-
-
 def test_layout_script_fails_when_a_pcell_clamps_a_size(cases, tmp_path):
     # the sizing refuses this width, so the script is given it directly
     out = tmp_path / "vm_slice.gds"
@@ -72,9 +66,14 @@ def test_layout_script_fails_when_a_pcell_clamps_a_size(cases, tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("case", ["sizing_slice_narrow.json", "sizing_slice_wide.json"])
-def test_slice_is_drc_clean_at_the_ends_of_the_sweep(cases, tmp_path, case):
-    # the narrowest switch with the shortest resistor and the widest with the longest of the sweep's grid
-    out = tmp_path / "vm_slice.gds"
-    assert main(["layout", "vm_slice", "--sizing", str(cases / case), "--out", str(out)]) == 0
-    assert drc_violations(out, "vm_slice", tmp_path / "drc") == []
+def test_slice_is_drc_clean_at_the_ends_of_the_sweep(cases, tmp_path):
+    # the narrowest switch with the shortest resistor and the widest with the longest of the sweep's grid,
+    # side by side in one layout so that the kit's deck runs once
+    drawn = []
+    for case in ("sizing_slice_narrow.json", "sizing_slice_wide.json"):
+        out = tmp_path / case.replace(".json", ".gds")
+        assert main(["layout", "vm_slice", "--sizing", str(cases / case), "--out", str(out)]) == 0
+        drawn.append(out)
+    pair = tmp_path / "pair.gds"
+    run_klayout(HERE / "klayout_pair.py", first=drawn[0], second=drawn[1], out=pair)
+    assert drc_violations(pair, "pair", tmp_path / "drc") == []

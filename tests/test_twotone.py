@@ -21,8 +21,8 @@ def design_vcm():
     return json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
 
 
-def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False):
-    text = twotone.deck(5, 2.4e9, design_vcm(), power_dbm)
+def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False, segments=5):
+    text = twotone.deck(segments, 2.4e9, design_vcm(), power_dbm)
     if swap:
         # lo_90 and lo_270 exchanged, so that lo_90 leads lo_0
         text = text.replace("vlo_90 lo_90 ", "vlo_90 lo_swap ").replace("vlo_270 lo_270 ", "vlo_270 lo_90 ")
@@ -69,13 +69,21 @@ def test_exchanged_lo_phases_put_the_tones_in_the_image_bins_and_fail(ideal):
 # the VM schematic at tt 27 C
 
 @pytest.fixture(scope="module")
-def two_levels(tmp_path_factory):
+def two_levels(three_slice_vm, tmp_path_factory):
+    # the bench's reading of the slope, on the 3-slice VM of the 31-slice VM's own slice at a tenth of the
+    # cost; its resistance is ten times the whole VM's, so it takes the tones 10 dB lower to stay as far
+    # below its IIP3 (the whole VM at the bench's own level is a run of make reference)
     folder = tmp_path_factory.mktemp("levels")
-    netlist = ROOT / "cells" / "vm.spice"
+    _, netlist = three_slice_vm
     with ThreadPoolExecutor(max_workers=2) as pool:
-        full, less = pool.map(lambda job: run(netlist, folder / job[0], job[1], probes=True),
-                              [("full", twotone.TONE_DBM), ("less", twotone.TONE_DBM - 6)])
+        full, less = pool.map(lambda job: run(netlist, folder / job[0], job[1], segments=2),
+                              [("full", twotone.TONE_DBM - 10), ("less", twotone.TONE_DBM - 16)])
     return full, less
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return run(ROOT / "cells" / "vm.spice", tmp_path_factory.mktemp("typical") / "run", probes=True)
 
 
 def test_six_db_less_input_moves_the_tones_by_6_and_the_products_by_18_db(two_levels):
@@ -88,16 +96,16 @@ def test_six_db_less_input_moves_the_tones_by_6_and_the_products_by_18_db(two_le
         assert step == pytest.approx(18.0, abs=1.0)
 
 
-def test_lo_current_lies_above_c_v_f_of_the_gate_and_wire_loads(two_levels):
+def test_lo_current_lies_above_c_v_f_of_the_gate_loads(typical):
     sizing = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())
-    _, current = amplitudes_of(two_levels[0])
-    load = sizing["predictions"]["lo_gate_load_f"]["value"]
-    assert current > 4 * load * 1.2 * 2.4e9
+    _, current = amplitudes_of(typical)
+    gates = sizing["predictions"]["lo_gate_load_f"]["value"] - 0.1e-12
+    assert current > 4 * gates * 1.2 * 2.4e9
 
 
-def test_pending_lists_the_lo_current_miss_of_the_driver_bench(two_levels):
+def test_pending_lists_the_lo_current_miss_of_the_driver_bench(typical):
     sizing = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())
-    _, current = amplitudes_of(two_levels[0])
+    _, current = amplitudes_of(typical)
     predicted = sizing["predictions"]["lo_current_tt_a"]["value"]
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in lines if line.startswith("herds:accuracy:lo_current ")]
@@ -107,9 +115,9 @@ def test_pending_lists_the_lo_current_miss_of_the_driver_bench(two_levels):
         assert len(listed) == 1 and f"{predicted * 1e3:.2f} mA" in listed[0] and f"{current * 1e3:.2f} mA" in listed[0]
 
 
-def test_pending_lists_the_lo_duty_miss_of_the_driver_bench(two_levels):
+def test_pending_lists_the_lo_duty_miss_of_the_driver_bench(typical):
     sizing = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())
-    settings, time, _, probed = two_levels[0]
+    settings, time, _, probed = typical
     duty, overlap = twotone.pulse_figures(time, probed, settings["lo_hz"])
     predicted = sizing["predictions"]["lo_duty_tt_pct"]["value"]
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()

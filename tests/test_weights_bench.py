@@ -171,8 +171,13 @@ def test_mismatch_deck_without_mismatch_agrees_with_the_weights_deck(three_slice
     assert np.max(np.abs(spread - direct)) < 1e-3 * unit
 
 
-def test_half_a_slice_moved_between_segments_reads_half_an_lsb(tmp_path):
-    """D7: a copy of the plain generator with half a slice moved from the 16-slice to the 8-slice segment."""
+def test_half_a_slice_moved_between_segments_reads_half_an_lsb(three_slice_vm, tmp_path):
+    """D7: a copy of the plain generator with half a slice moved from the largest segment to the next.
+
+    It runs on the 3-slice VM, half a slice from the 2-slice to the 1-slice segment, because the weights
+    bench that signoff runs on the 31-slice VM costs ten times as much, and the identification does not
+    depend on the slice count."""
+    record, netlist = three_slice_vm
     copy_root = tmp_path / "copy"
     shutil.copytree(ROOT / "herds", copy_root / "herds", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "-i", str(CASES / "d7_half_slice.patch")], cwd=copy_root,
@@ -180,20 +185,24 @@ def test_half_a_slice_moved_between_segments_reads_half_an_lsb(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
     # the Hdl21 venv is pointed away, so the patched plain generator writes the netlist
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps(record))
     moved = tmp_path / "moved.spice"
     command = [sys.executable, "-c", "import sys; from herds.cli import main; sys.exit(main())", "netlist", "vm",
-               "--sizing", str(ROOT / "build" / "vm" / "sizing.json"), "--out", str(moved)]
+               "--sizing", str(sizing), "--out", str(moved)]
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(copy_root), paths.VENV_VARIABLE: str(tmp_path / "absent")}
     result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "vm_unit m=500m" in moved.read_text()
 
-    vcm = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
+    segments, vcm = record["design"]["segments"], record["design"]["vcm_v"]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clean, shifted = pool.map(lambda job: run_weights(*job, 5, vcm), [(ROOT / "cells" / "vm.spice", tmp_path / "clean"),
-                                                                           (moved, tmp_path / "moved")])
+        clean, shifted = pool.map(lambda job: run_weights(*job, segments, vcm),
+                                  [(netlist, tmp_path / "clean"), (moved, tmp_path / "moved")])
     assert constellation.weight_error_lsb(clean) < 0.01
     assert constellation.weight_error_lsb(shifted) == pytest.approx(0.5, abs=0.02)
 
     # the four full-code sums, which are all that the totals of the full codes see, stay put
     np.testing.assert_allclose(shifted.sum(axis=0), clean.sum(axis=0), rtol=1e-4)
+
+

@@ -1,5 +1,5 @@
 from herds.netlist.spice import Instance, Subcircuit, instance_line
-from herds.vm.cells import NMOS, PMOS, inverter, mos, nand2, nor2
+from herds.netlist.primitives import NMOS, PMOS, inverter, mos, nand2, nor2
 
 COMPARATOR_PORTS = ("vin_p", "vin_n", "vref_p", "vref_n", "clk", "vbias", "q", "qb", "vdd", "vss")
 

@@ -1,9 +1,3 @@
-"""Regeneration of the StrongARM latch from the device tables.
-
-With the clock high and both inputs equal the latch has a metastable point at which x and y stand equal.
-Its growth away from that point is the positive eigenvalue of the differential half circuit, whose nodes are
-x, the side node below it and the holding inverter's output; y, side_n and reset move opposite to them.
-"""
 import numpy as np
 
 from herds.errors import HerdsError
@@ -89,7 +83,11 @@ def device_terms(table, instance, levels, vdd):
 
 
 def regeneration(table, devices, vdd, pre_v):
-    """Time constant of the latch's growth from its metastable point, and what it was made of."""
+    """Time constant of the latch's growth from its metastable point, and what it was made of.
+
+    The growth is the positive eigenvalue of the differential half circuit, whose nodes are x, the side
+    node below it and the holding inverter's output; y, side_n and reset move opposite to them.
+    """
     levels, current = metastable_point(table, devices, vdd, pre_v)
     size = len(NODE_NAMES)
     capacitance = np.zeros((size, size))

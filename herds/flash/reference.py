@@ -9,7 +9,6 @@ import numpy as np
 from herds import output, spice
 from herds.errors import HerdsError
 from herds.flash import ladder, offset, transfer
-from herds.vm.driver import workers
 
 SAMPLES = 40
 PREDICTIONS = ("offset_low_lsb", "offset_mid_lsb", "offset_high_lsb", "preamp_gain", "ladder_settle_s",
@@ -67,7 +66,7 @@ def command(args):
 
     # the transfer run is the longest, so it starts first
     jobs = [("transfer", None), ("settle", None), ("sweep", None)] + [("offset", seed) for seed in range(1, SAMPLES + 1)]
-    with ThreadPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=min(spice.workers(), len(jobs))) as pool:
         ramp, settle, (levels, gains), *samples = pool.map(run, jobs)
     spent = os.times()
 

@@ -5,7 +5,8 @@ from pathlib import Path
 from herds.errors import HerdsError
 from herds.flash import ladder, latch
 from herds.flash.latch import bisect
-from herds.vm.sizing import GRID_UM, figure, snap
+from herds.netlist.primitives import GRID_UM, snap
+from herds.output import figure
 
 LENGTH_UM = 0.13
 LOAD_WIDTH_UM = 0.5

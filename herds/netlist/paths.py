@@ -4,7 +4,6 @@ import subprocess
 from pathlib import Path
 
 from herds.netlist.spice import Instance, Subcircuit
-from herds.vm import cells as plain
 
 GENERATOR = Path(__file__).with_name("hdl21_vm.py")
 ROOT = Path(__file__).resolve().parents[2]
@@ -74,15 +73,15 @@ def run(record):
     return parse(result.stdout)
 
 
-def vm_cells(record):
-    """The VM's cells from the Hdl21 generator, or from the plain one where that path fails, and which ran."""
+def vm_cells(record, plain):
+    """The VM's cells from the Hdl21 generator, or from the plain generator plain(record) where that path
+    fails, and which ran."""
     try:
         cells, version = run(record)
     except PathFailed as failure:
-        return plain.vm_cells(record), {"path": "plain", "reason": f"the Hdl21 path failed: {failure}"}
+        return plain(record), {"path": "plain", "reason": f"the Hdl21 path failed: {failure}"}
     names = [cell.name for cell in cells]
-    expected = [cell.name for cell in plain.vm_cells(record)]
+    expected = [cell.name for cell in plain(record)]
     if sorted(names) != sorted(expected):
-        return plain.vm_cells(record), {"path": "plain",
-                                        "reason": f"the Hdl21 path gave the cells {names}, not {expected}"}
+        return plain(record), {"path": "plain", "reason": f"the Hdl21 path gave the cells {names}, not {expected}"}
     return cells, {"path": "hdl21", "reason": f"hdl21 {version} in {venv()}"}

@@ -1,8 +1,7 @@
 from herds.constellation import SELECT
+from herds.netlist.primitives import NMOS, inverter, mos, nand2, nor2
 from herds.netlist.spice import Instance, Subcircuit
 
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 PHASES = 4
 VIRTUAL_GROUNDS = ("vg_ip", "vg_qp", "vg_in", "vg_qn")
 LO_INPUTS = ("lo_0", "lo_90", "lo_180", "lo_270")
@@ -22,11 +21,6 @@ TILE_SEGMENTS = ((1, 2), (3, 4))
 def vm_ports(segments):
     codes = [f"code_i{bit}" for bit in range(segments)] + [f"code_q{bit}" for bit in range(segments)]
     return ("rf_p", "rf_n", *LO_INPUTS, "en", *codes, *VIRTUAL_GROUNDS, "vdd_lo", "vdd", "vss")
-
-
-def mos(name, drain, gate, source, bulk, model, size):
-    params = (("w", size["w_um"] * 1e-6), ("l", size["l_um"] * 1e-6), ("ng", size["ng"]), ("m", 1))
-    return Instance(name, (drain, gate, source, bulk), model, params)
 
 
 def slice_cell(devices):
@@ -94,25 +88,6 @@ def tile_cell():
             cell.instances.append(Instance(f"xu{row}{column}", ("rf_p", "rf_n", "ph_0", "ph_1", "ph_2", "ph_3",
                                                                 *selects, *grounds, "vss"), "vm_unit"))
     return cell
-
-
-def inverter(cell, name, node_in, node_out, supply, sizes):
-    cell.instances.append(mos(f"xn{name}", node_out, node_in, "vss", "vss", NMOS, sizes["n"]))
-    cell.instances.append(mos(f"xp{name}", node_out, node_in, supply, supply, PMOS, sizes["p"]))
-
-
-def nor2(cell, name, first, second, node_out, supply, sizes):
-    cell.instances.append(mos(f"xn{name}a", node_out, first, "vss", "vss", NMOS, sizes["n"]))
-    cell.instances.append(mos(f"xn{name}b", node_out, second, "vss", "vss", NMOS, sizes["n"]))
-    cell.instances.append(mos(f"xp{name}a", f"{name}_mid", first, supply, supply, PMOS, sizes["p"]))
-    cell.instances.append(mos(f"xp{name}b", node_out, second, f"{name}_mid", supply, PMOS, sizes["p"]))
-
-
-def nand2(cell, name, first, second, node_out, supply, sizes):
-    cell.instances.append(mos(f"xn{name}a", node_out, first, f"{name}_mid", "vss", NMOS, sizes["n"]))
-    cell.instances.append(mos(f"xn{name}b", f"{name}_mid", second, "vss", "vss", NMOS, sizes["n"]))
-    cell.instances.append(mos(f"xp{name}a", node_out, first, supply, supply, PMOS, sizes["p"]))
-    cell.instances.append(mos(f"xp{name}b", node_out, second, supply, supply, PMOS, sizes["p"]))
 
 
 def decoder_cell(devices):

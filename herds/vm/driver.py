@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ import numpy as np
 from herds import spice
 from herds.errors import HerdsError
 from herds.netlist import spice as writer
+from herds.netlist.primitives import snap
 from herds.spec import read_toml
 from herds.vm import phases
 from herds.vm.cells import lo_driver_cell
@@ -36,7 +36,6 @@ WIRE_F = 0.1e-12
 
 # the candidates are drawn for 62 mixer gates of 2.18 um and scaled with the gate width of a phase
 REFERENCE_GATE_UM = 62 * 2.18
-GRID_UM = 0.01
 FINGER_MAX_UM = 5.0
 
 
@@ -89,10 +88,6 @@ def points_from_limits(path=LIMITS, row="lo_duty"):
     if not points:
         raise HerdsError(f"{path}: no [[corner]] entries")
     return points
-
-
-def snap(value_um):
-    return round(round(value_um / GRID_UM) * GRID_UM, 6)
 
 
 def device(w_um):
@@ -208,17 +203,10 @@ def run_point(netlist, corner, flo, settings, folder, enable=1.2, kit="ihp-sg13g
     return measure(time, gates, supply, current, 1 / flo)
 
 
-def workers():
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
-
-
 def run_points(netlist, points, flo, settings, folder, kit="ihp-sg13g2"):
     """The bench at every point, in parallel; on an error or Ctrl-C the queued runs are dropped."""
     folder = Path(folder)
-    pool = ThreadPoolExecutor(max_workers=min(workers(), len(points)))
+    pool = ThreadPoolExecutor(max_workers=min(spice.workers(), len(points)))
     try:
         results = list(pool.map(lambda item: (item[0], run_point(netlist, item[1], flo, settings, folder / item[0],
                                                                    kit=kit)), points.items()))

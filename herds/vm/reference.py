@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import os
@@ -10,7 +11,6 @@ from herds import output, spice
 from herds.errors import HerdsError
 from herds.vm import twotone, weights
 from herds.vm.cells import LO_INPUTS, VIRTUAL_GROUNDS, vm_ports
-from herds.vm.driver import workers
 
 PHASES = 4
 AMPLITUDE_V = 0.01
@@ -135,7 +135,7 @@ def command(args):
                             expect=expect)
         return total(figures, COMPARED[0]), total(figures, COMPARED[1])
 
-    with ThreadPoolExecutor(max_workers=min(workers(), len(chosen))) as pool:
+    with ThreadPoolExecutor(max_workers=min(spice.workers(), len(chosen))) as pool:
         runs = list(pool.map(run, enumerate(chosen)))
     spent = os.times()
     result = compare(static, runs, segments)
@@ -158,10 +158,16 @@ def command(args):
 
 IN_BAND_DIVIDER = 480
 IN_BAND_AGREED_DB = 1.0
+LOWER_DB = 6.0
+
+
+def fingerprint(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def iip3_command(args):
-    """The twotone bench with both tones inside the band (delta = f_LO/480) beside the usual f_LO/16."""
+    """The twotone bench with both tones inside the band (delta = f_LO/480) beside the usual f_LO/16, and
+    the usual one 6 dB lower, whose products must move by 18 dB."""
     out = Path(args.out)
     report = output.clear(out / "iip3_in_band.json")
     record = json.loads(Path(args.sizing).read_text())
@@ -169,22 +175,32 @@ def iip3_command(args):
     corner = spice.Corner()
     start = os.times()
 
-    def run(divider):
-        text = twotone.deck(design["segments"], design["lo_hz"], design["vcm_v"], divider=divider)
+    def run(job):
+        divider, power = job
+        text = twotone.deck(design["segments"], design["lo_hz"], design["vcm_v"], power, divider=divider)
         title, *rest = text.split("\n")
         header = [title, *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}", f".include {Path(args.netlist).resolve()}"]
-        folder = out / f"twotone_{divider}"
+        folder = out / f"twotone_{divider}_{-power:g}"
         spice.run("\n".join(header + rest), folder, expect=["lo_hz", "delta_divider"])
         return spice.parse_figures("\n".join(twotone.figures(folder)))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        usual, in_band = pool.map(run, (twotone.DELTA_DIVIDER, IN_BAND_DIVIDER))
+    # the in-band run is the longest, so it starts first
+    jobs = [(IN_BAND_DIVIDER, twotone.TONE_DBM), (twotone.DELTA_DIVIDER, twotone.TONE_DBM),
+            (twotone.DELTA_DIVIDER, twotone.TONE_DBM - LOWER_DB)]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        in_band, usual, lower = pool.map(run, jobs)
     spent = os.times()
+    steps = {"wanted_db": [20 * math.log10(usual[f"bin_minus_{abs(bin)}_a"] / lower[f"bin_minus_{abs(bin)}_a"])
+                           for bin in twotone.WANTED],
+             "products_db": [20 * math.log10(usual[f"bin_minus_{abs(bin)}_a"] / lower[f"bin_minus_{abs(bin)}_a"])
+                             for bin in twotone.PRODUCTS]}
     delta = design["lo_hz"] / IN_BAND_DIVIDER
     result = {
         "generator": "herds reference iip3, by make reference",
-        "netlist": str(args.netlist), "corner": "tt 27 C",
+        "netlist": str(args.netlist), "netlist_sha256": fingerprint(args.netlist), "corner": "tt 27 C",
+        "tone_dbm": twotone.TONE_DBM,
         "usual": {"delta_hz": design["lo_hz"] / twotone.DELTA_DIVIDER, **usual},
+        "lower": {"tone_dbm": twotone.TONE_DBM - LOWER_DB, **lower, **steps},
         "in_band": {"delta_hz": delta, "tones_hz": [2 * delta, 3 * delta], **in_band},
         "difference_db": in_band["iip3_dbm"] - usual["iip3_dbm"],
         "cpu_s": spent.children_user + spent.children_system - start.children_user - start.children_system,
@@ -194,4 +210,7 @@ def iip3_command(args):
     print(f"IIP3 at tt 27 C: {usual['iip3_dbm']:.2f} dBm with delta = f_LO/{twotone.DELTA_DIVIDER}, "
           f"{in_band['iip3_dbm']:.2f} dBm with both tones within {3 * delta / 1e6:g} MHz; "
           f"{result['difference_db']:+.2f} dB (limit {IN_BAND_AGREED_DB:g}), {result['cpu_s'] / 60:.1f} core-minutes")
+    print(f"{LOWER_DB:g} dB less input moved the wanted tones by "
+          f"{', '.join(f'{step:.2f}' for step in steps['wanted_db'])} dB and the products by "
+          f"{', '.join(f'{step:.2f}' for step in steps['products_db'])} dB")
     print(f"written: {report}")

@@ -3,6 +3,8 @@ import math
 from pathlib import Path
 
 from herds import gmid, output, resistor, spice
+from herds.netlist.primitives import snap
+from herds.output import figure
 from herds.vm import driver
 from herds.errors import HerdsError
 from herds.spec import SUPPLY_V
@@ -11,7 +13,6 @@ TABLE_CORNERS = ("tt", "ff", "ss")
 LENGTH_UM = 0.13
 RM_WIDTH_UM = 1.0
 RM_LENGTH_MIN_UM = 3.0
-GRID_UM = 0.01
 SIZING_STEPS = 12
 ROTATOR_FINGERS = 2
 
@@ -31,14 +32,6 @@ GATES_PER_SLICE = 2
 # decoder gates, static logic
 DECODER_INVERTER = {"n_w_um": 0.5, "p_w_um": 1.0}
 DECODER_NOR = {"n_w_um": 0.5, "p_w_um": 2.0}
-
-
-def figure(value, unit, basis):
-    return {"value": value, "unit": unit, "basis": basis}
-
-
-def snap(value_um):
-    return round(round(value_um / GRID_UM) * GRID_UM, 6)
 
 
 def load_tables(folder, corners=TABLE_CORNERS):

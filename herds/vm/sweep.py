@@ -145,7 +145,7 @@ def evaluate(spec, tables, rppd, folder, run=twotone_run):
         name, (corner, kind, power) = item
         return name, run(netlists[kind], segments, spec, corner, power, folder / f"twotone_{name}")
 
-    with ThreadPoolExecutor(max_workers=min(driver.workers(), len(RUNS))) as pool:
+    with ThreadPoolExecutor(max_workers=min(spice.workers(), len(RUNS))) as pool:
         results = dict(pool.map(one, RUNS.items()))
     point = point_from(spec, results)
     details = {"switch_w_um": devices["mixer_switch"]["w_um"], "rm_l_um": devices["rm"]["l_um"],

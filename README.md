@@ -39,7 +39,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds layout CELL` | draws one cell (vm_slice, vm_rotator, vm_unit, vm_dummy, vm_decoder or vm_tile) into `build/vm/CELL.gds` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
-| `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one, run by `make reference` outside CI |
+| `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one and the usual one 6 dB lower, at tt 27 °C, run by `make reference` outside CI; `doc/reference/iip3_in_band.json` keeps the result |
 | `herds reference flash` | the flash's transfer bench beside the DC thresholds of its preamps, the ladder's settling in a transient of the whole ADC, and 40 offset samples of the three comparators at tt 27 °C, run by `make reference` outside CI; `doc/reference/flash.json` keeps the result |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
