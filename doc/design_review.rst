@@ -21,7 +21,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
      - Dummies with resistors and mixer switches only, static operating points for the weights, a shorter twotone bench, and the long runs kept as reference checks at tt. The later review (D9, D11) replaced the segment rotators and set δ = f_LO/16.
-     - Partly covered. The signed-off weights come from static operating points, the dummies carry resistors and mixer switches only, the twotone bench runs 19 LO cycles, and the transient weights, the in-band IIP3 and the long flash runs are reference checks of ``make reference``. The whole VM on the schematic costs 73 core-minutes in signoff (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``). The time of each step of ``.ci/run`` is recorded in the closing note of the change that ran it.
+     - Partly covered. The signed-off weights come from static operating points, the dummies carry resistors and mixer switches only, the twotone bench runs 19 LO cycles, and the transient weights, the in-band IIP3 and the long flash runs are reference checks of ``make reference``. The whole VM on the schematic costs 68 core-minutes in signoff (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``). The time of each step of ``.ci/run`` is recorded in the closing note of the change that ran it.
    * - D3
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
@@ -66,7 +66,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - With a rotator in every slice, 976 PSP devices take 2.5 to 3.5 s of CPU a LO cycle, so the benches came to about 110 core-minutes against 90.
      - high
      - δ = f_LO/16 for the twotone bench, a mismatch deck of only the identifying settings, and the superposition codes in the nominal weights run only.
-     - Partly covered. The whole-VM schematic holds 970 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting, and the mismatch deck measures only the identifying settings. The whole spec check of the schematic took 73 core-minutes, of which the nine twotone runs took about 12 (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``).
+     - Partly covered. The whole-VM schematic holds 970 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting, and the mismatch deck measures only the identifying settings. The whole signoff run of the schematic took 68 core-minutes, of which the nine twotone runs took about 12 (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``).
    * - D12
      - The inner sites of the array lie 30 µm or more from the guard ring, beyond the 20 µm of the latch-up rule LU.b.
      - medium

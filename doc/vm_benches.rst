@@ -160,7 +160,7 @@ The schematic has no wiring, so the weights are exact copies of one slice and th
 
 The driver bench predicted 23.63% of duty and 8.22 mA at tt 27 °C (``doc/vm_schematic.rst``), against the twotone bench's 24.49% and 7.25 mA. Both lie within the tool-accuracy table's tolerances, 0.86 points against 1.5 and 13% against 25%. The bench carries the 0.1 pF of first-cut LO wire that the schematic lacks, which accounts for most of the difference.
 
-The whole spec check took 593 s on eight cores shared with other work, 73 core-minutes of CPU in all (``time signoff run signoff/vm.toml``). The nine twotone runs took 12 core-minutes in ``signoff sim signoff/vm.toml twotone --schematic``, about 80 s a run.
+The whole spec check took 974 s on eight cores shared with the flash signoff and other work, 67.6 core-minutes of CPU for the whole run (``time signoff run signoff/vm.toml``). The nine twotone runs took 12 core-minutes in ``signoff sim signoff/vm.toml twotone --schematic``, about 80 s a run.
 
 Transient reference of the weights
 ----------------------------------
