@@ -55,8 +55,8 @@ test: build
 	$(BIN)/pytest -q
 
 signoff: build
-	signoff run signoff/vm.toml
-	signoff run signoff/flash.toml
+	$(BIN)/herds signoff vm
+	$(BIN)/herds signoff flash
 
 run: install build signoff
 

@@ -1,7 +1,7 @@
 * LO driver bench: four phases from ideal quadrature clocks into the VM's mixer switches and the LO wire
 * herds sets the first .param line and the stop time of tran, and includes the driver netlist
 
-.param flo=2.4e9 cwire=100f enable=1.2 vcm=0.15 switch_w=2.18u switch_l=0.13u switch_ng=1 gates=62
+.param flo=2.4e9 cwire0=100f cwire1=100f cwire2=100f cwire3=100f enable=1.2 vcm=0.15 switch_w=2.18u switch_l=0.13u switch_ng=1 gates=62
 .param vsupply=1.2 tedge=20p period={1/flo} high={period/2-tedge}
 
 vvdd_lo vdd_lo 0 {vsupply}
@@ -22,10 +22,10 @@ xload0 vcm ph_0 vcm 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng} m={g
 xload1 vcm ph_1 vcm 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng} m={gates}
 xload2 vcm ph_2 vcm 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng} m={gates}
 xload3 vcm ph_3 vcm 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng} m={gates}
-cwire0 ph_0 0 {cwire}
-cwire1 ph_1 0 {cwire}
-cwire2 ph_2 0 {cwire}
-cwire3 ph_3 0 {cwire}
+cwire0 ph_0 0 {cwire0}
+cwire1 ph_1 0 {cwire1}
+cwire2 ph_2 0 {cwire2}
+cwire3 ph_3 0 {cwire3}
 
 .control
 set wr_singlescale

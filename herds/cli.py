@@ -209,7 +209,8 @@ def command_size_vm(args):
 
         sweep.command(args, spec, tables, resistor.rppd(spec.kit))
         return
-    devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, resistor.rppd(spec.kit), out / "driver")
+    devices, predictions, bench = sizing.size_with_driver_bench(spec, tables, resistor.rppd(spec.kit), out / "driver",
+                                                                args.wire)
     overrides = {key: value for key, value in (("slices", args.slices), ("lo_hz", args.lo)) if value is not None}
     record = sizing.record(spec, devices, predictions, tables, overrides, None, bench)
     texts, record["generator"] = netlist_texts(record)
@@ -255,6 +256,13 @@ def command_reference_flash(args):
     from herds.flash import reference
 
     reference.command(args)
+
+
+def command_signoff(args):
+    """signoff run on the block's configuration, its output and exit status passed through unchanged."""
+    if shutil.which("signoff") is None:
+        raise HerdsError("signoff is not on PATH")
+    return subprocess.run(["signoff", "run", f"signoff/{args.block}.toml", *args.options]).returncode
 
 
 def command_sic(args):
@@ -306,6 +314,8 @@ def parser():
     vm.add_argument("--slices", type=int, metavar="N", help="slice count 2^k - 1, overriding the spec")
     vm.add_argument("--tables", default="build/gmid", help="device tables of herds gmid build (default %(default)s)")
     vm.add_argument("--out", default="build/vm", help="folder of sizing.json and the netlists (default %(default)s)")
+    vm.add_argument("--wire", metavar="NETLIST",
+                    help="extracted VM netlist whose ph_0 to ph_3 give the driver bench its wire, in place of 0.1 pF")
     vm.add_argument("--sweep", action="store_true",
                     help="sweep VCM and the switch share, choose the point and write it into the spec")
     vm.add_argument("--grid", type=int, default=3, metavar="N",
@@ -358,6 +368,11 @@ def parser():
     layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds), or the folder for vm (default build/vm)")
     layout.set_defaults(run=command_layout)
 
+    signoff = commands.add_parser("signoff", help="sign a block off: signoff run on its configuration")
+    signoff.add_argument("block", choices=("vm", "flash"), help="block whose signoff/BLOCK.toml is run")
+    signoff.add_argument("options", nargs=argparse.REMAINDER, help="further options of signoff run, such as --only")
+    signoff.set_defaults(run=command_signoff)
+
     sic = commands.add_parser("sic", help="worst-case cancellation of an n-slice VM, equation (2)")
     sic.add_argument("--slices", required=True, help="slice count n, an integer of at least 1")
     sic.set_defaults(run=command_sic)
@@ -400,11 +415,11 @@ def parser():
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
-        args.run(args)
+        status = args.run(args)
     except (HerdsError, OSError) as error:
         print(f"herds: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
         print("herds: interrupted", file=sys.stderr)
         return 130
-    return 0
+    return status or 0

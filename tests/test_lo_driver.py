@@ -190,10 +190,14 @@ def test_the_nine_points_come_from_the_locked_limits(tmp_path):
 
 
 def test_the_bench_deck_sets_each_parameter_once(tmp_path):
-    settings = {"wire_f": 1e-13, "vcm_v": 0.15, "switch_w_um": 2.18, "switch_l_um": 0.13, "switch_ng": 1, "gates": 62}
+    settings = {"wire_f": [1e-13, 1.1e-13, 1.2e-13, 1.3e-13], "vcm_v": 0.15, "switch_w_um": 2.18,
+                "switch_l_um": 0.13, "switch_ng": 1, "gates": 62}
     text = driver.deck(tmp_path / "driver.spice", spice.Corner(), 2.4e9, settings, enable=0.0)
     assert text.startswith("* LO driver bench")
-    assert ".param flo=2.4e+09 cwire=1e-13 enable=0 vcm=0.15 switch_w=2.18u switch_l=0.13u switch_ng=1 gates=62" in text
+    assert (".param flo=2.4e+09 cwire0=1e-13 cwire1=1.1e-13 cwire2=1.2e-13 cwire3=1.3e-13 enable=0 vcm=0.15 "
+            "switch_w=2.18u switch_l=0.13u switch_ng=1 gates=62") in text
+    with pytest.raises(HerdsError, match="wire of 4 phases"):
+        driver.deck(tmp_path / "driver.spice", spice.Corner(), 2.4e9, {**settings, "wire_f": [1e-13]})
     assert "\ntran 0.5p 2.08333333e-09\n" in text
     assert f".include {(tmp_path / 'driver.spice').resolve()}" in text
 
@@ -259,7 +263,7 @@ def test_the_bench_load_against_the_vm_at_ss_85(sizing, tmp_path):
     wire = sizing["lo_driver_bench"]["settings"]["wire_f"]
     netlist = tmp_path / "vm_wired.spice"
     text = (ROOT / "cells" / "vm.spice").read_text()
-    wires = "\n".join(f"cwire{phase} ph_{phase} vss {wire:.9g}" for phase in range(4))
+    wires = "\n".join(f"cwire{phase} ph_{phase} vss {wire[phase]:.9g}" for phase in range(4))
     netlist.write_text(text.replace("\n.ends vm\n", f"\n{wires}\n.ends vm\n"))
     deck = short_pulse_deck()
     folder = tmp_path / "vm"

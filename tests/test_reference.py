@@ -96,3 +96,21 @@ def test_six_db_less_input_moved_the_products_by_18_db():
     assert lower["tone_dbm"] == twotone.TONE_DBM - reference.LOWER_DB
     assert lower["wanted_db"] == pytest.approx([6.0, 6.0], abs=0.2)
     assert lower["products_db"] == pytest.approx([18.0, 18.0], abs=1.0)
+
+
+def runs_of(weights, gain=0.9 * np.exp(1.3j)):
+    return [(gain * reference.static_total(weights, selects),) * 2
+            for selects in reference.reference_settings(weights.shape[0])]
+
+
+@pytest.mark.parametrize("error_lsb, fails", [(0.03, True), (0.01, False)])
+@pytest.mark.parametrize("transient_moved", [False, True])
+def test_two_weight_sets_one_segment_apart(error_lsb, fails, transient_moved):
+    # the 8-slice segment off by error_lsb in select 1, in the transient set or in the static one
+    clean = ideal_weights(5, 1e-3)
+    unit = abs(clean[:, 0].sum()) / 31
+    moved = clean.copy()
+    moved[3, 1] += error_lsb * unit * moved[3, 1] / abs(moved[3, 1])
+    static, transient = (clean, moved) if transient_moved else (moved, clean)
+    result = reference.compare(static, runs_of(transient), 5)
+    assert bool(result["worst_difference_lsb"] > reference.AGREED_LSB) is fails

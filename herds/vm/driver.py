@@ -121,7 +121,10 @@ def deck(netlist, corner, flo, settings, enable=1.2, cycles=CYCLES, kit="ihp-sg1
     if not BENCH.is_file():
         raise HerdsError(f"the driver bench {BENCH} is missing")
     lines = BENCH.read_text().splitlines()
-    values = {"flo": f"{flo:.9g}", "enable": f"{enable:.9g}", "cwire": f"{settings['wire_f']:.9g}", "vcm": f"{settings['vcm_v']:.9g}",
+    if len(settings["wire_f"]) != phases.PHASES:
+        raise HerdsError(f"the driver bench needs the wire of {phases.PHASES} phases, not {settings['wire_f']!r}")
+    values = {"flo": f"{flo:.9g}", **{f"cwire{phase}": f"{wire:.9g}" for phase, wire in enumerate(settings["wire_f"])},
+              "enable": f"{enable:.9g}", "vcm": f"{settings['vcm_v']:.9g}",
               "switch_w": f"{settings['switch_w_um']:.9g}u", "switch_l": f"{settings['switch_l_um']:.9g}u",
               "switch_ng": f"{settings['switch_ng']:d}", "gates": f"{settings['gates']:d}"}
     index = next((number for number, line in enumerate(lines) if line.startswith(".param")), None)

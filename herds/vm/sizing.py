@@ -5,7 +5,7 @@ from pathlib import Path
 from herds import gmid, output, resistor, spice
 from herds.netlist.primitives import snap
 from herds.output import figure
-from herds.vm import driver
+from herds.vm import driver, extracted
 from herds.errors import HerdsError
 from herds.spec import SUPPLY_V
 
@@ -26,6 +26,7 @@ RANGES_UM = {
 
 # mixer gates of one phase: two a slice
 GATES_PER_SLICE = 2
+PHASES = 4
 
 
 
@@ -203,17 +204,25 @@ def size_vm(spec, tables, rppd):
     return devices, predictions
 
 
-def bench_settings(spec, devices):
+def bench_settings(spec, devices, wire=None):
+    """The driver bench's load: the mixer switches of one phase and each phase's wire, the first cut's
+    0.1 pF where no extracted netlist is given, else the capacitance that the extraction holds on ph_0 to
+    ph_3."""
     switch = devices["mixer_switch"]
-    return {"wire_f": driver.WIRE_F, "vcm_v": spec.vcm_v, "switch_w_um": switch["w_um"],
+    if wire is None:
+        wire_f, source = [driver.WIRE_F] * PHASES, f"first-cut {driver.WIRE_F * 1e12:g} pF a phase"
+    else:
+        wire_f = [extracted.net_capacitance(wire, f"ph_{phase}") for phase in range(PHASES)]
+        source = f"extracted, {wire}"
+    return {"wire_f": wire_f, "wire_source": source, "vcm_v": spec.vcm_v, "switch_w_um": switch["w_um"],
             "switch_l_um": switch["l_um"], "switch_ng": switch["ng"], "gates": GATES_PER_SLICE * spec.slices}
 
 
-def size_with_driver_bench(spec, tables, rppd, folder):
+def size_with_driver_bench(spec, tables, rppd, folder, wire=None):
     """Sizes the VM and runs its LO driver through the driver bench at the nine points."""
     devices, predictions = size_vm(spec, tables, rppd)
     folder = Path(folder)
-    settings = bench_settings(spec, devices)
+    settings = bench_settings(spec, devices, wire)
     points = driver.points_from_limits()
     netlist = driver.write_netlist(folder / "driver.spice", devices["lo_driver"])
     outcome = driver.Outcome(spec.lo_driver, driver.run_points(netlist, points, spec.lo_hz, settings, folder,
@@ -286,8 +295,9 @@ def print_table(sizing):
                                           for name, item in stages))
     bench = sizing.get("lo_driver_bench")
     if bench:
+        wires = ", ".join(f"{wire * 1e15:.1f}" for wire in bench["settings"]["wire_f"])
         print(f"LO driver bench ({bench['deck']}, {bench['runs']} runs), driver {bench['driver']}, "
-              f"{bench['settings']['wire_f'] * 1e12:g} pF of wire a phase")
+              f"wire of ph_0 to ph_3 {wires} fF ({bench['settings']['wire_source']})")
         print(f"{'point':<8} {'level':>7} {'peak':>7} {'duty':>8} {'overlap':>9} {'current':>9}")
         for point, item in bench["points"].items():
             print(f"{point:<8} {item['level_v']:7.3f} {item['peak_v']:7.3f} {item['duty_pct']:7.2f}% "

@@ -41,6 +41,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
 | `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one and the usual one 6 dB lower, at tt 27 °C, run by `make reference` outside CI; `doc/reference/iip3_in_band.json` keeps the result |
 | `herds reference flash` | the flash's transfer bench beside the DC thresholds of its preamps, the ladder's settling in a transient of the whole ADC, and 40 offset samples of the three comparators at tt 27 °C, run by `make reference` outside CI; `doc/reference/flash.json` keeps the result |
+| `herds signoff vm` (or `flash`) | runs `signoff run signoff/vm.toml` and passes its output and exit status through unchanged, so its last line is the verdict; further options go to `signoff run` |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
 | `herds iip3 --rs R --rtotal R --vod V --sweep-rsw` | square-law switch IIP3 beside one-switch two-tone ngspice runs |
