@@ -258,6 +258,15 @@ def command_reference_flash(args):
     reference.command(args)
 
 
+def command_symbol(args):
+    from herds.vm import symbol
+
+    out = output.clear(args.out)
+    text, _ = symbol.symbol(args.readme, args.netlist)
+    output.write_text(out, text)
+    print(f"vm symbol: {out}")
+
+
 def command_signoff(args):
     """signoff run on the block's configuration, its output and exit status passed through unchanged."""
     if shutil.which("signoff") is None:
@@ -367,6 +376,14 @@ def parser():
     layout.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     layout.add_argument("--out", help="GDS file (default build/vm/CELL.gds), or the folder for vm (default build/vm)")
     layout.set_defaults(run=command_layout)
+
+    drawn = commands.add_parser("symbol", help="write the VM's xschem symbol from the README's port table")
+    drawn.add_argument("block", choices=("vm",), help="block whose symbol is written")
+    drawn.add_argument("--readme", default="README.md", help="README with the port table (default %(default)s)")
+    drawn.add_argument("--netlist", default="cells/vm.spice", help="netlist whose subcircuit orders the pins "
+                                                                  "(default %(default)s)")
+    drawn.add_argument("--out", default="build/views/vm.sym", help="symbol file (default %(default)s)")
+    drawn.set_defaults(run=command_symbol)
 
     signoff = commands.add_parser("signoff", help="sign a block off: signoff run on its configuration")
     signoff.add_argument("block", choices=("vm", "flash"), help="block whose signoff/BLOCK.toml is run")
