@@ -23,10 +23,10 @@ LAYOUT_SCRIPTS = {
     "vm_dummy": LAYOUT_FOLDER / "layout_dummy.py",
     "vm_decoder": LAYOUT_FOLDER / "layout_decoder.py",
     "vm_tile": LAYOUT_FOLDER / "layout_tile.py",
+    "vm_lo_driver": LAYOUT_FOLDER / "layout_driver.py",
 }
-# vm_lo_driver gets its own script once its circuit is settled
-VM_LAYOUT_CELLS = ("vm_slice", "vm_rotator", "vm_unit", "vm_dummy", "vm_decoder", "vm_tile")
-REPORTING = ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile")
+VM_LAYOUT_CELLS = ("vm_slice", "vm_rotator", "vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver")
+REPORTING = ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver")
 # the unit's own GDS takes segment 0, and the tile the other four
 UNIT_SEGMENT = 0
 LIMITS = "signoff/vm.limits.toml"

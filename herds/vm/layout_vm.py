@@ -10,6 +10,7 @@ import sys
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import new_layout, setting, write, write_report  # noqa: E402
 import layout_decoder  # noqa: E402
+import layout_driver  # noqa: E402
 import layout_dummy  # noqa: E402
 import layout_tile  # noqa: E402
 import layout_unit  # noqa: E402
@@ -22,6 +23,7 @@ def main():
     rows = layout_tile.read_tile_segments(setting("segments"), segments)
     order = layout_decoder.read_selects(setting("selects"))
     decoder_sizes = layout_decoder.read_sizes(sizing)
+    driver_sizes = layout_driver.read_sizes(sizing)
 
     layout = new_layout()
     site = layout_unit.plan(layout, sizing, segments)
@@ -30,16 +32,17 @@ def main():
     dummy, dummy_record = layout_dummy.build(layout, site)
     decoder, decoder_record = layout_decoder.build(layout, decoder_sizes, order)
     tile, tile_record = layout_tile.build(layout, site, base, dummy, rows)
+    driver, driver_record = layout_driver.build(layout, driver_sizes)
     rotator = layout.cell("vm_rotator")
 
     cells = {"vm_slice": site["slice"], "vm_rotator": rotator, "vm_unit": unit, "vm_dummy": dummy,
-             "vm_decoder": decoder, "vm_tile": tile}
+             "vm_decoder": decoder, "vm_tile": tile, "vm_lo_driver": driver}
     os.makedirs(folder, exist_ok=True)
     for name, cell in cells.items():
         write(layout, cell, os.path.join(folder, f"{name}.gds"))
     write_report(os.path.join(folder, "cells.json"),
                  {"vm_unit": unit_record, "vm_dummy": dummy_record, "vm_decoder": decoder_record,
-                  "vm_tile": tile_record})
+                  "vm_tile": tile_record, "vm_lo_driver": driver_record})
     print(f"site {site['width']:.3f} x {site['height']:.3f} um; {', '.join(cells)} written to {folder}")
 
 
