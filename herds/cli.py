@@ -25,7 +25,7 @@ LAYOUT_SCRIPTS = {
     "vm_tile": LAYOUT_FOLDER / "layout_tile.py",
     "vm_lo_driver": LAYOUT_FOLDER / "layout_driver.py",
 }
-VM_LAYOUT_CELLS = ("vm_slice", "vm_rotator", "vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver")
+VM_LAYOUT_CELLS = ("vm_slice", "vm_rotator", "vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver", "vm")
 REPORTING = ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver")
 # the unit's own GDS takes segment 0, and the tile the other four
 UNIT_SEGMENT = 0

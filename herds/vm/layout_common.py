@@ -32,6 +32,14 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
 METAL5_TEXT = (67, 25)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 BOUNDARY = (189, 4)
 
 # drawn metal, its pin and its text layer, by the names layout.json uses
@@ -41,6 +49,8 @@ METALS = {
     "Metal3": (METAL3, METAL3_PIN, METAL3_TEXT),
     "Metal4": (METAL4, METAL4_PIN, METAL4_TEXT),
     "Metal5": (METAL5, METAL5_PIN, METAL5_TEXT),
+    "TopMetal1": (TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT),
+    "TopMetal2": (TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT),
 }
 
 # rule values used by the scripts (um)
@@ -58,8 +68,6 @@ METAL1_SPACE = 0.18
 WIDE_METAL1_SPACE = 0.22
 POLY_PAD = 0.30
 ACTIV_SPACE = 0.21
-
-
 
 
 def fail(message):
@@ -240,3 +248,22 @@ def via_row(centre, count):
 def via_span(count):
     """Length of metal that holds count vias in a row with endcaps."""
     return snap(count * VIA_SIZE + (count - 1) * VIA_SPACE + 2 * VIA_ENDCAP)
+
+
+def via_grid(canvas, pair, box, size, space, margin):
+    """Vias of one size filling a box with the given enclosure, centred in it; returns how many."""
+    x1, y1, x2, y2 = box
+    pitch = size + space
+    counts = []
+    for low, high in ((x1, x2), (y1, y2)):
+        room = high - low - 2 * margin - size
+        counts.append(int(room // pitch + 1e-9) + 1 if room >= -1e-9 else 0)
+    if not all(counts):
+        return 0
+    xs = [snap((x1 + x2) / 2 + (index - (counts[0] - 1) / 2) * pitch) for index in range(counts[0])]
+    ys = [snap((y1 + y2) / 2 + (index - (counts[1] - 1) / 2) * pitch) for index in range(counts[1])]
+    for x in xs:
+        for y in ys:
+            canvas.square(pair, x, y, size)
+    return len(xs) * len(ys)
+

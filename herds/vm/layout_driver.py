@@ -10,8 +10,8 @@ import klayout.db as db
 
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_VIA_SIDE, METAL2,  # noqa: E402
-                           METAL3, NWELL, POLY_PAD, PSD, VIA1, VIA2, VIA_ENDCAP, VIA_SIZE, WIDE_METAL1_SPACE, Canvas,
-                           device_size, fail, grid_up, mos_parameters, new_layout, pcell, read_devices, setting,
+                           METAL3, METAL4, NWELL, POLY_PAD, PSD, VIA1, VIA2, VIA3, VIA_ENDCAP, VIA_SIZE,
+                           WIDE_METAL1_SPACE, Canvas, device_size, fail, grid_up, mos_parameters, new_layout, pcell, read_devices, setting,
                            shapes_of, snap, write, write_report)
 
 RAIL_LOW = 0.15
@@ -36,6 +36,10 @@ OUT_LEVEL = 0.60
 MID_LEVEL = 1.20
 STUB_WIDTH = 0.20
 PAD_REACH = 0.30
+CLOCK_BAR = 0.15
+PREVIOUS_BAR = 0.65
+CLOCK_END = 0.50
+PREVIOUS_END = 1.50
 GATES = ("inverter", "nand2", "nor2")
 
 
@@ -258,6 +262,17 @@ def build(layout, sizes):
     cx = outputs["clock"][-1]
     canvas.box(METAL3, cx - STUB_WIDTH / 2, level["p", "out"], cx + STUB_WIDTH / 2, height)
     ports["clock"] = canvas.port("Metal3", "clock", cx - STUB_WIDTH / 2, tie_low, cx + STUB_WIDTH / 2, height)
+
+    # the clock and the previous phase's clock also reach the end beside the phase output on Metal4, so
+    # that the drivers round the spine join them by equal links
+    reach = VIA_SIZE / 2 + VIA_ENDCAP
+    for name, y, end in (("clock", snap(height - CLOCK_BAR), snap(width - CLOCK_END)),
+                         ("clock_prev", snap(height - PREVIOUS_BAR), snap(width - PREVIOUS_END))):
+        cx = stubs[name] if name in stubs else outputs[name][-1]
+        canvas.square(VIA3, cx, y, VIA_SIZE)
+        canvas.box(METAL4, cx - reach, y - BUS_WIDTH / 2, end + reach, y + BUS_WIDTH / 2)
+        ports[f"{name}_end"] = canvas.port("Metal4", name, end - reach, y - BUS_WIDTH / 2, end + reach,
+                                           y + BUS_WIDTH / 2)
     columns = outputs["ph"]
     for cx in columns:
         canvas.box(METAL3, cx - STUB_WIDTH / 2, level["p", "out"], cx + STUB_WIDTH / 2, height)

@@ -31,9 +31,8 @@ def read_tile_segments(text, segments):
 def build(layout, site, base, dummy, rows):
     """vm_tile: two rows of two units of the given segments inside a ring of dummies."""
     width, height = site["width"], site["height"]
-    variants = {}
-    for segment in sorted({segment for row in rows for segment in row}):
-        variants[segment] = layout_unit.build_variant(layout, site, base, segment, f"vm_unit_{segment}")
+    variants = {segment: layout_unit.variant(layout, site, base, segment)
+                for segment in sorted({segment for row in rows for segment in row})}
 
     # units in the middle, dummies all round
     top = layout.create_cell("vm_tile")

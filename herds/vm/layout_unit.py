@@ -169,6 +169,14 @@ def build_variant(layout, site, base, segment, name):
     return cell
 
 
+def variant(layout, site, base, segment):
+    """The unlabelled unit of one segment, drawn once a session, for the tile and the array."""
+    variants = site.setdefault("variants", {})
+    if segment not in variants:
+        variants[segment] = build_variant(layout, site, base, segment, f"vm_unit_{segment}")
+    return variants[segment]
+
+
 def port_boxes(site, segment):
     """Every port of a unit of one segment: name to (layer, box)."""
     width, height = site["width"], site["height"]

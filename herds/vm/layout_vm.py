@@ -9,6 +9,7 @@ import sys
 
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import new_layout, setting, write, write_report  # noqa: E402
+import layout_array  # noqa: E402
 import layout_decoder  # noqa: E402
 import layout_driver  # noqa: E402
 import layout_dummy  # noqa: E402
@@ -33,16 +34,18 @@ def main():
     decoder, decoder_record = layout_decoder.build(layout, decoder_sizes, order)
     tile, tile_record = layout_tile.build(layout, site, base, dummy, rows)
     driver, driver_record = layout_driver.build(layout, driver_sizes)
+    array, array_record = layout_array.build(layout, site, base, dummy, decoder, decoder_record, driver,
+                                             driver_record)
     rotator = layout.cell("vm_rotator")
 
     cells = {"vm_slice": site["slice"], "vm_rotator": rotator, "vm_unit": unit, "vm_dummy": dummy,
-             "vm_decoder": decoder, "vm_tile": tile, "vm_lo_driver": driver}
+             "vm_decoder": decoder, "vm_tile": tile, "vm_lo_driver": driver, "vm": array}
     os.makedirs(folder, exist_ok=True)
     for name, cell in cells.items():
         write(layout, cell, os.path.join(folder, f"{name}.gds"))
     write_report(os.path.join(folder, "cells.json"),
                  {"vm_unit": unit_record, "vm_dummy": dummy_record, "vm_decoder": decoder_record,
-                  "vm_tile": tile_record, "vm_lo_driver": driver_record})
+                  "vm_tile": tile_record, "vm_lo_driver": driver_record, "vm": array_record})
     print(f"site {site['width']:.3f} x {site['height']:.3f} um; {', '.join(cells)} written to {folder}")
 
 
