@@ -260,8 +260,11 @@ def via_grid(canvas, pair, box, size, space, margin):
         counts.append(int(room // pitch + 1e-9) + 1 if room >= -1e-9 else 0)
     if not all(counts):
         return 0
-    xs = [snap((x1 + x2) / 2 + (index - (counts[0] - 1) / 2) * pitch) for index in range(counts[0])]
-    ys = [snap((y1 + y2) / 2 + (index - (counts[1] - 1) / 2) * pitch) for index in range(counts[1])]
+    # the first centre on the grid and the others a whole pitch on, so that rounding keeps every space
+    first_x = snap((x1 + x2) / 2 - (counts[0] - 1) / 2 * pitch)
+    first_y = snap((y1 + y2) / 2 - (counts[1] - 1) / 2 * pitch)
+    xs = [snap(first_x + index * pitch) for index in range(counts[0])]
+    ys = [snap(first_y + index * pitch) for index in range(counts[1])]
     for x in xs:
         for y in ys:
             canvas.square(pair, x, y, size)
