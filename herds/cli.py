@@ -13,7 +13,7 @@ from herds.spec import load_flash_spec, load_vm_spec
 from herds.spice import PROCESSES
 from herds import output, resistor, theory
 from herds.constellation import SELECT
-from herds.vm import cells as vm_cells, floorplan, sizing, twotone, weights
+from herds.vm import buses, cells as vm_cells, floorplan, layout_check, sizing, twotone, weights
 
 LAYOUT_FOLDER = Path(__file__).parent / "vm"
 LAYOUT_SCRIPTS = {
@@ -171,6 +171,16 @@ def command_layout_vm(args):
         prediction = floorplan.predict(layout_record, record)
         figure, limit = floorplan.area_limit(LIMITS)
         layout_record["prediction"] = {"figure": figure, "limit_um2": limit, **prediction}
+
+        # the floor plan's properties and the buses, judged on what was drawn before anything is kept
+        kit = record["design"]["kit"]
+        facts = layout_check.read_facts(drawn / "vm.gds", klayout_path(kit))
+        judged = layout_check.check(facts, layout_record, int(record["design"]["segments"]))
+        layout_record["check"] = judged
+        layout_record["vg_bus_ohm"] = buses.farthest(reports["vm"]["vg_buses"], buses.worst_case(kit))
+        print_check(judged, layout_record["vg_bus_ohm"])
+        if judged["failures"]:
+            raise HerdsError("layout check failed: " + "; ".join(judged["failures"]))
         for cell, path in layouts.items():
             (drawn / f"{cell}.gds").replace(path)
     finally:
@@ -181,11 +191,25 @@ def command_layout_vm(args):
     print(f"layout record: {layout_path}")
 
 
+def print_check(judged, bus_ohm):
+    print(f"layout check: {judged['units']} units in {judged['sites']} sites")
+    for name, offset in judged["centroids"].items():
+        print(f"  segment {name:<24} {offset['sites']:2d} sites, centroid {offset['dx_um']:+.4f}, "
+              f"{offset['dy_um']:+.4f} um from the centre")
+    print(f"  units without a neighbour on a side: {len(judged['missing_neighbours'])}; closed guard rings round "
+          f"all sites: {judged['closed_rings']}")
+    for net, entry in bus_ohm.items():
+        unit = entry["unit"]
+        print(f"  {net:<6} {entry['ohm']:.3f} ohm from its farthest unit (row {unit['row']}, column "
+              f"{unit['column']}) to its pin at the kit's worst-case sheet resistances, against "
+              f"{buses.LIMIT_OHM} ohm")
+
+
 def print_layout(layout_record):
     site = layout_record["site"]
     cells = layout_record["cells"]
     print(f"site {site['width_um']:.3f} x {site['height_um']:.3f} um")
-    for cell in ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile"):
+    for cell in ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver", "vm"):
         entry = cells[cell]
         width = entry.get("width_um", entry.get("site", {}).get("width_um"))
         height = entry.get("height_um", entry.get("site", {}).get("height_um"))
@@ -195,6 +219,8 @@ def print_layout(layout_record):
           f"{p['sites']} sites of {p['site_um2']:.1f} um2 in a guard ring of {p['ring_um'][0]:.1f} x "
           f"{p['ring_um'][1]:.1f} um, a decoder column of {p['decoder_column_um']:.1f} um, LO drivers in a row of "
           f"{p['driver_row_um']:.1f} um and buses, {p['outline_um'][0]:.1f} x {p['outline_um'][1]:.1f} um")
+    vm = cells["vm"]
+    print(f"{p['figure']}  drawn {vm['width_um'] * vm['height_um']:,.0f} um2, the outline of the vm cell")
 
 
 def command_size_vm(args):

@@ -43,6 +43,31 @@ def run_klayout(script, **variables):
     return result
 
 
+def copy_with_patch(folder, patch):
+    """The layout scripts copied into folder/herds/vm with a planted bug of tests/cases applied."""
+    shutil.copytree(ROOT / "herds" / "vm", folder / "herds" / "vm", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(CASES / patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "herds" / "vm"
+
+
+@pytest.fixture(scope="session")
+def drawn(tmp_path_factory):
+    """herds layout vm on the committed sizing case: the folder of GDS files and layout.json."""
+    import json
+
+    from herds.cli import main
+
+    out = tmp_path_factory.mktemp("vm_layout")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        assert main(["layout", "vm", "--sizing", str(CASES / "sizing_layout.json"), "--out", str(out)]) == 0
+    finally:
+        os.chdir(cwd)
+    return out, json.loads((out / "layout.json").read_text())
+
+
 # three slices of the 31-slice VM's own slice, since a 3-slice VM of 50 Ohm needs switches the kit
 # cannot draw in one finger
 THREE_SLICES = CASES / "spec_three_slices.toml"

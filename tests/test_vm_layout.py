@@ -1,14 +1,10 @@
 import copy
 import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import run_klayout
-from herds.cli import main
+from conftest import copy_with_patch, run_klayout
 from herds.errors import HerdsError
 from herds.vm import floorplan
 
@@ -25,22 +21,10 @@ LAYOUT_SCRIPTS = {
     "layout_dummy.py": ({}, ("mixer_switch", "w_um", 0.1)),
     "layout_decoder.py": ({"selects": "11,01,00,10"}, ("decoder.nor.p", "w_um", 12.0)),
     "layout_tile.py": ({"segments": "1,2,3,4"}, ("rotator_switch", "l_um", 10.5)),
+    "layout_driver.py": ({}, ("lo_driver.pulse.n", "w_um", 30.0)),
     "layout_vm.py": ({"segment": "0", "selects": "11,01,00,10", "segments": "1,2,3,4"},
                      ("decoder.inverter.n", "w_um", 0.1)),
 }
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    """herds layout vm on the committed sizing case: the folder of GDS files and layout.json."""
-    out = tmp_path_factory.mktemp("vm_layout")
-    cwd = os.getcwd()
-    os.chdir(HERE.parent)
-    try:
-        assert main(["layout", "vm", "--sizing", str(HERE / "cases" / "sizing_layout.json"), "--out", str(out)]) == 0
-    finally:
-        os.chdir(cwd)
-    return out, json.loads((out / "layout.json").read_text())
 
 
 def spoiled(case, folder, device, key, value):
@@ -104,14 +88,6 @@ def test_unit_refuses_a_pitch_5_nm_below_the_least_and_takes_the_least(script_ru
     least = script_runs["pitch:least"]
     assert least["status"] == 0, least["stderr"]
     assert len(least["written"]) == 2
-
-
-def copy_with_patch(tmp_path, patch):
-    shutil.copytree(SCRIPTS, tmp_path / "herds" / "vm", ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-i", str(HERE / "cases" / patch)], cwd=tmp_path,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return tmp_path / "herds" / "vm"
 
 
 @pytest.fixture(scope="module")

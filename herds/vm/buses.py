@@ -63,12 +63,25 @@ def tap_resistances(bus, values):
         elements, pin, units = bus["elements"], bus["pin"], bus["units"]
     except (KeyError, TypeError):
         raise HerdsError("a bus without elements, pin and units") from None
-    nodes = {}
-    for element in elements:
-        for key in ("from", "to"):
-            nodes.setdefault(element[key], len(nodes))
-    if pin not in nodes or not units or any(tap not in nodes for tap in units):
-        raise HerdsError(f"the bus does not join its {len(units)} taps to its pin {pin!r}")
+    try:
+        links = [(element["from"], element["to"]) for element in elements]
+    except (KeyError, TypeError):
+        raise HerdsError("a bus element without its two nodes") from None
+
+    # only what the pin reaches; a tap it does not reach is an open bus
+    reached, frontier = {pin}, [pin]
+    while frontier:
+        node = frontier.pop()
+        for a, b in links:
+            for near, far in ((a, b), (b, a)):
+                if near == node and far not in reached:
+                    reached.add(far)
+                    frontier.append(far)
+    open_taps = sorted(tap for tap in units if tap not in reached)
+    if not units or open_taps:
+        raise HerdsError(f"the bus does not join {', '.join(open_taps) or 'any tap'} to its pin {pin!r}")
+    nodes = {node: index for index, node in enumerate(sorted(reached))}
+    elements = [element for element in elements if element["from"] in nodes]
     size = len(nodes)
     matrix = np.zeros((size, size))
     for element in elements:
@@ -89,10 +102,7 @@ def tap_resistances(bus, values):
     for tap in units:
         current = np.zeros(len(keep))
         current[position[tap]] = 1.0
-        try:
-            voltage = np.linalg.solve(reduced, current)
-        except np.linalg.LinAlgError:
-            raise HerdsError(f"tap {tap} does not reach the pin") from None
+        voltage = np.linalg.solve(reduced, current)
         result[tap] = float(voltage[position[tap]])
     return result
 

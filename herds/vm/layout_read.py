@@ -39,7 +39,7 @@ def main():
         trans = instance.trans
         placed = box.transformed(trans) if not box.empty() else None
         instances.append({"cell": cell.name, "x_um": round(trans.disp.x * dbu, 4),
-                          "y_um": round(trans.disp.y * dbu, 4), "orientation": trans.rot(),
+                          "y_um": round(trans.disp.y * dbu, 4), "orientation": trans.angle,
                           "mirror": trans.is_mirror(),
                           "boundary_um": None if placed is None else [round(value * dbu, 4) for value in
                                                                       (placed.left, placed.bottom, placed.right,
