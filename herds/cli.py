@@ -200,7 +200,7 @@ def print_check(judged, bus_ohm):
           f"all sites: {judged['closed_rings']}")
     for net, entry in bus_ohm.items():
         unit = entry["unit"]
-        print(f"  {net:<6} {entry['ohm']:.3f} ohm from its farthest unit (row {unit['row']}, column "
+        print(f"  {net:<6} {entry['ohm']:.3f} ohm from its farthest unit (site row {unit['row']}, column "
               f"{unit['column']}) to its pin at the kit's worst-case sheet resistances, against "
               f"{buses.LIMIT_OHM} ohm")
 

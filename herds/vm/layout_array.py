@@ -80,7 +80,7 @@ RF_SPACE = 1.0
 # virtual-ground buses
 STRAP_TM1 = 3.80
 STRAP_TM2 = 3.44
-TRUNK = 10.0
+TRUNKS = (11.6, 18.4, 18.4, 11.6)
 ARCH = 10.0
 EXIT = 5.0
 TM1_SPACE = 1.64
@@ -534,11 +534,12 @@ def draw_buses(canvas, site, frame, placed):
 
     # zones of the trunks beside the first and last unit columns, net 0 innermost
     def trunk(side, position):
+        offset = ZONE_INSET + sum(TRUNKS[inner] + TM2_SPACE for inner in range(position))
         if side == "left":
-            right = snap(width - ZONE_INSET - position * (TRUNK + TM2_SPACE))
-            return (snap(right - TRUNK), right)
-        left = snap(frame.right - width + ZONE_INSET + position * (TRUNK + TM2_SPACE))
-        return (left, snap(left + TRUNK))
+            right = snap(width - offset)
+            return (snap(right - TRUNKS[position]), right)
+        left = snap(frame.right - width + offset)
+        return (left, snap(left + TRUNKS[position]))
 
     strap_top = max(frame.y(row) + taps[-1] for row in range(1, ROWS + 1)) + STRAP_TM1 / 2
     arch_low = [snap(strap_top + TM1_SPACE + 0.36 + position * (ARCH + TM2_SPACE)) for position in range(4)]
@@ -680,10 +681,10 @@ def network(site, frame, units, trunk, arch_low, exits, top, tap_cuts):
                 both = sum(max(0.0, min(high, y2) - max(low, y1)) for low, high in pieces)
                 alone = (y2 - y1) - both
                 if both > 1e-6 and alone > 1e-6:
-                    wire(a, f"{b}_below", both, TopMetal1=TRUNK, TopMetal2=trunk_tm2)
+                    wire(a, f"{b}_below", both, TopMetal1=TRUNKS[net], TopMetal2=trunk_tm2)
                     wire(f"{b}_below", b, alone, TopMetal2=trunk_tm2)
                 elif both > 1e-6:
-                    wire(a, b, both, TopMetal1=TRUNK, TopMetal2=trunk_tm2)
+                    wire(a, b, both, TopMetal1=TRUNKS[net], TopMetal2=trunk_tm2)
                 else:
                     wire(a, b, alone, TopMetal2=trunk_tm2)
 
@@ -703,7 +704,7 @@ def network(site, frame, units, trunk, arch_low, exits, top, tap_cuts):
         wire("right_arch", "exit", centre_right - exits[net], **arch)
         wire("exit", "pin", top - corner, TopMetal2=EXIT)
         buses[name] = {"pin": "pin", "units": unit_nodes, "elements": elements}
-    return {"nets": buses, "trunk_um": TRUNK, "arch_um": ARCH, "exit_um": EXIT, "strap_um": strap,
+    return {"nets": buses, "trunks_um": list(TRUNKS), "arch_um": ARCH, "exit_um": EXIT, "strap_um": strap,
             "zone": {"left_um": [trunk("left", 3)[0], trunk("left", 0)[1]],
                      "right_um": [trunk("right", 0)[0], trunk("right", 3)[1]]}}
 

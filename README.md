@@ -20,8 +20,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Part | State |
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
-| vm_rotator, vm_unit, vm_dummy, vm_decoder and vm_tile, the cells of the VM's array (a unit is a slice and its rotator in one site of 15.34 by 21.785 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
-| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; the array and the LO drivers are not drawn |
+| vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile and vm_lo_driver, the cells of the VM (a unit is a slice and its rotator in one site of 15.34 by 21.785 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
+| vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; layout from `herds layout vm` with its layout check, DRC, LVS and RC extraction clean, see `doc/vm_layout.rst` |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
@@ -35,8 +35,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds size vm --sweep [--grid N]` | searches the LO-driver candidates with the driver bench at the nine points, sweeps VCM and the switch share with the twotone bench, and writes the chosen driver and design point into `specs/vm.toml`, see `doc/vm_sizing.rst` |
 | `herds size flash --bits 4 --fs 500e6` | sizes the flash comparators from `specs/flash.toml`, the tables and the Pelgrom fits, and the ladder from the kick of one comparator in two tt runs of ngspice; writes `build/flash/sizing.json`, `flash.spice`, `offset.sp` and `transfer.sp`, and prints the prediction table |
 | `herds netlist CELL` | writes `build/vm/CELL.spice` (vm, vm_slice, or vm_layout with the dummy and the tile) from `build/vm/sizing.json` |
-| `herds layout vm` | draws every cell of the VM in KLayout from `build/vm/sizing.json` into `build/vm/CELL.gds`, writes `build/vm/layout.json` and prints the predicted VM area beside the area row, see `doc/vm_layout.rst` |
-| `herds layout CELL` | draws one cell (vm_slice, vm_rotator, vm_unit, vm_dummy, vm_decoder or vm_tile) into `build/vm/CELL.gds` |
+| `herds layout vm` | draws every cell of the VM and the VM itself in KLayout from `build/vm/sizing.json` into `build/vm/CELL.gds` and `build/vm/vm.gds`, runs the layout check, writes `build/vm/layout.json` and prints the check, the resistance of each virtual-ground bus and the VM's area beside the area row, see `doc/vm_layout.rst` |
+| `herds layout CELL` | draws one cell (vm_slice, vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile or vm_lo_driver) into `build/vm/CELL.gds` |
 | `herds benches` | writes the weights, mismatch, noise and twotone decks into `build/benches/`, see `doc/vm_benches.rst` |
 | `herds reference weights` | the transient reference of the weights at tt 27 °C, run by `make reference` outside CI |
 | `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one, run by `make reference` outside CI |
