@@ -24,8 +24,8 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# the layout scripts and the floor plan do not move a size
-VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
+# the layout scripts, the floor plan, the layout check and the bus resistances do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json
 
@@ -34,7 +34,7 @@ build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
 	$(BIN)/herds size vm --lo 2.4e9 --slices 31 --spec specs/vm.toml
 
 # herds layout vm writes layout.json after every cell's GDS, so the file stands for the whole set
-build/vm/layout.json: build/vm/sizing.json $(wildcard herds/vm/layout_*.py) herds/vm/floorplan.py signoff/vm.limits.toml | install
+build/vm/layout.json: build/vm/sizing.json $(wildcard herds/vm/layout_*.py) herds/vm/floorplan.py herds/vm/buses.py signoff/vm.limits.toml | install
 	$(BIN)/herds layout vm
 
 build/flash/sizing.json: specs/flash.toml $(wildcard herds/flash/*.py) herds/spec.py build/gmid/accuracy_ron.json build/gmid/pelgrom.json | install
