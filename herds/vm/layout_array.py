@@ -1,7 +1,5 @@
-# Drawn by layout_vm.py in the same KLayout session as the cells: the top cell vm, its 4 by 8 units in
-# point-symmetric pairs inside a ring of dummies and a ptap guard ring, the decoders and select channel on the
-# left, the LO drivers round the spine under the array, the rf buses above it and the virtual-ground buses on
-# TopMetal1 and TopMetal2.
+# Imported by layout_vm.py, which runs in KLayout's interpreter; builds the top cell vm from the cells drawn in
+# the same session.
 
 import math
 import os
@@ -132,11 +130,6 @@ def transformed(box, trans):
     return trans * db.DBox(*box)
 
 
-def bar(canvas, pair, x1, y1, x2, y2):
-    canvas.box(pair, x1, y1, x2, y2)
-    return (snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-
-
 # sites and guard ring
 
 def place_sites(canvas, layout, site, base, dummy, frame):
@@ -223,7 +216,7 @@ def bridge_rows(canvas, site, frame):
 
 # decoders and select channel
 
-def draw_decoders(canvas, layout, site, frame, decoder, decoder_record):
+def draw_decoders(canvas, site, frame, decoder, decoder_record):
     ports = decoder_record["ports"]
     width, height = decoder_record["width_um"], decoder_record["height_um"]
     first_row_tracks = frame.y(1) + min(site["tracks"].values()) - LINE_WIDTH / 2 - 0.21
@@ -719,7 +712,7 @@ def build(layout, site, base, dummy, decoder, decoder_record, driver, driver_rec
     ring = draw_ring(canvas, layout, frame)
     tie_sites(canvas, site, frame)
     bridge_rows(canvas, site, frame)
-    decoders, labels = draw_decoders(canvas, layout, site, frame, decoder, decoder_record)
+    decoders, labels = draw_decoders(canvas, site, frame, decoder, decoder_record)
     drivers, driver_labels, spine_bottoms = draw_drivers(canvas, frame, driver, driver_record)
     labels.update(driver_labels)
     spine = draw_spine(canvas, site, frame, [spine_bottoms[phase] for phase in range(4)])
