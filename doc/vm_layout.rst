@@ -1,7 +1,7 @@
-VM layout cells
-===============
+VM layout
+=========
 
-The VM is laid out from a few cells, each drawn by a KLayout script in ``herds/vm/`` from ``build/vm/sizing.json`` with the kit's SG13_dev PCells. ``herds layout vm`` draws all of them in one KLayout session (``layout_vm.py``, which calls each cell's own script), writes ``build/vm/CELL.gds`` for every cell and ``build/vm/layout.json``, and prints the predicted area of the VM beside the area row. ``herds layout CELL`` runs one cell's script alone. The array, which is not drawn yet, only places these cells and routes between them.
+The VM is laid out from a few cells, each drawn by a KLayout script in ``herds/vm/`` from ``build/vm/sizing.json`` with the kit's SG13_dev PCells, and from the top cell vm that places them. ``herds layout vm`` draws all of them in one KLayout session (``layout_vm.py``, which calls each cell's own script and ``layout_array.py`` for the top cell), runs the layout check on the result, writes ``build/vm/CELL.gds`` for every cell and ``build/vm/layout.json``, and prints the check, the resistance of each virtual-ground bus and the area of the VM beside the area row. A failed check fails the command and leaves none of its outputs. ``herds layout CELL`` runs one cell's script alone.
 
 Every figure below comes from ``herds layout vm`` on the sizing of ``make build``, unless another run is named.
 
@@ -32,8 +32,12 @@ Cells
    * - vm_tile
      - 61.36 x 87.14
      - four units of segments 1 to 4 inside a ring of twelve dummies, for the DRC of abutment
-
-The LO driver (vm_lo_driver) is not drawn, because its circuit is being redesigned. ``signoff/vm.toml`` lists it with no layout, and its script will join ``herds layout vm`` as one more cell.
+   * - vm_lo_driver
+     - 23.16 x 13.485
+     - the LO driver of one phase: gate NAND2, clock inverter, pulse NAND2 and three inverters in one row, nmos over a ptap rail on vss, pmos in an n-well under an ntap rail on vdd_lo
+   * - vm
+     - 261.72 x 196.67
+     - the whole VM: 31 units and 29 dummies on 6 rows of 10 sites, the guard ring, five decoders, four LO drivers and the buses
 
 Site
 ----
@@ -109,10 +113,166 @@ vm_decoder draws the decoder of ``cells/vm.spice`` from the decoder sizes of siz
      - Metal1
      - rails along the bottom and the top
 
+LO driver
+---------
+
+vm_lo_driver draws the driver of ``cells/vm.spice`` from the sizes of ``devices["lo_driver"]`` in sizing.json: the gate NAND2 of lo and en, the clock inverter, the pulse NAND2 of clock and clock_prev, and the three buffers, left to right in signal order. The nmos of every stage stand over the vss rail aligned at their top, and the pmos stand under the vdd_lo rail in an n-well tied by the ntap rail, aligned at their bottom, so the gate bars of all devices lie on two lines along the channel between the rows. A device has the fingers that ``ng`` gives it, at most 5 µm each. Every finger has a gate contact on a poly bar on the channel side, and a Metal1 strap joins the nmos and pmos bars of one input. Sources run on Metal1 to their rail. Drains and the NAND2's stack node join on Metal2 buses over the rows, and a Metal3 line at the right of each stage joins its nmos and pmos buses. The next stage takes its input from that line on a Metal2 jog across the channel, so every net of the chain stays between its two stages. In the pulse NAND2 the nmos of clock sits next to the output and that of clock_prev at vss, as in the schematic. The output of the last inverter is taken at each of its four nmos drains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - lo, en, clock_prev
+     - Metal3
+     - stubs from their straps to the top edge
+   * - clock
+     - Metal3
+     - a stub from the clock inverter's output to the top edge
+   * - clock, clock_prev
+     - Metal4
+     - bars along the top edge that end 0.5 µm and 1.5 µm from the right side, beside ph
+   * - ph
+     - Metal3
+     - a bar along the top edge over the last inverter
+   * - vdd_lo, vss
+     - Metal1
+     - rails along the top and the bottom
+
+signoff runs DRC and LVS on the driver alone as well as in the VM.
+
 Tile
 ----
 
 vm_tile is four sites by four. The middle two by two are units of segments 1 and 2 (lower row) and 3 and 4, and twelve dummies surround them. Its schematic is in ``cells/vm_layout.spice``, written with the dummy's by ``herds size vm`` through the project's SPICE writer from ``herds/vm/cells.py``. The dummies are left out of it because signoff's LVS drops shorted devices. Each row's rails and tracks and each column's rf strips are labelled once, every unit's taps are labelled, and signoff takes the pieces of rf_p, rf_n, ph_0 to ph_3 and vg_0 to vg_3 as joined by the level above.
+
+Array
+-----
+
+The top cell vm (``layout_array.py``) places 31 units and the inner dummy on 4 rows of 8 sites, surrounds them with a ring of dummies to 6 rows of 10 sites, and surrounds the sites with a ptap guard ring on vss. Sites abut as in the tile, except that a gap of 6 µm between site columns 4 and 5 holds the LO spine, so the units beside it face their neighbour across the gap. The array's centre lies in the middle of that gap, at the corner of four sites.
+
+The units are taken in 16 pairs that are point-symmetric about the centre, (r, c) and (3 - r, 7 - c) in unit rows and columns. The 16-slice segment takes 8 pairs, the 8-slice segment 4, the 4-slice segment 2 and the 2-slice segment 1, and the 1-slice unit shares the last pair with the inner dummy. Every segment of four or more slices has as many units in the inner rows (1 and 2) as in the outer ones, and as many in the inner columns (2 to 5) as in the outer ones. The 16- and 8-slice segments also hold their pairs at every distance from the spine equally often, so that the mean distance of their units from the spine is the same. The floor plan, unit row 3 at the top (D is the inner dummy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit row
+     - Column 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 3
+     - 3
+     - 1
+     - 2
+     - 3
+     - 4
+     - 4
+     - 4
+     - 4
+   * - 2
+     - 4
+     - 4
+     - 4
+     - 4
+     - D
+     - 3
+     - 3
+     - 2
+   * - 1
+     - 2
+     - 3
+     - 3
+     - 0
+     - 4
+     - 4
+     - 4
+     - 4
+   * - 0
+     - 4
+     - 4
+     - 4
+     - 4
+     - 3
+     - 2
+     - 1
+     - 3
+
+The numbers are segments: segment b has 2^b slices and takes bit b of the codes. ``layout.json`` gives the row, column, place, cell and segment of every site.
+
+Routing
+^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Route
+   * - ph_0 to ph_3
+     - four Metal3 spine lines of 1 µm at 1.4 µm pitch in the gap, from the LO drivers up to the top unit row; every unit row's four Metal2 rails, the slice's 0.30 µm rails, cross the gap and land on their line with two Via2, so each row is fed from the spine both ways
+   * - select tracks
+     - the 20 Metal4 tracks of every unit row run across the row and the gap and out of the array's left side, across the guard ring, to 20 Metal5 lines at 0.45 µm pitch, one for each select, with a Via4 at each row; each decoder output reaches its line on a Metal3 stub and a Metal4 route
+   * - rf_p, rf_n
+     - the Metal3 strips of every unit column run up through the top dummy row and the guard ring to two Metal4 buses of 2 µm above the ring, one Via3 column on each strip
+   * - vg_ip, vg_qp, vg_in, vg_qn
+     - straps on TopMetal1 and TopMetal2 along every unit row, trunks beside the array on both sides, arches over the array joining each net's two trunks and an exit from each arch to the top edge (Virtual-ground buses)
+   * - vdd
+     - the decoders' rails to a Metal2 strap left of the decoders
+   * - vdd_lo
+     - the drivers' rails, joined on each side by a Metal1 strip and across by a Metal2 bus between the driver rows
+   * - vss
+     - every site row's rail and every site column's ptap strip to the guard ring, the decoders' rails through a Metal1 strap, the upper drivers' rails directly and the lower drivers' through strips at their outer ends
+
+The five decoders stand in a column left of the select lines, below the first unit row's tracks, so that their routes cross no track. The inputs of decoder b are labelled code_ib and code_qb on its Metal2 tracks.
+
+LO drivers
+^^^^^^^^^^
+
+The four drivers stand round the foot of the spine, under the guard ring: phase 0 lower left, phase 1 upper left, phase 2 upper right and phase 3 lower right, each turned so that its phase output and its clock ends face the spine and its pins face the region between the two rows. The spine lines come down between the upper drivers into that region. Each phase output rises or drops on its Metal3 bar into the region and reaches its line on a Metal4 route of 1.5 µm. Phases 0 and 3 land 2 µm lower than phases 1 and 2, because the bars of the drivers one above the other face each other. The clock of each driver goes to the clock_prev of the next: phase 0 to 1 and 2 to 3 on Metal3 along the side, 1 to 2 and 3 to 0 on Metal5 across the spine, the second pair being the first turned by half a revolution. The region is as tall as makes the links of the two kinds equal, 9.89 µm each. The lo inputs leave the region on Metal4 and drop to their pins under the lower drivers on Metal5; lo_0 turns 2 µm farther out than lo_90, which lands 2 µm higher, so the four inputs have one length. en joins the drivers of a side on Metal3 and the two sides on a Metal2 bus.
+
+Virtual-ground buses
+^^^^^^^^^^^^^^^^^^^^
+
+Every unit row has one strap of each virtual ground, centred on the units' Metal5 taps: TopMetal1 of 3.80 µm and TopMetal2 of 3.44 µm, which keep the spaces of 1.64 µm and 2.0 µm at the taps' pitch of 5.45 µm. Each tap reaches its strap through 36 TopVia1, and TopVia2 join the two top metals along the strap. The straps run the whole row into a zone of four trunks on each side of the array, vg_ip innermost, then vg_qp, vg_in and vg_qn, 11.6, 18.4, 18.4 and 11.6 µm wide. A strap crosses the trunks of the inner nets on TopMetal1 alone, under their TopMetal2; its TopMetal2 stops 2 µm before the innermost trunk, except for vg_ip, which joins its trunk on both metals. A trunk's TopMetal1 leaves room for the straps of the outer nets and joins its TopMetal2 through the TopVia2 in each piece between them. TopMetal2 is drawn in fingers of at most 4.8 µm, because the kit's recommended rule TM2.bR, which signoff checks, wants 5 µm of space beside a line wider than 5 µm over more than 50 µm. Above the unit rows, each net's arch joins its two trunks across the array, the arches nested with vg_ip lowest, and from the middle of each arch an exit of 5 µm on TopMetal2 runs to the top edge, where the pin is labelled; an exit crosses the arches above its own on TopMetal2, where their TopMetal2 is cut. Every unit row is so fed from both ends, and the four buses are drawn alike, but vg_ip reaches its trunk without a crossing and vg_qn crosses three trunks, and an inner exit crosses the arches above it.
+
+``herds layout vm`` works out the resistance of each bus from its farthest unit to its pin from the drawn geometry (``herds/vm/buses.py``). ``layout.json`` describes each bus as resistors: the TopVia1 of every tap, the strap between taps, the stretch on TopMetal1 alone, the TopVia2 where the current must change metal at a trunk, the trunk in sections of both metals and of TopMetal2 alone, the arch and the exit. Within a section of both metals the two are taken in parallel. The kit's worst-case sheet resistances and via resistances come from the high-resistance variant of the kit's Magic extraction rules: TopMetal1 21 mΩ/sq, TopMetal2 15 mΩ/sq, TopVia1 4 Ω and TopVia2 2.2 Ω a cut. The network is solved for every unit, and the farthest unit is the one with the highest resistance to the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus
+     - Farthest unit (site row, column)
+     - Resistance to the pin
+   * - vg_ip
+     - 1, 5
+     - 0.424 Ω
+   * - vg_qp
+     - 1, 4
+     - 0.661 Ω
+   * - vg_in
+     - 1, 3
+     - 0.689 Ω
+   * - vg_qn
+     - 1, 3
+     - 0.538 Ω
+
+Each exceeds the plan's 0.25 Ω. The 36 TopVia1 of a unit's own tap give 0.11 Ω of each, the straps from the middle of the bottom row to both zones about 0.2 Ω, and the crossings the rest: the TopVia2 where vg_qp and vg_in change metal at their trunks, the stretches on TopMetal1 alone, and the trunks that are TopMetal2 alone where they are crossed. The buses are judged by the extracted VM's superposition_error_lsb and sic_db in signoff.
+
+Layout check
+^^^^^^^^^^^^
+
+The layout check (``herds/vm/layout_check.py``) reads the GDS through KLayout (``layout_read.py``) and layout.json, and fails ``herds layout vm`` when any of three properties fails:
+
+- The centroid of each of segments 1 to 4 lies on the array centre within 0.003 µm, and so does the common centroid of the 1-slice unit and the inner dummy. The centre is the middle of the outline of all 60 sites.
+- Every unit has a site of the unit outline on each side, abutting or across the spine gap.
+- Exactly one closed loop of Activ under pSD, outside all sites, holds every site.
+
+Before that, every site of layout.json must be an unturned instance of its cell at its place in the GDS, and every site in the GDS must be listed; a missing or unreadable GDS fails the check. On the drawn VM every offset is 0.0000 µm, and the 1-slice unit alone lies 10.67 µm left of the centre and 10.89 µm below it. ``tests/test_vm_array.py`` runs the check on three copies of the layout scripts with a planted bug, a patch of ``tests/cases/``: two sites of the 16- and 8-slice segments exchanged (``array_swapped_sites.patch``), one dummy of the ring left out (``array_missing_dummy.patch``) and the guard ring cut at a corner (``array_cut_ring.patch``). Each fails by its own property alone.
 
 layout.json
 -----------
@@ -134,46 +294,86 @@ layout.json
      - x of the Via3 of each select, on its stub
    * - cells.vm_unit.vg_taps
      - y and height of each tap, and the y of its stack
-   * - cells.vm_dummy, cells.vm_decoder, cells.vm_tile
-     - size and ports of each, and for the tile the cell on each site
+   * - cells.vm_dummy, cells.vm_decoder, cells.vm_tile, cells.vm_lo_driver
+     - size and ports of each, for the tile the cell on each site and for the driver its stages
+   * - cells.vm.array
+     - row, column, place, cell, kind and segment of every site, the site size, the spine gap, the x of every site column, the y of every site row and the array centre
+   * - cells.vm.guard_ring, spine, decoders, drivers, rf
+     - the guard ring's edges, each spine line's x and extent, the decoders' places and the x of each select line, the drivers' places and turns with the length of the clock links, the rf buses' extent
+   * - cells.vm.vg_buses
+     - each bus as resistors between named nodes, each a wire (length and the width on each metal) or a via group (via and cuts), the units at its taps, and the TopVia2 drawn
+   * - cells.vm.ports
+     - layer and box of every label of the top cell
+   * - check
+     - the layout check: every centroid's offset, the units that lack a neighbour, the closed rings and the failures
+   * - vg_bus_ohm
+     - each bus's farthest unit, its resistance to the pin and the least of any unit
    * - prediction
      - the area prediction below, with the figure and limit of the area row
 
-Area prediction
----------------
+Area
+----
 
-The area row of the specification (vm.area_um2) allows 80,000 µm². ``herds layout vm`` predicts 33,137 µm², an outline of 205.9 µm by 160.9 µm, from the drawn site and decoder:
+The area row of the specification (vm.area_um2) allows 80,000 µm². The drawn VM is 261.72 µm by 196.67 µm, 51,472 µm², which signoff measures as vm.area_um2 = 51,472 (``signoff run signoff/vm.toml --only drc,lvs,pex``). Before the array was drawn, ``herds layout vm`` predicted 32,720 µm², an outline of 205.9 µm by 158.9 µm, from the drawn site and decoder, and it still prints that prediction beside the drawn area:
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - Value
-     - Basis
+     - Predicted
+     - Drawn
    * - sites
      - 10 x 6 sites of 15.34 µm x 21.785 µm
-     - 4 rows of 8 sites and the ring of dummies
+     - the same
    * - spine
      - 6 µm of width
-     - four phase lines of about 1 µm and their spaces down the vertical centre line
+     - 6 µm, four Metal3 lines of 1 µm
    * - guard ring
-     - 3 µm on each side
-     - a 2 µm ptap ring 1 µm from the dummies
+     - 3 µm on each side, a 2 µm ptap ring 1 µm from the dummies
+     - 2 µm on each side, a 1 µm ring 1 µm from the dummies
    * - decoder column
-     - 20.5 µm of width
-     - the decoder's 12.31 µm and one 0.41 µm line for each of the 20 select tracks; five decoders of 7.175 µm fit beside the array
+     - 20.5 µm of width beside the array
+     - beside the array, under the zone of the virtual-ground trunks
    * - LO drivers
-     - a row of 18.2 µm under the ring
-     - four drivers, each of the decoder's area per µm of gate (88.3 µm² for 23 µm) times the gate width of the driver in sizing.json (196.2 µm), 753 µm²
+     - a row of 16.2 µm under the ring, four drivers of the decoder's area per µm of gate (88.3 µm² for 23 µm) times the driver's gate width (174.4 µm), 670 µm² each
+     - two rows of 13.485 µm round the spine's foot with an 8 µm region between them, 312 µm² each
    * - buses
-     - 20 µm of width and 6 µm of height
-     - four virtual-ground trunks of 3 µm with 2 µm spaces, and rf_p and rf_n of 2 µm with 1 µm spaces
+     - 20 µm of width for four virtual-ground trunks of 3 µm with 2 µm spaces, 6 µm of height for rf_p and rf_n
+     - zones of 66 µm on both sides for the trunks, four arches of 10 µm with 2 µm spaces and the exits above the array, and rf_p and rf_n of 2 µm with a 1 µm space
 
-The outline is the decoder column, the ring and the trunks side by side, over the driver row, the ring and the rf buses. The driver's gate width is that of the driver now in sizing.json, so the prediction follows the driver that replaces it.
+The drawn VM is larger than predicted mainly because the virtual-ground buses feed every row from both ends and cross one another in the zones, which the prediction's trunks of 3 µm along one side did not.
 
 Checks
 ------
 
-signoff runs DRC and LVS on vm_rotator, vm_unit, vm_dummy, vm_decoder and vm_tile. In ``signoff run signoff/vm.toml`` every cell passed DRC without a violation and LVS with 16, 26, 10, 20 and 104 devices matched. The DRC of the six laid-out cells ran as one job of 146 s and their LVS took 11 s. The tile is its check of abutment, since the drawn rules of signoff check abutment only for row cells.
+signoff runs DRC and LVS on vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile, vm_lo_driver and vm, and with ``parasitics = "rc"`` the RC extraction of vm_slice and vm. In ``signoff run signoff/vm.toml --only drc,lvs,pex`` on the VM of this manual every cell passed DRC without a violation, vm_lo_driver passed LVS with 23 devices matched and vm with 994, and the extraction passed. The run took 106 s and 179 s of CPU, with DRC 53 s, LVS 36 s and extraction 104 s. ``signoff extract signoff/vm.toml vm`` took 88 s of CPU and wrote a netlist of 1,864 devices (1,590 sg13_lv_nmos, 154 sg13_lv_pmos and 120 rppd, the dummies' included, the drivers' fingers each a device), 16,454 resistors, 34,900 capacitors and about 5,600 nodes. The tile is the check of abutment of the cells, since the drawn rules of signoff check abutment only for row cells.
 
-``tests/test_vm_layout.py`` covers what signoff does not: every layout script refuses a missing or garbled sizing.json and a size outside its PCell's range and writes nothing, the unit script refuses a pitch 5 nm below the least in either direction and takes the least, the tie distances above with the patched copy, the dummy's nets with a copy whose lower gates float (``tests/cases/dummy_floating_gates.patch``), the unit's port labels against layout.json for segments 0 and 3, and the arithmetic of the prediction.
+The extracted wire of each phase, the sum of its capacitors to every other net, is larger than the driver bench's 0.1 pF, and most of it lies between the neighbouring phase rails, which run side by side at 0.30 µm space through every site:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire capacitance
+     - To vss
+     - To the neighbouring rails
+   * - ph_0
+     - 234.5 fF
+     - 39.5 fF
+     - 113.8 fF to ph_1
+   * - ph_1
+     - 300.2 fF
+     - 29.5 fF
+     - 113.8 fF to ph_0, 112.2 fF to ph_2
+   * - ph_2
+     - 298.9 fF
+     - 29.2 fF
+     - 112.2 fF to ph_1, 113.8 fF to ph_3
+   * - ph_3
+     - 226.4 fF
+     - 39.5 fF
+     - 113.8 fF to ph_2
+
+The rails are the slice's 0.30 µm Metal2 lines, and no strap was added to them. The rails of phases that follow each other in time lie side by side, so at each hand-over the falling and the rising phase pull on the same 0.11 pF.
+
+``tests/test_vm_layout.py`` covers what signoff does not: every layout script refuses a missing or garbled sizing.json and a size outside its PCell's range and writes nothing, the unit script refuses a pitch 5 nm below the least in either direction and takes the least, the tie distances above with the patched copy, the dummy's nets with a copy whose lower gates float (``tests/cases/dummy_floating_gates.patch``), the unit's port labels against layout.json for segments 0 and 3, and the arithmetic of the prediction. ``tests/test_vm_array.py`` holds the layout check: it passes the drawn VM and fails the three planted copies, its centroid arithmetic on hand-made plans with a segment one site off centre in each direction and just past the tolerance, the 1-slice unit with and without its dummy, the neighbours across the spine gap and just past it, the closed ring, refused GDS and layout.json inputs, and the bus resistance of a hand-made bus of known squares and vias, with the farthest unit found in either order and a missing bus refused.
