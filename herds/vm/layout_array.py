@@ -705,6 +705,8 @@ def network(site, frame, units, trunk, arch_low, exits, top, tap_cuts):
 # top cell
 
 def build(layout, site, base, dummy, decoder, decoder_record, driver, driver_record):
+    if site["segments"] != SEGMENTS:
+        fail(f"the floor plan is drawn for {SEGMENTS} segments, not {site['segments']}")
     top = layout.create_cell("vm")
     canvas = Canvas(layout, top)
     frame = Frame(site)
