@@ -61,7 +61,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - A virtual-ground bus of resistance R_b compresses each slice's current by up to R_b/50 Ω depending on the code, so summed segment weights miss it.
      - medium
      - Each bus stays below 0.25 Ω, and the weights bench measures the full-code, corner and axis codes directly and prints superposition_error_lsb.
-     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.0023 LSB on the schematic over the nine points. The buses that cause it are in the array layout, which is not drawn (``unbuilt:layout:vm-array``).
+     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.0023 LSB on the schematic over the nine points. The buses are drawn on TopMetal1 and TopMetal2, and from the farthest unit to the pin they come to 0.42 to 0.69 Ω at the kit's worst-case sheet and via resistances (``herds layout vm``), above the 0.25 Ω of the fix, because the straps cross the trunks of the inner buses on one metal (``doc/vm_layout.rst``). The figure of the extracted VM is open with the layout (``vm:spec:sic``).
    * - D11
      - With a rotator in every slice, 976 PSP devices take 2.5 to 3.5 s of CPU a LO cycle, so the benches came to about 110 core-minutes against 90.
      - high
@@ -71,12 +71,12 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The inner sites of the array lie 30 µm or more from the guard ring, beyond the 20 µm of the latch-up rule LU.b.
      - medium
      - Every unit and dummy cell carries a ptap strip on vss.
-     - Partly covered. vm_slice carries its substrate tap and vss rail, and signoff's DRC of the slice passes. The unit and array layouts are not drawn (``unbuilt:layout:vm-array``).
+     - Covered. vm_unit and vm_dummy carry a ptap strip on vss, ``tests/test_vm_layout.py`` holds every point of every nmos active within 20 µm of a tie in both, and signoff's DRC of the whole VM passes (``signoff run signoff/vm.toml --only drc,lvs,pex``).
    * - D13
      - The centre of a 4 by 8 array is a corner shared by four sites, so the 1-slice segment's centroid lies 12.5 µm from it.
      - medium
      - The 1-slice segment is checked together with the inner dummy, and the four larger segments exactly.
-     - Not covered yet (``unbuilt:layout:vm-check``).
+     - Covered. The layout check of ``herds layout vm`` holds segments 1 to 4 on the array centre within 0.003 µm and the 1-slice unit together with the inner dummy; on the drawn VM every offset is 0.0000 µm, and the 1-slice unit alone lies 10.67 µm left of the centre and 10.89 µm below it. ``tests/test_vm_array.py`` runs the check on hand-made plans and on a copy of the layout script with two sites exchanged.
    * - D14
      - The twotone deck of the schematic, probed at ph_0 to ph_3, showed every phase above 0.6 V for 174 to 181 ps of the 417 ps period and adjacent phases overlapping for 70 to 77 ps, because the pulse-forming NOR drove the 62 gates of its phase itself.
      - high

@@ -33,10 +33,10 @@ Cells
      - 61.36 x 87.14
      - four units of segments 1 to 4 inside a ring of twelve dummies, for the DRC of abutment
    * - vm_lo_driver
-     - 23.16 x 13.485
+     - 23.16 x 14.205
      - the LO driver of one phase: gate NAND2, clock inverter, pulse NAND2 and three inverters in one row, nmos over a ptap rail on vss, pmos in an n-well under an ntap rail on vdd_lo
    * - vm
-     - 261.72 x 196.67
+     - 261.72 x 198.61
      - the whole VM: 31 units and 29 dummies on 6 rows of 10 sites, the guard ring, five decoders, four LO drivers and the buses
 
 Site
@@ -57,7 +57,7 @@ Rows of sites abut left to right and bottom to top without flips. The metal that
      - rail along the bottom (y 0.15 to 0.51) and the ptap strip along the right side, full height
    * - ph_0 to ph_3
      - Metal2
-     - the slice's rails (0.30 µm at 0.60 µm pitch, y 5.76 to 7.86), carried across the rotator
+     - the slice's rails of 0.22 µm, from the bottom ph_0, ph_2, ph_1 and ph_3 with spaces of 0.21, 0.80 and 0.21 µm (y 5.76 to 7.86), carried across the rotator
    * - select tracks
      - Metal4
      - 20 tracks of 0.20 µm at 0.41 µm pitch, across the site, segment by segment, select by select
@@ -85,7 +85,7 @@ The unit's own GDS (``vm_unit.gds``) is the unit of segment 0. It labels only th
 Dummy
 -----
 
-vm_dummy places the switches and resistors of the slice at the same places and ties them to vss. Drains and sources go to Metal1 bars beside their rows, gates go through a contact to a bar between the rows, and the resistor heads go to the nearer bar. The bars run to the ptap strip. The dummy carries the unit's vss rail, phase rails, select tracks and rf strips unconnected to its devices, so that a row or a column of sites stays joined through a dummy. It has no rotator. signoff's LVS drops shorted devices, so it cannot judge a cell whose every device is shorted. A schematic with one switch fewer, or with a longer resistor, passed as well (``signoff run signoff/vm.toml --only lvs``). ``tests/test_vm_layout.py`` therefore extracts the dummy's nets in KLayout and requires every Activ and poly piece to lie on the net of the vss label. The resistor bodies under the salicide block are left out of that check, so each head is a piece of its own.
+vm_dummy places the switches and resistors of the slice at the same places and ties them to vss. Drains and sources go to Metal1 bars beside their rows, gates go through a contact to a bar between the rows, and the resistor heads go to the nearer bar. The bars run to the ptap strip. The dummy carries the unit's vss rail, select tracks and rf strips unconnected to its devices, so that a row or a column of sites stays joined through a dummy. It carries no phase rails, because a row of units ends at its last unit and a rail through the dummy would only add wire to its phase; the array draws the rails across the inner dummy, which stands within a unit row. It has no rotator. signoff's LVS drops shorted devices, so it cannot judge a cell whose every device is shorted. A schematic with one switch fewer, or with a longer resistor, passed as well (``signoff run signoff/vm.toml --only lvs``). ``tests/test_vm_layout.py`` therefore extracts the dummy's nets in KLayout and requires every Activ and poly piece to lie on the net of the vss label. The resistor bodies under the salicide block are left out of that check, so each head is a piece of its own.
 
 Substrate ties
 --------------
@@ -116,7 +116,7 @@ vm_decoder draws the decoder of ``cells/vm.spice`` from the decoder sizes of siz
 LO driver
 ---------
 
-vm_lo_driver draws the driver of ``cells/vm.spice`` from the sizes of ``devices["lo_driver"]`` in sizing.json: the gate NAND2 of lo and en, the clock inverter, the pulse NAND2 of clock and clock_prev, and the three buffers, left to right in signal order. The nmos of every stage stand over the vss rail aligned at their top, and the pmos stand under the vdd_lo rail in an n-well tied by the ntap rail, aligned at their bottom, so the gate bars of all devices lie on two lines along the channel between the rows. A device has the fingers that ``ng`` gives it, at most 5 µm each. Every finger has a gate contact on a poly bar on the channel side, and a Metal1 strap joins the nmos and pmos bars of one input. Sources run on Metal1 to their rail. Drains and the NAND2's stack node join on Metal2 buses over the rows, and a Metal3 line at the right of each stage joins its nmos and pmos buses. The next stage takes its input from that line on a Metal2 jog across the channel, so every net of the chain stays between its two stages. In the pulse NAND2 the nmos of clock sits next to the output and that of clock_prev at vss, as in the schematic. The output of the last inverter is taken at each of its four nmos drains.
+vm_lo_driver draws the driver of ``cells/vm.spice`` from the sizes of ``devices["lo_driver"]`` in sizing.json: the gate NAND2 of lo and en, the clock inverter, the pulse NAND2 of clock and clock_prev, and the three buffers, left to right in signal order. The nmos of every stage stand over the vss rail aligned at their top, and the pmos stand under the vdd_lo rail in an n-well tied by the ntap rail, aligned at their bottom, so the gate bars of all devices lie on two lines along the channel between the rows. A device has the fingers that ``ng`` gives it, at most 5 µm each. Every finger has a gate contact on a poly bar on the channel side, and a Metal1 strap joins the nmos and pmos bars of one input. Sources run on Metal1 to their rail. Drains and the NAND2's stack node join on Metal2 buses over the rows, and a Metal3 line at the right of each stage joins its nmos and pmos buses. The next stage takes its input from that line on a Metal2 jog across the channel, so every net of the chain stays between its two stages. In the pulse NAND2 the nmos of clock sits next to the output and that of clock_prev at vss, as in the schematic. The output of the last inverter is taken at each of its four nmos drains. The vss and vdd_lo rails are 0.8 µm wide on Metal1 and again on Metal2, joined by two rows of Via1 along their length, because the last inverter draws its peak currents from them.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ vm_lo_driver draws the driver of ``cells/vm.spice`` from the sizes of ``devices[
      - a bar along the top edge over the last inverter
    * - vdd_lo, vss
      - Metal1
-     - rails along the top and the bottom
+     - rails along the top and the bottom, doubled on Metal2
 
 signoff runs DRC and LVS on the driver alone as well as in the VM.
 
@@ -214,7 +214,7 @@ Routing
    * - Nets
      - Route
    * - ph_0 to ph_3
-     - four Metal3 spine lines of 1 µm at 1.4 µm pitch in the gap, from the LO drivers up to the top unit row; every unit row's four Metal2 rails, the slice's 0.30 µm rails, cross the gap and land on their line with two Via2, so each row is fed from the spine both ways
+     - four Metal3 spine lines of 1 µm at 1.4 µm pitch in the gap, ph_1, ph_0, ph_3 and ph_2 from the left, from the LO drivers up to the top unit row; every unit row's four Metal2 rails, the slice's 0.22 µm rails, cross the gap and land on their line with two Via2, so each row is fed from the spine both ways
    * - select tracks
      - the 20 Metal4 tracks of every unit row run across the row and the gap and out of the array's left side, across the guard ring, to 20 Metal5 lines at 0.45 µm pitch, one for each select, with a Via4 at each row; each decoder output reaches its line on a Metal3 stub and a Metal4 route
    * - rf_p, rf_n
@@ -224,16 +224,16 @@ Routing
    * - vdd
      - the decoders' rails to a Metal2 strap left of the decoders
    * - vdd_lo
-     - the drivers' rails, joined on each side by a Metal1 strip and across by a Metal2 bus between the driver rows
+     - a Metal2 bus over the doubled rails of each row of drivers, so every driver is fed along its length, the two buses joined by a bar of 4 µm under the spine, where the pin is, and by Metal1 strips at the outer ends
    * - vss
-     - every site row's rail and every site column's ptap strip to the guard ring, the decoders' rails through a Metal1 strap, the upper drivers' rails directly and the lower drivers' through strips at their outer ends
+     - every site row's rail and every site column's ptap strip to the guard ring, the decoders' rails through a Metal1 strap, the upper drivers' rails straight up to the ring, and the lower drivers' rails on a bus under them and up strips of 2 µm at the outer ends, both on Metal1 and Metal2
 
-The five decoders stand in a column left of the select lines, below the first unit row's tracks, so that their routes cross no track. The inputs of decoder b are labelled code_ib and code_qb on its Metal2 tracks.
+The five decoders stand in a column left of the select lines, below the first unit row's tracks, so that their routes cross no track. The inputs of decoder b are labelled code_ib and code_qb on its Metal2 tracks. The pins of vdd_lo, vss, rf_p and rf_n lie on the array's vertical centre line, where the benches' sources then join the extracted VM, so that the four drivers and the two halves of every row are fed alike.
 
 LO drivers
 ^^^^^^^^^^
 
-The four drivers stand round the foot of the spine, under the guard ring: phase 0 lower left, phase 1 upper left, phase 2 upper right and phase 3 lower right, each turned so that its phase output and its clock ends face the spine and its pins face the region between the two rows. The spine lines come down between the upper drivers into that region. Each phase output rises or drops on its Metal3 bar into the region and reaches its line on a Metal4 route of 1.5 µm. Phases 0 and 3 land 2 µm lower than phases 1 and 2, because the bars of the drivers one above the other face each other. The clock of each driver goes to the clock_prev of the next: phase 0 to 1 and 2 to 3 on Metal3 along the side, 1 to 2 and 3 to 0 on Metal5 across the spine, the second pair being the first turned by half a revolution. The region is as tall as makes the links of the two kinds equal, 9.89 µm each. The lo inputs leave the region on Metal4 and drop to their pins under the lower drivers on Metal5; lo_0 turns 2 µm farther out than lo_90, which lands 2 µm higher, so the four inputs have one length. en joins the drivers of a side on Metal3 and the two sides on a Metal2 bus.
+The four drivers stand round the foot of the spine, under the guard ring: phase 0 lower left, phase 1 upper left, phase 2 upper right and phase 3 lower right, each turned so that its phase output and its clock ends face the spine and its pins face the region between the two rows. The spine lines come down between the upper drivers into that region. Each phase output rises or drops on its Metal3 bar into the region and reaches its line on a Metal4 route of 1.5 µm. Phases 0 and 3 land 2 µm lower than phases 1 and 2, because the bars of the drivers one above the other face each other. The clock of each driver goes to the clock_prev of the next: phase 0 to 1 and 2 to 3 on Metal3 along the side, 1 to 2 and 3 to 0 on Metal5 across the spine, the second pair being the first turned by half a revolution. The region is as tall as makes the links of the two kinds equal, 9.89 µm each. The lo inputs leave the region on Metal4 and drop to their pins under the lower drivers on Metal5; lo_0 turns 2 µm farther out than lo_90, which lands 2 µm higher, so the four inputs have one length. en joins the drivers of a side on Metal3 and the two sides on a Metal1 bus.
 
 Virtual-ground buses
 ^^^^^^^^^^^^^^^^^^^^
@@ -314,7 +314,7 @@ layout.json
 Area
 ----
 
-The area row of the specification (vm.area_um2) allows 80,000 µm². The drawn VM is 261.72 µm by 196.67 µm, 51,472 µm², which signoff measures as vm.area_um2 = 51,472 (``signoff run signoff/vm.toml --only drc,lvs,pex``). Before the array was drawn, ``herds layout vm`` predicted 32,720 µm², an outline of 205.9 µm by 158.9 µm, from the drawn site and decoder, and it still prints that prediction beside the drawn area:
+The area row of the specification (vm.area_um2) allows 80,000 µm². The drawn VM is 261.72 µm by 198.61 µm, 51,980 µm², which signoff measures as vm.area_um2 = 51,980 (``signoff run signoff/vm.toml --only drc,lvs,pex``). Before the array was drawn, ``herds layout vm`` predicted 32,720 µm², an outline of 205.9 µm by 158.9 µm, from the drawn site and decoder, and it still prints that prediction beside the drawn area:
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,7 @@ The area row of the specification (vm.area_um2) allows 80,000 µm². The drawn V
      - beside the array, under the zone of the virtual-ground trunks
    * - LO drivers
      - a row of 16.2 µm under the ring, four drivers of the decoder's area per µm of gate (88.3 µm² for 23 µm) times the driver's gate width (174.4 µm), 670 µm² each
-     - two rows of 13.485 µm round the spine's foot with an 8 µm region between them, 312 µm² each
+     - two rows of 14.205 µm round the spine's foot with an 8 µm region between them, 329 µm² each
    * - buses
      - 20 µm of width for four virtual-ground trunks of 3 µm with 2 µm spaces, 6 µm of height for rf_p and rf_n
      - zones of 66 µm on both sides for the trunks, four arches of 10 µm with 2 µm spaces and the exits above the array, and rf_p and rf_n of 2 µm with a 1 µm space
@@ -346,9 +346,12 @@ The drawn VM is larger than predicted mainly because the virtual-ground buses fe
 Checks
 ------
 
-signoff runs DRC and LVS on vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile, vm_lo_driver and vm, and with ``parasitics = "rc"`` the RC extraction of vm_slice and vm. In ``signoff run signoff/vm.toml --only drc,lvs,pex`` on the VM of this manual every cell passed DRC without a violation, vm_lo_driver passed LVS with 23 devices matched and vm with 994, and the extraction passed. The run took 106 s and 179 s of CPU, with DRC 53 s, LVS 36 s and extraction 104 s. ``signoff extract signoff/vm.toml vm`` took 88 s of CPU and wrote a netlist of 1,864 devices (1,590 sg13_lv_nmos, 154 sg13_lv_pmos and 120 rppd, the dummies' included, the drivers' fingers each a device), 16,454 resistors, 34,900 capacitors and about 5,600 nodes. The tile is the check of abutment of the cells, since the drawn rules of signoff check abutment only for row cells.
+signoff runs DRC and LVS on vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile, vm_lo_driver and vm, and with ``parasitics = "rc"`` the RC extraction of vm_slice and vm. In ``signoff run signoff/vm.toml --only drc,lvs,pex`` on the VM of this manual every cell passed DRC without a violation, vm_lo_driver passed LVS with 23 devices matched and vm with 994, and the extraction passed. The run took 84 s and 155 s of CPU, with DRC 36 s, LVS 23 s and extraction 83 s. ``signoff extract signoff/vm.toml vm`` took 69 s of CPU and wrote a netlist of 1,864 devices (1,590 sg13_lv_nmos, 154 sg13_lv_pmos and 120 rppd, the dummies' included, the drivers' fingers each a device), 17,249 resistors, 34,102 capacitors and about 5,600 nodes. The tile is the check of abutment of the cells, since the drawn rules of signoff check abutment only for row cells.
 
-The extracted wire of each phase, the sum of its capacitors to every other net, is larger than the driver bench's 0.1 pF, and most of it lies between the neighbouring phase rails, which run side by side at 0.30 µm space through every site:
+Phase wire
+^^^^^^^^^^
+
+The extracted wire of each phase, the sum of its capacitors to every other net in that netlist, is larger than the driver bench's 0.1 pF. Half of it lies between a phase and its anti-phase, which runs beside it at 0.21 µm through every unit and never switches at the same time. The phases that hand over to each other, and so switch the opposite way at the same time, lie side by side only once each: ph_1 and ph_2 across the middle space of the rails, and the other three pairs in the spine.
 
 .. list-table::
    :header-rows: 1
@@ -356,24 +359,29 @@ The extracted wire of each phase, the sum of its capacitors to every other net, 
    * - Net
      - Wire capacitance
      - To vss
-     - To the neighbouring rails
+     - To the anti-phase
+     - To the phases it hands over to
    * - ph_0
-     - 234.5 fF
-     - 39.5 fF
-     - 113.8 fF to ph_1
+     - 238.3 fF
+     - 34.1 fF
+     - 121.4 fF (ph_2)
+     - 17.3 fF (ph_1), 15.6 fF (ph_3)
    * - ph_1
-     - 300.2 fF
-     - 29.5 fF
-     - 113.8 fF to ph_0, 112.2 fF to ph_2
+     - 234.4 fF
+     - 27.9 fF
+     - 121.4 fF (ph_3)
+     - 17.3 fF (ph_0), 30.6 fF (ph_2)
    * - ph_2
-     - 298.9 fF
-     - 29.2 fF
-     - 112.2 fF to ph_1, 113.8 fF to ph_3
+     - 235.7 fF
+     - 26.0 fF
+     - 121.4 fF (ph_0)
+     - 30.6 fF (ph_1), 20.7 fF (ph_3)
    * - ph_3
-     - 226.4 fF
-     - 39.5 fF
-     - 113.8 fF to ph_2
+     - 245.4 fF
+     - 29.3 fF
+     - 121.4 fF (ph_1)
+     - 20.7 fF (ph_2), 15.6 fF (ph_0)
 
-The rails are the slice's 0.30 µm Metal2 lines, and no strap was added to them. The rails of phases that follow each other in time lie side by side, so at each hand-over the falling and the rising phase pull on the same 0.11 pF.
+The rails are the slice's Metal2 lines of 0.22 µm, and no strap was added to them.
 
 ``tests/test_vm_layout.py`` covers what signoff does not: every layout script refuses a missing or garbled sizing.json and a size outside its PCell's range and writes nothing, the unit script refuses a pitch 5 nm below the least in either direction and takes the least, the tie distances above with the patched copy, the dummy's nets with a copy whose lower gates float (``tests/cases/dummy_floating_gates.patch``), the unit's port labels against layout.json for segments 0 and 3, and the arithmetic of the prediction. ``tests/test_vm_array.py`` holds the layout check: it passes the drawn VM and fails the three planted copies, its centroid arithmetic on hand-made plans with a segment one site off centre in each direction and just past the tolerance, the 1-slice unit with and without its dummy, the neighbours across the spine gap and just past it, the closed ring, refused GDS and layout.json inputs, and the bus resistance of a hand-made bus of known squares and vias, with the farthest unit found in either order and a missing bus refused.

@@ -36,6 +36,8 @@ SPINE_GAP = 6.0
 SPINE_LINE = 1.0
 SPINE_PITCH = 1.4
 SPINE_VIAS = 2
+# left to right; each pair of phases that hand over lies side by side once, here or in the rails
+SPINE_ORDER = (1, 0, 3, 2)
 
 # guard ring
 RING_GAP = 1.0
@@ -66,7 +68,14 @@ SUPPLY_STRIP = 0.5
 VDD_STRIP = 0.2
 VSS_STRIP = 1.2
 BUS_HEIGHT = 0.40
-SUPPLY_BUS = 0.80
+SUPPLY_BUS = 0.60
+CENTRE_BAR = 4.0
+EN_LEVEL = 1.1
+PAD_REACH = 0.30
+# via space in arrays of more than three rows and columns (V1.b1 to V4.b1)
+ARRAY_SPACE = 0.29
+VSS_WIDTH = 2.0
+VSS_BUS = 1.5
 LINK_WIDTH = 0.20
 LINK_DROP = 0.5
 
@@ -177,6 +186,15 @@ def draw_ring(canvas, layout, frame):
     return {"outer": list(outer), "inner": list(inner), "width_um": RING_WIDTH, "gap_um": RING_GAP}
 
 
+def bridge_inner_dummy(canvas, site, placed):
+    """The dummy carries no phase rails, so the rails of the unit row it stands in cross it here."""
+    width = site["width"]
+    for entry in placed:
+        if entry["kind"] == "inner dummy":
+            for low, high in site["slice_plan"]["rails"].values():
+                canvas.box(METAL2, entry["x_um"], entry["y_um"] + low, entry["x_um"] + width, entry["y_um"] + high)
+
+
 def tie_sites(canvas, site, frame):
     """Every row's vss rail and every column's ptap strip to the ring, and the rails across the spine gap."""
     low, high = site["slice_plan"]["vss_y"]
@@ -195,7 +213,7 @@ def tie_sites(canvas, site, frame):
 # spine
 
 def spine_x(phase, frame):
-    return snap(frame.centre_x + (phase - 1.5) * SPINE_PITCH)
+    return snap(frame.centre_x + (SPINE_ORDER.index(phase) - 1.5) * SPINE_PITCH)
 
 
 def bridge_rows(canvas, site, frame):
@@ -401,36 +419,47 @@ def draw_drivers(canvas, frame, driver, driver_record):
         for name, part in ((LO_INPUTS[phase], drop_line), (LO_INPUTS[3 - phase], mirrored(drop_line))):
             labels[name] = ("Metal5", (part[0], part[1], part[2], part[1] + LO_WIDTH))
 
-    # en: one Metal3 line joins the two drivers of a side, one Metal2 bus joins the sides
+    # en: one Metal3 line joins the two drivers of a side, a Metal1 bus joins the sides under the supply buses
     box = pin[0, "en"]
     x = snap((box.left + box.right) / 2)
-    en_y = snap(lower_top + 1.0)
+    en_y = snap(lower_top + EN_LEVEL)
     draw_both(METAL3, (x - LINE_WIDTH / 2, lower_top - 0.3, x + LINE_WIDTH / 2, upper + 0.3))
-    canvas.box(METAL2, x - reach, en_y - BUS_HEIGHT / 2, snap(mirror_x - x) + reach, en_y + BUS_HEIGHT / 2)
+    canvas.box(METAL1, x - reach, en_y - BUS_HEIGHT / 2, snap(mirror_x - x) + reach, en_y + BUS_HEIGHT / 2)
     for point in (x, snap(mirror_x - x)):
+        canvas.box(METAL2, point - PAD_REACH, en_y - PAD_REACH / 2, point + PAD_REACH, en_y + PAD_REACH / 2)
         canvas.square(VIA2, point, en_y, VIA_SIZE)
-    labels["en"] = ("Metal2", (x - reach, en_y - BUS_HEIGHT / 2, x + reach + 0.6, en_y + BUS_HEIGHT / 2))
+        canvas.square(VIA1, point, en_y, VIA_SIZE)
+    labels["en"] = ("Metal1", (x - reach, en_y - BUS_HEIGHT / 2, x + reach + 0.6, en_y + BUS_HEIGHT / 2))
 
-    # vdd_lo: a Metal1 strip joins the rails of a side's two drivers, a Metal2 bus joins the sides
+    # vdd_lo: a Metal2 bus over each row of drivers' doubled rails, so every driver is fed along its length,
+    # the two joined in the middle, where the pin is, and by Metal1 strips at the outer ends
     lower_rail, upper_rail = pin[0, "vdd_lo"], pin[1, "vdd_lo"]
     strip = (snap(x_out - VDD_STRIP - SUPPLY_STRIP), lower_rail.bottom, snap(x_out - VDD_STRIP), upper_rail.top)
     draw_both(METAL1, strip)
     for rail in (lower_rail, upper_rail):
         draw_both(METAL1, (strip[0], rail.bottom, x_out, rail.top))
-    vdd_y = snap(upper - 1.0)
-    canvas.box(METAL2, strip[0], vdd_y - SUPPLY_BUS / 2, snap(mirror_x - strip[0]), vdd_y + SUPPLY_BUS / 2)
-    for side in (strip, mirrored(strip)):
-        via_grid(canvas, VIA1, (side[0], vdd_y - SUPPLY_BUS / 2, side[2], vdd_y + SUPPLY_BUS / 2), VIA_SIZE,
-                 0.22, 0.05)
-    labels["vdd_lo"] = ("Metal2", (strip[0], vdd_y - SUPPLY_BUS / 2, strip[2] + 0.6, vdd_y + SUPPLY_BUS / 2))
+    lower_bus = (strip[0], lower_rail.bottom, snap(mirror_x - strip[0]), snap(lower_top + SUPPLY_BUS))
+    upper_bus = (strip[0], snap(upper - SUPPLY_BUS), snap(mirror_x - strip[0]), upper_rail.top)
+    middle = (snap(frame.centre_x - CENTRE_BAR / 2), lower_bus[3], snap(frame.centre_x + CENTRE_BAR / 2),
+              upper_bus[1])
+    for part in (lower_bus, upper_bus, middle):
+        canvas.box(METAL2, *part)
+    labels["vdd_lo"] = ("Metal2", (middle[0], centre - 0.5, middle[2], centre + 0.5))
 
-    # vss: the upper drivers' rails straight up to the ring, the lower ones' through strips at the outer ends
+    # vss: the upper drivers' rails straight up to the ring, the lower drivers' on a bus under them and up the
+    # outer ends on wide strips, both on Metal1 and Metal2
     lower_vss, upper_vss = pin[0, "vss"], pin[1, "vss"]
     draw_both(METAL1, (x_out, upper_vss.bottom, x_in, -RING_GAP - RING_WIDTH / 2))
-    strip = (snap(x_out - VSS_STRIP - SUPPLY_STRIP), lower_vss.bottom, snap(x_out - VSS_STRIP), upper_vss.top)
-    draw_both(METAL1, strip)
-    for rail in (lower_vss, upper_vss):
-        draw_both(METAL1, (strip[0], rail.bottom, x_out, rail.top))
+    strip = (snap(x_out - VSS_STRIP - VSS_WIDTH), snap(lower - VSS_BUS), snap(x_out - VSS_STRIP), upper_vss.top)
+    bus = (strip[0], snap(lower - VSS_BUS), snap(mirror_x - strip[0]), lower_vss.top)
+    for pair in (METAL1, METAL2):
+        canvas.box(pair, *bus)
+        draw_both(pair, strip)
+        draw_both(pair, (strip[0], upper_vss.bottom, x_out, upper_vss.top))
+    # vias up the strips and under the drivers, clear of the drivers' own rows of vias on their rails
+    below = (snap(strip[2] + ARRAY_SPACE), bus[1], snap(mirror_x - strip[2] - ARRAY_SPACE), snap(lower - ARRAY_SPACE))
+    for part in (below, strip, mirrored(strip)):
+        via_grid(canvas, VIA1, part, VIA_SIZE, ARRAY_SPACE, VIA_ENDCAP)
 
     record = {"width_um": width, "height_um": height, "region_um": region, "centre_y_um": centre,
               "sites": [{"phase": phase, "x_um": snap(trans[phase].disp.x), "y_um": snap(trans[phase].disp.y),
@@ -465,7 +494,7 @@ def draw_rf(canvas, site, frame):
         for x in xs[name]:
             canvas.box(METAL3, x - half, frame.top, x + half, y2)
             via_grid(canvas, VIA3, (x - half, y1, x + half, y2), VIA_SIZE, 0.22, 0.05)
-        labels[f"rf_{name}"] = ("Metal4", (left, y1, left + 2.0, y2))
+        labels[f"rf_{name}"] = ("Metal4", (frame.centre_x - 1.0, y1, frame.centre_x + 1.0, y2))
     return {"buses": {f"rf_{name}": [y1, y2] for name, (y1, y2) in buses.items()}, "top_um": buses["n"][1]}, labels
 
 
@@ -711,6 +740,7 @@ def build(layout, site, base, dummy, decoder, decoder_record, driver, driver_rec
     canvas = Canvas(layout, top)
     frame = Frame(site)
     placed = place_sites(canvas, layout, site, base, dummy, frame)
+    bridge_inner_dummy(canvas, site, placed)
     ring = draw_ring(canvas, layout, frame)
     tie_sites(canvas, site, frame)
     bridge_rows(canvas, site, frame)
@@ -726,7 +756,7 @@ def build(layout, site, base, dummy, decoder, decoder_record, driver, driver_rec
         x = entry["x_um"]
         labels[f"ph_{entry['phase']}"] = ("Metal3", (x - SPINE_LINE / 2, frame.y(1) - 2.0, x + SPINE_LINE / 2,
                                                      frame.y(1) - 1.0))
-    labels["vss"] = ("Metal1", (ring["outer"][0], ring["outer"][1], ring["outer"][0] + RING_WIDTH,
+    labels["vss"] = ("Metal1", (frame.centre_x - 1.0, ring["outer"][1], frame.centre_x + 1.0,
                                 ring["outer"][1] + RING_WIDTH))
 
     ports = {name: canvas.port(layer, name, *box) for name, (layer, box) in sorted(labels.items())}

@@ -10,13 +10,13 @@ import klayout.db as db
 
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_VIA_SIDE, METAL2,  # noqa: E402
-                           METAL3, METAL4, NWELL, POLY_PAD, PSD, VIA1, VIA2, VIA3, VIA_ENDCAP, VIA_SIZE,
-                           WIDE_METAL1_SPACE, Canvas, device_size, fail, grid_up, mos_parameters, new_layout, pcell, read_devices, setting,
-                           shapes_of, snap, write, write_report)
+                           METAL3, METAL4, NWELL, POLY_PAD, PSD, VIA1, VIA2, VIA3, VIA_ENDCAP, VIA_SIZE, VIA_SPACE,
+                           WIDE_METAL1_SPACE, Canvas, device_size, fail, grid_up, mos_parameters, new_layout, pcell,
+                           read_devices, setting, shapes_of, snap, via_grid, write, write_report)
 
 RAIL_LOW = 0.15
-RAIL_HEIGHT = 0.36
-TIE_WIDTH = 0.52
+RAIL_HEIGHT = 0.80
+TIE_WIDTH = 0.80
 TIE_PSD = 0.03
 PSD_TO_GATE = 0.30
 WELL_OVER = 0.31
@@ -283,12 +283,15 @@ def build(layout, sizes):
     # rails, ties, well and one pSD over the pmos row, since the PCells' own leave gaps below the rule
     tap = pcell(layout, "ptap1", {"w": f"{snap(width - 2 * EDGE):g}u", "l": f"{RAIL_HEIGHT:g}u"})
     canvas.place(tap, db.DTrans(db.DVector(EDGE, RAIL_LOW)))
-    canvas.box(METAL1, 0, RAIL_LOW, width, rail_top)
-    ports["vss"] = canvas.port("Metal1", "vss", 0, RAIL_LOW, width, rail_top)
     tie = pcell(layout, "ntap1", {"w": f"{snap(width - 2 * EDGE):g}u", "l": f"{TIE_WIDTH:g}u"})
     canvas.place(tie, db.DTrans(db.DVector(EDGE, tie_low)))
-    canvas.box(METAL1, 0, tie_low, width, tie_high)
-    ports["vdd_lo"] = canvas.port("Metal1", "vdd_lo", 0, tie_low, width, tie_high)
+
+    # both rails doubled on Metal2, because the last inverter draws its peaks from them
+    for name, low, high in (("vss", RAIL_LOW, rail_top), ("vdd_lo", tie_low, tie_high)):
+        canvas.box(METAL1, 0, low, width, high)
+        canvas.box(METAL2, 0, low, width, high)
+        via_grid(canvas, VIA1, (EDGE, low, width - EDGE, high), VIA_SIZE, VIA_SPACE, VIA_ENDCAP)
+        ports[name] = canvas.port("Metal1", name, 0, low, width, high)
     canvas.box(NWELL, 0, p_low - WELL_OVER, width, height)
     canvas.box(PSD, min(a for a, _ in p_boxes) - PSD_OVER, p_low - P_PSD, max(b for _, b in p_boxes) + PSD_OVER,
                p_top + P_PSD)

@@ -91,7 +91,9 @@ def build(layout, site):
             canvas.box(METAL1, head.left, upper_bar[1], head.right, head.bottom)
 
     layout_rotator.draw_strip(canvas, strip_left, height)
-    layout_unit.draw_joined(canvas, site)
+    # no phase rails: a row of units ends at its last unit, and a rail that runs on through the dummy only adds
+    # coupling to its neighbouring phases
+    layout_unit.draw_joined(canvas, site, rails=False)
     canvas.box(BOUNDARY, 0, 0, width, height)
     low, high = site["slice_plan"]["vss_y"]
     port = canvas.port("Metal1", "vss", 0, low, width, high)

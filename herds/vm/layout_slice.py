@@ -18,6 +18,9 @@ from layout_common import (ACTIV, BOUNDARY, CONT, CONT_SIZE, GATPOLY, METAL1, ME
 STUB_WIDTH = 0.21
 RAIL_WIDTH = 0.30
 RAIL_PITCH = 0.60
+PHASE_RAIL = 0.22
+RAIL_ORDER = (0, 2, 1, 3)
+RAIL_SPACES = (0.21, 0.80, 0.21)
 STRIP_WIDTH = 0.30
 BAR_WIDTH = 0.30
 GATE_CONTACT_OFFSET = 0.35
@@ -90,12 +93,12 @@ def build(layout, sizes):
     y_top_row = snap(y_contact_top + GATE_CONTACT_OFFSET)
     bar_p = (mirror(bar_n[1]), mirror(bar_n[0]))
 
-    # phase rails, ph_0 on top
+    # phase rails from the bottom of the channel
     rails = {}
-    for index in range(4):
-        phase = 3 - index
-        low = snap(rail_base + index * RAIL_PITCH)
-        rails[phase] = (low, snap(low + RAIL_WIDTH))
+    low = rail_base
+    for phase, space in zip(RAIL_ORDER, RAIL_SPACES + (0,)):
+        rails[phase] = (snap(low), snap(low + PHASE_RAIL))
+        low += PHASE_RAIL + space
 
     # rf strips to the right of the columns
     last_bb_right = bb_x[-1] + STRIP_WIDTH / 2

@@ -64,7 +64,7 @@ def build(layout, site, base, dummy, rows):
                 elif name.startswith("sel_"):
                     add(f"sel{segment}_{name[-1]}", layer, 0, y1 + dy, tile_width, y2 + dy)
                 elif name.startswith("ph_") and column == 0:
-                    add(name, layer, 0, y1 + dy, tile_width, y2 + dy)
+                    add(name, layer, width, y1 + dy, tile_width - width, y2 + dy)
                 elif name.startswith("rf_") and row == 0:
                     add(name, layer, x1 + dx, 0, x2 + dx, tile_height)
     low, high = site["slice_plan"]["vss_y"]

@@ -94,13 +94,13 @@ def plan(layout, sizing, segments, pitch=None):
             "segments": segments, "channel": channel}
 
 
-def draw_joined(canvas, site):
+def draw_joined(canvas, site, rails=True):
     """Metal that joins the neighbouring sites: vss rail, phase rails, select tracks and rf strips."""
     width, height = site["width"], site["height"]
     slice_plan = site["slice_plan"]
     low, high = slice_plan["vss_y"]
     canvas.box(METAL1, 0, low, width, high)
-    for low, high in slice_plan["rails"].values():
+    for low, high in slice_plan["rails"].values() if rails else ():
         canvas.box(METAL2, 0, low, width, high)
     for y in site["tracks"].values():
         canvas.box(METAL4, 0, y - METAL_WIDTH / 2, width, y + METAL_WIDTH / 2)
