@@ -31,9 +31,8 @@ def read_tile_segments(text, segments):
 def build(layout, site, base, dummy, rows):
     """vm_tile: two rows of two units of the given segments inside a ring of dummies."""
     width, height = site["width"], site["height"]
-    variants = {}
-    for segment in sorted({segment for row in rows for segment in row}):
-        variants[segment] = layout_unit.build_variant(layout, site, base, segment, f"vm_unit_{segment}")
+    variants = {segment: layout_unit.variant(layout, site, base, segment)
+                for segment in sorted({segment for row in rows for segment in row})}
 
     # units in the middle, dummies all round
     top = layout.create_cell("vm_tile")
@@ -65,7 +64,7 @@ def build(layout, site, base, dummy, rows):
                 elif name.startswith("sel_"):
                     add(f"sel{segment}_{name[-1]}", layer, 0, y1 + dy, tile_width, y2 + dy)
                 elif name.startswith("ph_") and column == 0:
-                    add(name, layer, 0, y1 + dy, tile_width, y2 + dy)
+                    add(name, layer, width, y1 + dy, tile_width - width, y2 + dy)
                 elif name.startswith("rf_") and row == 0:
                     add(name, layer, x1 + dx, 0, x2 + dx, tile_height)
     low, high = site["slice_plan"]["vss_y"]
