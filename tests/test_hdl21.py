@@ -56,7 +56,7 @@ def test_without_the_venv_the_plain_path_runs_and_says_why(record, tmp_path, mon
     monkeypatch.setenv(paths.VENV_VARIABLE, str(tmp_path / "absent"))
 
     # the driver search of the build stands in, since only the netlist path is under test
-    def built(spec, tables, rppd, folder):
+    def built(spec, tables, rppd, folder, wire=None):
         return record["devices"], record["predictions"], record["lo_driver_bench"]
 
     monkeypatch.setattr(sizing, "size_with_driver_bench", built)
