@@ -80,7 +80,13 @@ clean:
 
 # reference runs outside CI, recorded in the reference manual
 reference: build
+	signoff extract signoff/vm.toml vm
 	$(BIN)/herds reference weights
 	$(BIN)/herds reference iip3
+	$(BIN)/herds reference driver
+	signoff sim signoff/vm.toml weights --corner tt --at temp=27 -j 1 -D parasitics=rc --out build/reference/rc \
+		> build/reference/rc_weights.txt
+	cat build/reference/rc_weights.txt
 	$(BIN)/herds reference flash
-	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/flash.json doc/reference/
+	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/driver_extracted.json \
+		build/reference/rc_weights.txt build/reference/flash.json doc/reference/

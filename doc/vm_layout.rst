@@ -15,34 +15,34 @@ Cells
      - Size (µm)
      - Contents
    * - vm_slice
-     - 6.20 x 13.62
+     - 6.20 x 14.60
      - two rppd and eight mixer switches, see the slice's script
    * - vm_rotator
-     - 9.14 x 21.785
+     - 9.14 x 22.77
      - the sixteen rotator switches in four groups, their select stubs, the branch and virtual-ground hubs, and a ptap strip on vss along its right side
    * - vm_unit
-     - 15.34 x 21.785
+     - 15.34 x 22.77
      - vm_slice at the left and vm_rotator at the right of one site, the lanes that join them, the joined rails and tracks, the virtual-ground taps, and the four vias of one segment's selects
    * - vm_dummy
-     - 15.34 x 21.785
+     - 15.34 x 22.77
      - the slice's resistors and mixer switches at their places in the unit, every terminal on vss, the ptap strip, and the unit's joined metal
    * - vm_decoder
      - 12.31 x 7.175
      - two inverters and four NOR2 in one row, nmos over a ptap rail on vss, pmos in an n-well under an ntap rail on vdd
    * - vm_tile
-     - 61.36 x 87.14
+     - 61.36 x 91.08
      - four units of segments 1 to 4 inside a ring of twelve dummies, for the DRC of abutment
    * - vm_lo_driver
      - 23.16 x 14.205
      - the LO driver of one phase: gate NAND2, clock inverter, pulse NAND2 and three inverters in one row, nmos over a ptap rail on vss, pmos in an n-well under an ntap rail on vdd_lo
    * - vm
-     - 261.72 x 198.61
+     - 261.72 x 203.415
      - the whole VM: 31 units and 29 dummies on 6 rows of 10 sites, the guard ring, five decoders, four LO drivers and the buses
 
 Site
 ----
 
-The site is 15.34 µm by 21.785 µm (334.2 µm²), which is also the least pitch that the script can draw. Its height is set by the rotator. Its four groups of 4.38 µm stand one under and three over the phase rails of the slice, and the top group keeps the wide-metal space of 0.22 µm to the vss rail of the site above. Its width is the slice's 6.20 µm and the rotator's 9.14 µm side by side. A pitch given with ``-rd pitch=WIDTH,HEIGHT`` may be larger, and the script refuses one that is smaller in either direction. Extra width goes between the slice and the rotator, and extra height above the top group.
+The site is 15.34 µm by 22.77 µm (349.3 µm²), which is also the least pitch that the script can draw. Its height is set by the rotator. Its four groups of 4.38 µm stand one under and three over the phase rails of the slice, and the top group keeps the wide-metal space of 0.22 µm to the vss rail of the site above. Its width is the slice's 6.20 µm and the rotator's 9.14 µm side by side. A pitch given with ``-rd pitch=WIDTH,HEIGHT`` may be larger, and the script refuses one that is smaller in either direction. Extra width goes between the slice and the rotator, and extra height above the top group.
 
 Rows of sites abut left to right and bottom to top without flips. The metal that crosses a side joins the neighbour's.
 
@@ -57,7 +57,7 @@ Rows of sites abut left to right and bottom to top without flips. The metal that
      - rail along the bottom (y 0.15 to 0.51) and the ptap strip along the right side, full height
    * - ph_0 to ph_3
      - Metal2
-     - the slice's rails of 0.22 µm, from the bottom ph_0, ph_2, ph_1 and ph_3 with spaces of 0.21, 0.80 and 0.21 µm (y 5.76 to 7.86), carried across the rotator
+     - the slice's rails of 0.22 µm, from the bottom ph_0, ph_2, ph_1 and ph_3 with spaces of 0.60, 1.00 and 0.60 µm (y 5.76 to 8.84), carried across the rotator
    * - select tracks
      - Metal4
      - 20 tracks of 0.20 µm at 0.41 µm pitch, across the site, segment by segment, select by select

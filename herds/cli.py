@@ -31,6 +31,7 @@ REPORTING = ("vm_unit", "vm_dummy", "vm_decoder", "vm_tile", "vm_lo_driver")
 UNIT_SEGMENT = 0
 LIMITS = "signoff/vm.limits.toml"
 NETLISTS = ("vm", "vm_slice", "vm_layout")
+EXTRACTED_VM = "build/extracted/vm.spice"
 BENCH_DECKS = ("weights.sp", "mismatch.sp", "noise.sp", "twotone.sp")
 
 
@@ -278,6 +279,12 @@ def command_reference_iip3(args):
     reference.iip3_command(args)
 
 
+def command_reference_driver(args):
+    from herds.vm import reference
+
+    reference.driver_command(args)
+
+
 def command_reference_flash(args):
     from herds.flash import reference
 
@@ -378,16 +385,25 @@ def parser():
 
     reference = commands.add_parser("reference", help="reference runs outside signoff")
     runs = reference.add_subparsers(dest="reference", required=True)
-    transient = runs.add_parser("weights", help="transient weights of the schematic at tt 27 C against the static ones")
+    transient = runs.add_parser("weights", help="transient weights at tt 27 C against the static ones")
     transient.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
-    transient.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
+    transient.add_argument("--netlist", default=EXTRACTED_VM, help="VM netlist (default %(default)s)")
     transient.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     transient.set_defaults(run=command_reference_weights)
     in_band = runs.add_parser("iip3", help="twotone IIP3 at tt 27 C with both tones inside the band, beside delta = f_LO/16")
     in_band.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
-    in_band.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
+    in_band.add_argument("--netlist", default=EXTRACTED_VM, help="VM netlist (default %(default)s)")
     in_band.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     in_band.set_defaults(run=command_reference_iip3)
+    wired = runs.add_parser("driver", help="driver bench at tt 27 C on the extracted wire of each phase, against the "
+                                           "usual twotone run of herds reference iip3")
+    wired.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
+    wired.add_argument("--spec", default="specs/vm.toml", help="VM design point (default %(default)s)")
+    wired.add_argument("--netlist", default=EXTRACTED_VM, help="extracted VM netlist (default %(default)s)")
+    wired.add_argument("--twotone", default="build/reference/iip3_in_band.json",
+                       help="report of herds reference iip3 on the same netlist (default %(default)s)")
+    wired.add_argument("--out", default="build/reference", help="folder of the run and report (default %(default)s)")
+    wired.set_defaults(run=command_reference_driver)
     flash_runs = runs.add_parser("flash", help="the flash's transfer bench beside DC thresholds, the ladder's settling "
                                                "transient and 40 offset samples at tt 27 C")
     flash_runs.add_argument("--sizing", default="build/flash/sizing.json",

@@ -114,3 +114,40 @@ def test_two_weight_sets_one_segment_apart(error_lsb, fails, transient_moved):
     static, transient = (clean, moved) if transient_moved else (moved, clean)
     result = reference.compare(static, runs_of(transient), 5)
     assert bool(result["worst_difference_lsb"] > reference.AGREED_LSB) is fails
+
+
+TWOTONE = {"lo_current_ma": 8.0, "lo_duty_pct": 23.0}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, missed", [(0.249, False), (0.251, True)])
+def test_driver_current_either_side_of_25_percent(sign, share, missed):
+    bench = {"lo_current_ma": 8.0 * (1 + sign * share), "lo_duty_pct": 23.0}
+    result = reference.driver_agreement(bench, TWOTONE)
+    assert bool(result["misses"]) is missed
+    assert result["current_error"] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("points, missed", [(1.49, False), (1.51, True)])
+def test_driver_duty_either_side_of_one_and_a_half_points(sign, points, missed):
+    bench = {"lo_current_ma": 8.0, "lo_duty_pct": 23.0 + sign * points}
+    result = reference.driver_agreement(bench, TWOTONE)
+    assert bool(result["misses"]) is missed
+
+
+def test_the_current_is_judged_against_the_twotone_bench_not_the_driver_bench():
+    # 10 mA against 8 mA is 25% of the twotone's figure but 20% of the bench's
+    assert reference.driver_agreement({"lo_current_ma": 10.01, "lo_duty_pct": 23.0}, TWOTONE)["misses"]
+    assert not reference.driver_agreement({"lo_current_ma": 8.0, "lo_duty_pct": 23.0},
+                                          {"lo_current_ma": 10.01, "lo_duty_pct": 23.0})["misses"]
+
+
+@pytest.mark.parametrize("broken", [{}, {"lo_current_ma": "n/a", "lo_duty_pct": 23.0},
+                                    {"lo_current_ma": float("nan"), "lo_duty_pct": 23.0},
+                                    {"lo_current_ma": 0.0, "lo_duty_pct": 23.0}])
+def test_driver_comparison_refuses_missing_or_garbled_figures(broken):
+    with pytest.raises(HerdsError):
+        reference.driver_agreement(broken, TWOTONE)
+    with pytest.raises(HerdsError):
+        reference.driver_agreement(TWOTONE, broken)

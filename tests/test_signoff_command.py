@@ -11,10 +11,13 @@ def last_line(text):
     return [line for line in text.splitlines() if line.strip()][-1]
 
 
-def test_a_passing_run_passes_signoff_through(in_root):
-    # --only lock keeps the run to seconds; signoff calls that a partial run and exits 0
-    direct = subprocess.run(["signoff", "run", "signoff/vm.toml", "--only", "lock"], capture_output=True, text=True)
-    ours = subprocess.run([*HERDS, "signoff", "vm", "--only", "lock"], capture_output=True, text=True)
+def test_a_passing_run_passes_signoff_through(in_root, tmp_path):
+    # --only lock keeps the run to seconds; signoff calls that a partial run and exits 0. Each run has its own
+    # folder, because CI runs the whole signoff of the VM beside the tests and every run empties its folder.
+    direct = subprocess.run(["signoff", "run", "signoff/vm.toml", "--only", "lock", "--out", str(tmp_path / "direct")],
+                            capture_output=True, text=True)
+    ours = subprocess.run([*HERDS, "signoff", "vm", "--only", "lock", "--out", str(tmp_path / "ours")],
+                          capture_output=True, text=True)
     assert ours.returncode == direct.returncode == 0
     assert last_line(ours.stdout) == last_line(direct.stdout)
     assert last_line(ours.stdout).startswith("SIGNOFF PARTIAL vm")

@@ -20,7 +20,9 @@ RAIL_WIDTH = 0.30
 RAIL_PITCH = 0.60
 PHASE_RAIL = 0.22
 RAIL_ORDER = (0, 2, 1, 3)
-RAIL_SPACES = (0.21, 0.80, 0.21)
+# phase and anti-phase 0.6 um apart: at 0.21 um their coupling was half of each phase's 240 fF of wire,
+# which slowed the pulses enough to pull the IIP3 at ss 85 C below 10 dBm
+RAIL_SPACES = (0.60, 1.00, 0.60)
 STRIP_WIDTH = 0.30
 BAR_WIDTH = 0.30
 GATE_CONTACT_OFFSET = 0.35
@@ -83,7 +85,7 @@ def build(layout, sizes):
     y_bottom_row = snap(bar_n[1] + 0.25)
     y_contact_bottom = snap(y_bottom_row + switch_h + GATE_CONTACT_OFFSET)
     rail_base = snap(y_contact_bottom + GATE_CONTACT_OFFSET)
-    y_mid = snap(rail_base + (3 * RAIL_PITCH + RAIL_WIDTH) / 2)
+    y_mid = snap(rail_base + (len(RAIL_ORDER) * PHASE_RAIL + sum(RAIL_SPACES)) / 2)
     height = snap(2 * y_mid)
 
     def mirror(y):

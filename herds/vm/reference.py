@@ -25,6 +25,7 @@ CYCLES = COMPARED[-1]
 SUPPLY_V = 1.2
 CONVERGED_LSB = 0.01
 AGREED_LSB = 0.02
+LAYOUT_RECORD = Path("build/vm/layout.json")
 
 
 def reference_settings(segments):
@@ -141,7 +142,8 @@ def command(args):
     result = compare(static, runs, segments)
     result["generator"] = "herds reference weights, by make reference"
     result["cpu_s"] = spent.children_user + spent.children_system - start.children_user - start.children_system
-    result["run"] = {"netlist": str(args.netlist), "corner": "tt 27 C", "lo_hz": flo, "amplitude_v": AMPLITUDE_V,
+    result["run"] = {"netlist": str(args.netlist), **drawn(args.netlist), "corner": "tt 27 C", "lo_hz": flo,
+                     "amplitude_v": AMPLITUDE_V,
                      "compared_cycles": list(COMPARED), "step_s": STEP_S, "max_step_s": MAX_STEP_S,
                      "ngspice": spice.version()}
     output.write_text(report, json.dumps(result, indent=1) + "\n")
@@ -163,6 +165,14 @@ LOWER_DB = 6.0
 
 def fingerprint(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def drawn(netlist):
+    """What the netlist was made from: the schematic, and for an extraction also the layout record."""
+    source = {"netlist_sha256": fingerprint(netlist), "schematic_sha256": fingerprint("cells/vm.spice")}
+    if Path(netlist).resolve() != Path("cells/vm.spice").resolve():
+        source["layout_sha256"] = fingerprint(LAYOUT_RECORD)
+    return source
 
 
 def iip3_command(args):
@@ -197,7 +207,7 @@ def iip3_command(args):
     delta = design["lo_hz"] / IN_BAND_DIVIDER
     result = {
         "generator": "herds reference iip3, by make reference",
-        "netlist": str(args.netlist), "netlist_sha256": fingerprint(args.netlist), "corner": "tt 27 C",
+        "netlist": str(args.netlist), **drawn(args.netlist), "corner": "tt 27 C",
         "tone_dbm": twotone.TONE_DBM,
         "usual": {"delta_hz": design["lo_hz"] / twotone.DELTA_DIVIDER, **usual},
         "lower": {"tone_dbm": twotone.TONE_DBM - LOWER_DB, **lower, **steps},
@@ -213,4 +223,74 @@ def iip3_command(args):
     print(f"{LOWER_DB:g} dB less input moved the wanted tones by "
           f"{', '.join(f'{step:.2f}' for step in steps['wanted_db'])} dB and the products by "
           f"{', '.join(f'{step:.2f}' for step in steps['products_db'])} dB")
+    print(f"written: {report}")
+
+
+DRIVER_CURRENT_AGREED = 0.25
+DRIVER_DUTY_AGREED_PCT = 1.5
+
+
+def driver_agreement(bench, twotone_run):
+    """Driver bench against the twotone bench: LO current within 25% of the twotone's, duty within 1.5 points."""
+    figures = {}
+    for name, source in (("bench", bench), ("twotone", twotone_run)):
+        try:
+            current, duty = float(source["lo_current_ma"]), float(source["lo_duty_pct"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise HerdsError(f"the {name} run gives no LO current and duty: {error}") from None
+        if not (math.isfinite(current) and math.isfinite(duty)) or current <= 0:
+            raise HerdsError(f"the {name} run gives {current!r} mA and {duty!r}% of duty")
+        figures[name] = (current, duty)
+    (bench_ma, bench_pct), (twotone_ma, twotone_pct) = figures["bench"], figures["twotone"]
+    current_error = abs(bench_ma - twotone_ma) / twotone_ma
+    duty_error = abs(bench_pct - twotone_pct)
+    misses = []
+    if current_error > DRIVER_CURRENT_AGREED:
+        misses.append(f"LO current {bench_ma:.2f} mA against {twotone_ma:.2f} mA, {100 * current_error:.1f}% apart "
+                      f"(limit {100 * DRIVER_CURRENT_AGREED:g}%)")
+    if duty_error > DRIVER_DUTY_AGREED_PCT:
+        misses.append(f"duty {bench_pct:.2f}% against {twotone_pct:.2f}%, {duty_error:.2f} points apart "
+                      f"(limit {DRIVER_DUTY_AGREED_PCT:g})")
+    return {"current_error": current_error, "duty_error_points": duty_error, "misses": misses}
+
+
+def driver_command(args):
+    """The driver bench at tt 27 C with each phase's extracted wire, against the usual twotone run of the
+    in-band reference on the same netlist."""
+    from herds.spec import load_vm_spec
+    from herds.vm import driver, sizing
+
+    out = Path(args.out)
+    report = output.clear(out / "driver_extracted.json")
+    record = json.loads(Path(args.sizing).read_text())
+    design = record["design"]
+    in_band = json.loads(Path(args.twotone).read_text())
+    if in_band.get("netlist_sha256") != fingerprint(args.netlist):
+        raise HerdsError(f"{args.twotone} was not run on {args.netlist}")
+    spec = load_vm_spec(args.spec, slices=design["slices"], lo_hz=design["lo_hz"])
+    settings = sizing.bench_settings(spec, record["devices"], args.netlist)
+    netlist = driver.write_netlist(out / "driver" / "driver.spice", record["devices"]["lo_driver"])
+    start = os.times()
+    figures = driver.run_point(netlist, spice.Corner(), design["lo_hz"], settings, out / "driver" / "tt_27")
+    spent = os.times()
+    bench = {"lo_current_ma": 1e3 * figures.current_a, "lo_duty_pct": figures.duty_pct,
+             "lo_overlap_ps": figures.overlap_ps}
+    usual = in_band["usual"]
+    agreement = driver_agreement(bench, usual)
+    result = {
+        "generator": "herds reference driver, by make reference",
+        "netlist": str(args.netlist), **drawn(args.netlist), "corner": "tt 27 C",
+        "driver": design["lo_driver"], "wire_f": settings["wire_f"], "wire_source": settings["wire_source"],
+        "bench": bench,
+        "twotone": {"lo_current_ma": usual["lo_current_ma"], "lo_duty_pct": usual["lo_duty_pct"],
+                    "source": f"{args.twotone}, usual run"},
+        **agreement,
+        "cpu_s": spent.children_user + spent.children_system - start.children_user - start.children_system,
+        "ngspice": spice.version(),
+    }
+    output.write_text(report, json.dumps(result, indent=1) + "\n")
+    print(f"driver bench at tt 27 C on {', '.join(f'{1e15 * wire:.1f}' for wire in settings['wire_f'])} fF of "
+          f"extracted wire: {bench['lo_current_ma']:.2f} mA and {bench['lo_duty_pct']:.2f}% of duty, against the "
+          f"twotone bench's {usual['lo_current_ma']:.2f} mA and {usual['lo_duty_pct']:.2f}%")
+    print("agreed" if not agreement["misses"] else "missed: " + "; ".join(agreement["misses"]))
     print(f"written: {report}")

@@ -20,7 +20,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | Part | State |
 | --- | --- |
 | vm_slice, one slice of the VM (two rppd resistors, eight mixer switches) | schematic and layout, DRC, LVS and RC extraction clean |
-| vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile and vm_lo_driver, the cells of the VM (a unit is a slice and its rotator in one site of 15.34 by 21.785 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
+| vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile and vm_lo_driver, the cells of the VM (a unit is a slice and its rotator in one site of 15.34 by 22.77 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; layout from `herds layout vm` with its layout check, DRC, LVS and RC extraction clean, see `doc/vm_layout.rst` |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
 | `views/vm.sym`, the VM's xschem symbol | written by `herds symbol vm` from the port table below, pins in the order of the subcircuit of `cells/vm.spice`; signoff's rebuilt check holds it equal to the build |
