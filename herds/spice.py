@@ -81,12 +81,21 @@ def prepare_folder(folder):
 
 
 def recovered(lines, index):
-    """A singular matrix in an operating point that gmin stepping then solved, as the notes on the next
-    lines report it; the analysis goes on from that solution."""
+    """A singular matrix in an operating point that gmin stepping then solved, as the notes after it report
+    it; the analysis goes on from that solution. ngspice prints a run of such warnings from a DC sweep before
+    their notes, so a run of n warnings needs n pairs of notes after it."""
     if not _SINGULAR.match(lines[index].strip()):
         return False
-    following = [line.strip() for line in lines[index + 1:index + 5] if line.strip()]
-    return following[:2] == _RECOVERED
+    rest = [line.strip() for line in lines if line.strip()]
+    position = sum(1 for line in lines[:index] if line.strip())
+    first = position
+    while first > 0 and _SINGULAR.match(rest[first - 1]):
+        first -= 1
+    last = position
+    while last + 1 < len(rest) and _SINGULAR.match(rest[last + 1]):
+        last += 1
+    count = last - first + 1
+    return rest[last + 1:last + 1 + 2 * count] == _RECOVERED * count
 
 
 def trouble_lines(text):

@@ -87,6 +87,13 @@ def test_a_singular_matrix_that_gmin_stepping_solved_passes():
     assert spice.trouble_lines(log) == []
 
 
+def test_a_run_of_singular_matrices_that_gmin_stepping_solved_passes():
+    # as a DC sweep prints them: the warnings first, then their notes
+    notes = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\n{notes}{notes}ok") == []
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\n{notes}ok") == [SINGULAR, SINGULAR]
+
+
 @pytest.mark.parametrize("after", ["", "\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed",
                                    "\nok\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"])
 def test_a_singular_matrix_left_unsolved_is_trouble(after):
