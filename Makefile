@@ -28,7 +28,7 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json \
-	build/views/vm.sym
+	build/views/vm.sym build/views/vm.lef
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
@@ -47,6 +47,9 @@ build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py herds/vm/twot
 # the symbol's pins follow the README's port table and the order of the fresh netlist
 build/views/vm.sym: README.md build/vm/sizing.json herds/vm/symbol.py | install
 	$(BIN)/herds symbol vm --netlist build/vm/vm.spice
+
+build/views/vm.lef: README.md build/vm/layout.json herds/vm/lef.py herds/vm/lef_read.py herds/vm/layout_common.py | install
+	$(BIN)/herds lef vm --netlist build/vm/vm.spice
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
 
@@ -70,6 +73,7 @@ cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
 	cp build/views/vm.sym views/vm.sym
+	cp build/views/vm.lef views/vm.lef
 	cp build/vm/vm_layout.spice cells/vm_layout.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 	cp build/flash/flash.spice cells/flash.spice

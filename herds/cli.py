@@ -293,6 +293,17 @@ def command_symbol(args):
     print(f"vm symbol: {out}")
 
 
+def command_lef(args):
+    from herds.vm import lef
+
+    out = output.clear(args.out)
+    text, facts = lef.generate(args.gds, args.layout, args.readme, args.netlist)
+    output.write_text(out, text)
+    count = sum(len(boxes) for boxes in facts["obstructions"].values())
+    print(f"vm abstract: {len(facts['pins'])} pins, {count} obstruction rectangles on "
+          f"{len(facts['obstructions'])} metals, checked against {args.gds}: {out}")
+
+
 def command_signoff(args):
     """signoff run on the block's configuration, its output and exit status passed through unchanged."""
     if shutil.which("signoff") is None:
@@ -410,6 +421,17 @@ def parser():
                                                                   "(default %(default)s)")
     drawn.add_argument("--out", default="build/views/vm.sym", help="symbol file (default %(default)s)")
     drawn.set_defaults(run=command_symbol)
+
+    abstract = commands.add_parser("lef", help="write the VM's LEF abstract from its GDS and layout.json")
+    abstract.add_argument("block", choices=("vm",), help="block whose abstract is written")
+    abstract.add_argument("--gds", default="build/vm/vm.gds", help="GDS of herds layout vm (default %(default)s)")
+    abstract.add_argument("--layout", default="build/vm/layout.json",
+                          help="layout record whose top-cell ports give the pins (default %(default)s)")
+    abstract.add_argument("--readme", default="README.md", help="README with the port table (default %(default)s)")
+    abstract.add_argument("--netlist", default="cells/vm.spice", help="netlist whose subcircuit orders the pins "
+                                                                     "(default %(default)s)")
+    abstract.add_argument("--out", default="build/views/vm.lef", help="LEF file (default %(default)s)")
+    abstract.set_defaults(run=command_lef)
 
     signoff = commands.add_parser("signoff", help="sign a block off: signoff run on its configuration")
     signoff.add_argument("block", choices=("vm", "flash"), help="block whose signoff/BLOCK.toml is run")
