@@ -24,11 +24,11 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# the layout scripts, the floor plan, the layout check and the bus resistances do not move a size
-VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
+# the layout scripts, the floor plan, the layout check, the bus resistances and the views do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py herds/vm/lef%.py herds/vm/model.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json \
-	build/views/vm.sym build/views/vm.lef
+	build/views/vm.sym build/views/vm.lef build/views/vm.va build/views/vm.osdi
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
@@ -50,6 +50,16 @@ build/views/vm.sym: README.md build/vm/sizing.json herds/vm/symbol.py | install
 
 build/views/vm.lef: README.md build/vm/layout.json herds/vm/lef.py herds/vm/lef_read.py herds/vm/layout_common.py | install
 	$(BIN)/herds lef vm --netlist build/vm/vm.spice
+
+# the model's figures come from the characterisation of the extracted VM that make reference commits
+build/views/vm.va: doc/reference/vm_model.json build/vm/sizing.json herds/vm/model.py | install
+	$(BIN)/herds model vm --netlist build/vm/vm.spice
+
+build/views/vm.osdi: views/vm.va
+	openvaf views/vm.va -o $@
+
+build/extracted/vm.spice: build/vm/layout.json cells/vm.spice signoff/vm.toml
+	signoff extract signoff/vm.toml vm
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
 
@@ -74,6 +84,7 @@ cells: build
 	cp build/vm/vm.spice cells/vm.spice
 	cp build/views/vm.sym views/vm.sym
 	cp build/views/vm.lef views/vm.lef
+	cp build/views/vm.va views/vm.va
 	cp build/vm/vm_layout.spice cells/vm_layout.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 	cp build/flash/flash.spice cells/flash.spice
@@ -83,8 +94,10 @@ clean:
 	rm -rf build
 
 # reference runs outside CI, recorded in the reference manual
-reference: build
+reference: build build/extracted/vm.spice
 	$(BIN)/herds reference weights
 	$(BIN)/herds reference iip3
 	$(BIN)/herds reference flash
-	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/flash.json doc/reference/
+	$(BIN)/herds reference model
+	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/flash.json \
+		build/reference/vm_model.json doc/reference/

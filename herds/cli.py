@@ -278,6 +278,24 @@ def command_reference_iip3(args):
     reference.iip3_command(args)
 
 
+def command_reference_model(args):
+    from herds.vm import model
+
+    model.characterise(args)
+
+
+def command_model(args):
+    from herds.vm import model
+
+    model.write_command(args)
+
+
+def command_model_compare(args):
+    from herds.vm import model
+
+    return model.compare_command(args)
+
+
 def command_reference_flash(args):
     from herds.flash import reference
 
@@ -399,6 +417,14 @@ def parser():
     in_band.add_argument("--netlist", default="cells/vm.spice", help="VM netlist (default %(default)s)")
     in_band.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     in_band.set_defaults(run=command_reference_iip3)
+    characterised = runs.add_parser("model", help="the weights and twotone benches on the extracted VM and a slice's "
+                                                  "conductance against its gate at tt 27 C, for the VM's model")
+    characterised.add_argument("--sizing", default="build/vm/sizing.json",
+                               help="sizing of herds size vm (default %(default)s)")
+    characterised.add_argument("--netlist", default="build/extracted/vm.spice",
+                               help="extracted VM of signoff extract (default %(default)s)")
+    characterised.add_argument("--out", default="build/reference", help="folder of the runs and record (default %(default)s)")
+    characterised.set_defaults(run=command_reference_model)
     flash_runs = runs.add_parser("flash", help="the flash's transfer bench beside DC thresholds, the ladder's settling "
                                                "transient and 40 offset samples at tt 27 C")
     flash_runs.add_argument("--sizing", default="build/flash/sizing.json",
@@ -421,6 +447,24 @@ def parser():
                                                                   "(default %(default)s)")
     drawn.add_argument("--out", default="build/views/vm.sym", help="symbol file (default %(default)s)")
     drawn.set_defaults(run=command_symbol)
+
+    model = commands.add_parser("model", help="the VM's Verilog-A model and its comparison with the extracted VM")
+    models = model.add_subparsers(dest="model", required=True)
+    written = models.add_parser("vm", help="write the Verilog-A model from the characterisation of herds reference model")
+    written.add_argument("--reference", default="doc/reference/vm_model.json",
+                         help="characterisation record (default %(default)s)")
+    written.add_argument("--netlist", default="cells/vm.spice", help="netlist whose subcircuit orders the pins "
+                                                                    "(default %(default)s)")
+    written.add_argument("--out", default="build/views/vm.va", help="Verilog-A file (default %(default)s)")
+    written.set_defaults(run=command_model)
+    compared = models.add_parser("compare", help="compile the model with OpenVAF and hold its static currents at three "
+                                                 "codes and its gain to the extracted VM's")
+    compared.add_argument("--model", default="views/vm.va", help="Verilog-A model (default %(default)s)")
+    compared.add_argument("--reference", default="doc/reference/vm_model.json",
+                          help="characterisation record (default %(default)s)")
+    compared.add_argument("--out", default="build/views/model", help="folder of the .osdi and the runs "
+                                                                     "(default %(default)s)")
+    compared.set_defaults(run=command_model_compare)
 
     abstract = commands.add_parser("lef", help="write the VM's LEF abstract from its GDS and layout.json")
     abstract.add_argument("block", choices=("vm",), help="block whose abstract is written")

@@ -61,11 +61,11 @@ def model_lines(corner, kit="ihp-sg13g2", mismatch=False):
     ]
 
 
-def spiceinit_text(kit="ihp-sg13g2"):
-    osdi = kit_path(kit) / "libs.tech" / "ngspice" / "osdi"
+def spiceinit_text(kit="ihp-sg13g2", osdi=()):
+    """Settings and compiled models for every run: the kit's and any own ones."""
+    folder = kit_path(kit) / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set noaskquit", "set nomoremode"]
-    for name in OSDI_MODELS:
-        path = osdi / name
+    for path in [folder / name for name in OSDI_MODELS] + [Path(path).resolve() for path in osdi]:
         if not path.is_file():
             raise SpiceError(f"compiled model {path} is missing")
         lines.append(f"osdi '{path}'")
@@ -129,7 +129,7 @@ def log_figures(folder, names=()):
     return figures
 
 
-def run(deck, folder, expect=(), kit="ihp-sg13g2"):
+def run(deck, folder, expect=(), kit="ihp-sg13g2", osdi=()):
     """Runs one ngspice deck in its own folder and returns the figures it printed.
 
     A non-zero exit, an error or failed measure in the log, or an expected figure
@@ -138,7 +138,7 @@ def run(deck, folder, expect=(), kit="ihp-sg13g2"):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = prepare_folder(folder)
-    (folder / ".spiceinit").write_text(spiceinit_text(kit))
+    (folder / ".spiceinit").write_text(spiceinit_text(kit, osdi))
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
