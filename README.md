@@ -13,7 +13,7 @@ Both install what they need into `.venv` on a fresh machine, and the Hdl21 gener
 
 `herds size vm` builds the netlists with the Hdl21 generator (`herds/netlist/hdl21_vm.py`) in `.venv-hdl21`, or in `$HERDS_HDL21_VENV` where that is set. When the venv is missing or the generator fails or prints what cannot be read, the plain generator (`herds/vm/cells.py`) builds the same circuit. Both hand one device list to one SPICE writer, so the netlists are equal byte for byte. `build/vm/sizing.json` and the printed report say which path ran and why.
 
-The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, ngspice and `signoff`. `signoff` is the project's sign-off command. It runs DRC, LVS, extraction and the specification's rows, and its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
+The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, ngspice, OpenVAF and `signoff`. `signoff` is the project's sign-off command. It runs DRC, LVS, extraction and the specification's rows, and its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
 
 ## What is built
 
@@ -24,6 +24,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; layout from `herds layout vm` with its layout check, DRC, LVS and RC extraction clean, see `doc/vm_layout.rst` |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
 | `views/vm.sym`, the VM's xschem symbol | written by `herds symbol vm` from the port table below, pins in the order of the subcircuit of `cells/vm.spice`; signoff's rebuilt check holds it equal to the build |
+| `views/vm.lef`, the VM's LEF abstract | written by `herds lef vm` from the GDS and `layout.json`, every port a pin on its label's metal and all other metal under OBS; signoff's lef and rebuilt checks pass, see `doc/vm_views.rst` |
+| `views/vm.va`, the VM's Verilog-A model | written by `herds model vm` from the characterisation of the extracted VM in `doc/reference/vm_model.json`, compiled by OpenVAF; its static currents at three codes lie within 0.04% of the extracted VM's and its gain within 0.02 dB, see `doc/vm_views.rst` |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
@@ -43,6 +45,10 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one and the usual one 6 dB lower, at tt 27 °C, run by `make reference` outside CI; `doc/reference/iip3_in_band.json` keeps the result |
 | `herds reference flash` | the flash's transfer bench beside the DC thresholds of its preamps, the ladder's settling in a transient of the whole ADC, and 40 offset samples of the three comparators at tt 27 °C, run by `make reference` outside CI; `doc/reference/flash.json` keeps the result |
 | `herds symbol vm` | writes the VM's xschem symbol `build/views/vm.sym` from the port table below; `make cells` copies it to `views/vm.sym` |
+| `herds lef vm` | writes the VM's LEF abstract `build/views/vm.lef` from `build/vm/vm.gds` and `build/vm/layout.json` and checks it against the GDS; `make cells` copies it to `views/vm.lef` |
+| `herds reference model` | the weights and twotone benches on the extracted VM (`build/extracted/vm.spice` of `signoff extract signoff/vm.toml vm`) and a slice's conductance against its gate at tt 27 °C, run by `make reference` outside CI; `doc/reference/vm_model.json` keeps the result |
+| `herds model vm` | writes the VM's Verilog-A model `build/views/vm.va` from `doc/reference/vm_model.json`; `make cells` copies it to `views/vm.va`, and `make build` compiles that with OpenVAF into `build/views/vm.osdi` |
+| `herds model compare` | compiles `views/vm.va` and holds its static currents at three codes within 1% and its conversion gain within 0.5 dB of the extracted VM's |
 | `herds signoff vm` (or `flash`) | runs `signoff run signoff/vm.toml` and passes its output and exit status through unchanged, so its last line is the verdict; further options go to `signoff run` |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
@@ -50,7 +56,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds gmid build --corners tt ff ss` | gm/ID, ft, capacitance and switch tables in `build/gmid/`, with the switch-resistance accuracy table |
 | `herds gmid pelgrom` | Pelgrom fits from the kit's mismatch models in `build/gmid/pelgrom.json` |
 
-A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice`, `cells/vm_layout.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp`, `offset.sp` and `transfer.sp` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
+A command that fails leaves none of its outputs behind, so a later step never reads an old file. The committed schematics `cells/vm.spice`, `cells/vm_slice.spice`, `cells/vm_layout.spice` and `cells/flash.spice` and the generated decks `benches/weights.sp`, `mismatch.sp`, `noise.sp`, `twotone.sp`, `offset.sp` and `transfer.sp` and the views `views/vm.sym`, `vm.lef` and `vm.va` must equal a fresh build, which signoff's rebuilt check holds. After a change of `specs/vm.toml` or of the generators, `make cells` renews them.
 
 ## VM ports
 
@@ -74,5 +80,6 @@ A command that fails leaves none of its outputs behind, so a later step never re
 | `cells/` | committed schematic netlists, written by `herds size vm` through `herds/vm/cells.py` |
 | `benches/` | ngspice decks and their post scripts: the LO driver bench that `herds size vm` runs, and the weights, mismatch, noise and twotone benches that signoff runs |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
+| `views/` | the VM's hand-over views, generated and committed: symbol, LEF abstract and Verilog-A model |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 | `doc/` | reference manual and the design-review table |
