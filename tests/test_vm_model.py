@@ -30,12 +30,6 @@ def compared(tmp_path_factory):
         os.chdir(cwd)
 
 
-@pytest.fixture
-def in_root(monkeypatch):
-    # the model's decks are read from benches/ beside the project's root
-    monkeypatch.chdir(ROOT)
-
-
 # the committed model against the extracted VM
 
 def test_the_model_matches_the_extracted_vm_at_three_codes(compared):
