@@ -24,11 +24,11 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# the layout scripts, the floor plan, the layout check and the bus resistances do not move a size
-VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
+# the layout scripts, the floor plan, the layout check, the bus resistances and the views do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py herds/vm/lef%.py herds/vm/model.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json \
-	build/views/vm.sym
+	build/views/vm.sym build/views/vm.lef build/views/vm.va build/views/vm.osdi
 
 # herds size vm writes sizing.json last, so the file stands for the whole set
 build/vm/sizing.json: $(VM_SOURCES) build/gmid/accuracy_ron.json | install
@@ -47,6 +47,19 @@ build/benches/weights.sp: build/vm/sizing.json herds/vm/weights.py herds/vm/twot
 # the symbol's pins follow the README's port table and the order of the fresh netlist
 build/views/vm.sym: README.md build/vm/sizing.json herds/vm/symbol.py | install
 	$(BIN)/herds symbol vm --netlist build/vm/vm.spice
+
+build/views/vm.lef: README.md build/vm/layout.json herds/vm/lef.py herds/vm/lef_read.py herds/vm/layout_common.py | install
+	$(BIN)/herds lef vm --netlist build/vm/vm.spice
+
+# the model's figures come from the characterisation of the extracted VM that make reference commits
+build/views/vm.va: doc/reference/vm_model.json build/vm/sizing.json herds/vm/model.py | install
+	$(BIN)/herds model vm --netlist build/vm/vm.spice
+
+build/views/vm.osdi: views/vm.va
+	openvaf views/vm.va -o $@
+
+build/extracted/vm.spice: build/vm/layout.json cells/vm.spice signoff/vm.toml
+	signoff extract signoff/vm.toml vm
 
 tables: build/gmid/accuracy_ron.json build/gmid/pelgrom.json
 
@@ -70,6 +83,8 @@ cells: build
 	cp build/vm/vm_slice.spice cells/vm_slice.spice
 	cp build/vm/vm.spice cells/vm.spice
 	cp build/views/vm.sym views/vm.sym
+	cp build/views/vm.lef views/vm.lef
+	cp build/views/vm.va views/vm.va
 	cp build/vm/vm_layout.spice cells/vm_layout.spice
 	cp build/benches/weights.sp build/benches/mismatch.sp build/benches/noise.sp build/benches/twotone.sp benches/
 	cp build/flash/flash.spice cells/flash.spice
@@ -79,8 +94,7 @@ clean:
 	rm -rf build
 
 # reference runs outside CI, recorded in the reference manual
-reference: build
-	signoff extract signoff/vm.toml vm
+reference: build build/extracted/vm.spice
 	$(BIN)/herds reference weights
 	$(BIN)/herds reference iip3
 	$(BIN)/herds reference driver
@@ -88,5 +102,6 @@ reference: build
 		> build/reference/rc_weights.txt
 	cat build/reference/rc_weights.txt
 	$(BIN)/herds reference flash
+	$(BIN)/herds reference model
 	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/driver_extracted.json \
-		build/reference/rc_weights.txt build/reference/flash.json doc/reference/
+		build/reference/rc_weights.txt build/reference/flash.json build/reference/vm_model.json doc/reference/
