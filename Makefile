@@ -24,8 +24,8 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# the layout scripts, the floor plan, the layout check and the bus resistances do not move a size
-VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
+# the layout scripts, the floor plan, the layout check, the bus resistances and the datasheet do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py herds/vm/datasheet.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json \
 	build/views/vm.sym

@@ -293,6 +293,19 @@ def command_symbol(args):
     print(f"vm symbol: {out}")
 
 
+def command_datasheet(args):
+    from herds.vm import datasheet
+
+    if args.collect:
+        if not args.commit:
+            raise HerdsError("--collect needs the --commit of the run")
+        written = datasheet.collect(args.collect, args.inputs, args.run_name, args.commit, args.limits, args.config)
+        print(f"inputs: {', '.join(str(path) for path in written.values())}")
+    sheet, figures = datasheet.write_sheet(args.inputs, args.out, args.figures, args.limits, args.readme)
+    print(f"figures: {', '.join(str(path) for path in figures.values())}")
+    print(f"datasheet: {sheet}")
+
+
 def command_signoff(args):
     """signoff run on the block's configuration, its output and exit status passed through unchanged."""
     if shutil.which("signoff") is None:
@@ -410,6 +423,22 @@ def parser():
                                                                   "(default %(default)s)")
     drawn.add_argument("--out", default="build/views/vm.sym", help="symbol file (default %(default)s)")
     drawn.set_defaults(run=command_symbol)
+
+    sheet = commands.add_parser("datasheet", help="write the VM's datasheet and its figures from one signoff run")
+    sheet.add_argument("block", choices=("vm",), help="block whose datasheet is written")
+    sheet.add_argument("--inputs", default="doc/signoff/vm",
+                       help="folder of the run's tables and extracts (default %(default)s)")
+    sheet.add_argument("--collect", metavar="FOLDER",
+                       help="a finished signoff run's folder (build/signoff/vm) to copy the inputs from first")
+    sheet.add_argument("--run", dest="run_name", metavar="COMMAND", default="signoff run signoff/vm.toml",
+                       help="the command that made the collected run (default %(default)s)")
+    sheet.add_argument("--commit", help="the commit that the collected run ran on")
+    sheet.add_argument("--config", default="signoff/vm.toml", help="signoff configuration of the run (default %(default)s)")
+    sheet.add_argument("--limits", default="signoff/vm.limits.toml", help="the specification (default %(default)s)")
+    sheet.add_argument("--readme", default="README.md", help="README with the port table (default %(default)s)")
+    sheet.add_argument("--out", default="doc/vm_datasheet.rst", help="datasheet file (default %(default)s)")
+    sheet.add_argument("--figures", default="doc/figures", help="folder of the figures (default %(default)s)")
+    sheet.set_defaults(run=command_datasheet)
 
     signoff = commands.add_parser("signoff", help="sign a block off: signoff run on its configuration")
     signoff.add_argument("block", choices=("vm", "flash"), help="block whose signoff/BLOCK.toml is run")
