@@ -23,6 +23,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile and vm_lo_driver, the cells of the VM (a unit is a slice and its rotator in one site of 15.34 by 21.785 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; layout from `herds layout vm` with its layout check, DRC, LVS and RC extraction clean, see `doc/vm_layout.rst` |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
+| `doc/vm_datasheet.rst`, the VM's datasheet | written by `herds datasheet vm` with its four figures in `doc/figures/` from the inputs of one signoff run in `doc/signoff/vm/`; a test holds it equal to a fresh build of those inputs |
 | `views/vm.sym`, the VM's xschem symbol | written by `herds symbol vm` from the port table below, pins in the order of the subcircuit of `cells/vm.spice`; signoff's rebuilt check holds it equal to the build |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
@@ -43,6 +44,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds reference iip3` | the twotone bench with both tones inside the band, beside the usual one and the usual one 6 dB lower, at tt 27 °C, run by `make reference` outside CI; `doc/reference/iip3_in_band.json` keeps the result |
 | `herds reference flash` | the flash's transfer bench beside the DC thresholds of its preamps, the ladder's settling in a transient of the whole ADC, and 40 offset samples of the three comparators at tt 27 °C, run by `make reference` outside CI; `doc/reference/flash.json` keeps the result |
 | `herds symbol vm` | writes the VM's xschem symbol `build/views/vm.sym` from the port table below; `make cells` copies it to `views/vm.sym` |
+| `herds datasheet vm` | writes `doc/vm_datasheet.rst` and its figures in `doc/figures/` from the committed inputs in `doc/signoff/vm/`, and refuses inputs with a row or point missing or a figure that is not a number, leaving no output |
+| `herds datasheet vm --collect build/signoff/vm --commit HASH` | first copies `table.md` and `values.csv` of a finished `signoff run signoff/vm.toml` into `doc/signoff/vm/`, with the weights bench's currents, the twotone spectrum and one LO cycle of the phases at the points where their rows come nearest their limits, and the run's command, commit and verdict in `collected.json` |
 | `herds signoff vm` (or `flash`) | runs `signoff run signoff/vm.toml` and passes its output and exit status through unchanged, so its last line is the verdict; further options go to `signoff run` |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
