@@ -24,8 +24,8 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 	$(HDL21_VENV)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# the layout scripts, the floor plan, the layout check, the bus resistances and the views do not move a size
-VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py herds/vm/lef%.py herds/vm/model.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
+# the layout scripts, the floor plan, the layout check, the bus resistances, the views and the datasheet do not move a size
+VM_SOURCES := $(filter-out herds/vm/layout_%.py herds/vm/floorplan.py herds/vm/buses.py herds/vm/lef%.py herds/vm/model.py herds/vm/datasheet.py,$(wildcard herds/*.py herds/vm/*.py herds/netlist/*.py)) specs/vm.toml benches/driver.sp
 
 build: install tables build/vm/sizing.json build/vm/layout.json build/benches/weights.sp build/flash/sizing.json \
 	build/views/vm.sym build/views/vm.lef build/views/vm.va build/views/vm.osdi

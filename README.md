@@ -23,6 +23,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | vm_rotator, vm_unit, vm_dummy, vm_decoder, vm_tile and vm_lo_driver, the cells of the VM (a unit is a slice and its rotator in one site of 15.34 by 22.77 µm) | layout from `herds layout vm`, DRC and LVS clean, see `doc/vm_layout.rst` |
 | vm, the whole VM (31 units of a slice and its rotator, five decoders, four LO drivers) | schematic from `herds size vm`, LO drivers chosen by the driver bench, see `doc/vm_schematic.rst`; layout from `herds layout vm` with its layout check, DRC, LVS and RC extraction clean, see `doc/vm_layout.rst` |
 | flash_comparator, flash_encoder and flash, the flash ADC (15 comparators, rppd ladder, bubble-tolerant encoder) | schematic from `herds size flash` with the offset and transfer benches, see `doc/flash.rst`; no layout |
+| `doc/vm_datasheet.rst`, the VM's datasheet | written by `herds datasheet vm` with its four figures in `doc/figures/` from the inputs of one signoff run in `doc/signoff/vm/`; a test holds it equal to a fresh build of those inputs |
 | `views/vm.sym`, the VM's xschem symbol | written by `herds symbol vm` from the port table below, pins in the order of the subcircuit of `cells/vm.spice`; signoff's rebuilt check holds it equal to the build |
 | `views/vm.lef`, the VM's LEF abstract | written by `herds lef vm` from the GDS and `layout.json`, every port a pin on its label's metal and all other metal under OBS; signoff's lef and rebuilt checks pass, see `doc/vm_views.rst` |
 | `views/vm.va`, the VM's Verilog-A model | written by `herds model vm` from the characterisation of the extracted VM in `doc/reference/vm_model.json`, compiled by OpenVAF; its static currents at three codes lie within 0.04% of the extracted VM's and its gain within 0.02 dB, see `doc/vm_views.rst` |
@@ -49,6 +50,8 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `herds reference model` | the weights and twotone benches on the extracted VM (`build/extracted/vm.spice` of `signoff extract signoff/vm.toml vm`) and a slice's conductance against its gate at tt 27 °C, run by `make reference` outside CI; `doc/reference/vm_model.json` keeps the result |
 | `herds model vm` | writes the VM's Verilog-A model `build/views/vm.va` from `doc/reference/vm_model.json`; `make cells` copies it to `views/vm.va`, and `make build` compiles that with OpenVAF into `build/views/vm.osdi` |
 | `herds model compare` | compiles `views/vm.va` and holds its static currents at three codes within 1% and its conversion gain within 0.5 dB of the extracted VM's |
+| `herds datasheet vm` | writes `doc/vm_datasheet.rst` and its figures in `doc/figures/` from the committed inputs in `doc/signoff/vm/`, and refuses inputs with a row or point missing or a figure that is not a number, leaving no output |
+| `herds datasheet vm --collect build/signoff/vm --commit HASH` | first copies `table.md` and `values.csv` of a finished `signoff run signoff/vm.toml` into `doc/signoff/vm/`, with the weights bench's currents, the twotone spectrum and one LO cycle of the phases at the points where their rows come nearest their limits, and the run's command, commit and verdict in `collected.json` |
 | `herds signoff vm` (or `flash`) | runs `signoff run signoff/vm.toml` and passes its output and exit status through unchanged, so its last line is the verdict; further options go to `signoff run` |
 | `herds sic --slices N` | worst-case cancellation of N slices, equation (2) of the reference paper |
 | `herds delay --sic A [B ...] --bw F [--integrated]` | tolerable group delay, equation (1) |
