@@ -98,10 +98,9 @@ reference: build build/extracted/vm.spice
 	$(BIN)/herds reference weights
 	$(BIN)/herds reference iip3
 	$(BIN)/herds reference driver
-	signoff sim signoff/vm.toml weights --corner tt --at temp=27 -j 1 -D parasitics=rc --out build/reference/rc \
-		> build/reference/rc_weights.txt
-	cat build/reference/rc_weights.txt
+	signoff extract signoff/vm.toml vm -D parasitics=rc --to build/extracted/rc
+	$(BIN)/herds reference rc-weights
 	$(BIN)/herds reference flash
 	$(BIN)/herds reference model
 	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/driver_extracted.json \
-		build/reference/rc_weights.txt build/reference/flash.json build/reference/vm_model.json doc/reference/
+		build/reference/weights_rc.json build/reference/flash.json build/reference/vm_model.json doc/reference/

@@ -5,7 +5,7 @@ VM datasheet
 
 The vector-modulator downmixer (VM) is a four-phase passive mixer of 31 equal slices on IHP SG13G2 with 1.2 V sg13_lv devices. Each slice holds two rppd resistors, eight mixer switches and its own rotator, which steers the slice's four baseband currents into the virtual grounds vg_ip, vg_qp, vg_in and vg_qn of the transimpedance amplifier that follows. The slices form five binary segments of 1, 2, 4, 8 and 16 slices. Four LO drivers form the 25% pulses at the mixer gates from the 50% quadrature LO, and en low holds every pulse low.
 
-Every measured figure of this sheet comes from one run, ``signoff run signoff/vm.toml`` at commit 54c76cb, whose verdict was ``SIGNOFF FAIL``. It missed the binding row iip3 at ss 85 °C (9.8421 dBm against at least 10). The benches ran on the netlist that signoff extracted from the layout of the VM, with the capacitance of its wiring and without its resistance (parasitics = "c"). The testbenches are described in VM benches.
+Every measured figure of this sheet comes from one run, ``signoff run signoff/vm.toml`` at commit 22e3d5c, whose verdict was ``SIGNOFF PASS``. The benches ran on the netlist that signoff extracted from the layout of the VM, with the capacitance of its wiring and without its resistance (parasitics = "c"). The testbenches are described in VM benches.
 
 Ports
 -----
@@ -123,18 +123,18 @@ Least and greatest are taken over every point at which the row is judged, and th
    * - iip3
      - in-band IIP3 at full code, 2.4 GHz LO, ideal virtual grounds
      - at least 10
-     - 9.8421
-     - 17.518
+     - 12.639
+     - 19.005
      - dBm
      - ss 85 °C
-     - missed
+     - met
    * - weight_error
      - worst slice-weight error, every one of 40 fixed-seed Monte Carlo samples
      - at most 0.5
-     - 0.003063
-     - 0.037948
+     - 0.0044048
+     - 0.029212
      - LSB
-     - tt -40 °C, sample 26
+     - tt -40 °C, sample 27
      - met
    * - gain_spread
      - full-code gain spread across the four rotator quadrants
@@ -147,24 +147,24 @@ Least and greatest are taken over every point at which the row is judged, and th
    * - lo_current
      - LO-driver supply current at 2.4 GHz
      - at most 10
-     - 8.1186
-     - 9.6266
+     - 7.7717
+     - 8.8687
      - mA
      - ff -40 °C
      - met
    * - area
      - VM area, 0.08 mm2
      - at most 80000
-     - 51,980
-     - 51,980
+     - 53,238
+     - 53,238
      - µm²
      - the bounding box of vm
      - met
    * - lo_duty
      - share of the LO period that the narrowest of the four mixer phases spends above half the supply (25%-duty four-phase LO)
      - at least 20
-     - 20.572
-     - 23.156
+     - 22.956
+     - 24.226
      - %
      - ss 85 °C
      - met
@@ -179,8 +179,8 @@ Least and greatest are taken over every point at which the row is judged, and th
    * - iip3_stretch
      - in-band IIP3 at full code, 2.4 GHz LO, ideal virtual grounds
      - at least 20
-     - 9.8421
-     - 17.518
+     - 12.639
+     - 19.005
      - dBm
      - ss 85 °C
      - missed (stretch)
@@ -209,51 +209,56 @@ The weight_error row is judged on 120 Monte Carlo samples with fixed seeds, 40 a
      - Worst sample
    * - all temperatures
      - 120
-     - 0.01446
-     - 0.007853
-     - 0.03795
-     - tt -40 °C, sample 26
+     - 0.01495
+     - 0.005444
+     - 0.02921
+     - tt -40 °C, sample 27
    * - -40 °C
      - 40
-     - 0.01458
-     - 0.007866
-     - 0.03795
-     - tt -40 °C, sample 26
+     - 0.01516
+     - 0.005482
+     - 0.02921
+     - tt -40 °C, sample 27
    * - 27 °C
      - 40
-     - 0.01443
-     - 0.007934
-     - 0.03686
-     - tt 27 °C, sample 26
+     - 0.01489
+     - 0.005479
+     - 0.02831
+     - tt 27 °C, sample 27
    * - 85 °C
      - 40
-     - 0.01439
-     - 0.007959
-     - 0.03585
-     - tt 85 °C, sample 26
+     - 0.0148
+     - 0.005505
+     - 0.02765
+     - tt 85 °C, sample 27
+
+Views
+-----
+
+The VM is handed over with an xschem symbol (``views/vm.sym``), a LEF abstract (``views/vm.lef``) and a Verilog-A model (``views/vm.va``), described in VM views. The model gives the static currents and the conversion gain of the extracted VM. It has no noise, no third-order distortion, so no IIP3, and no LO current.
 
 Figures
 -------
 
-The figures below are drawn by ``herds datasheet vm`` from ``signoff run signoff/vm.toml`` at commit 54c76cb. Each shows the point at which its row comes nearest its limit.
+The figures below are drawn by ``herds datasheet vm`` from ``signoff run signoff/vm.toml`` at commit 22e3d5c. Each shows the point at which its row comes nearest its limit.
 
 .. figure:: figures/vm_constellation.png
    :width: 90%
 
-   Constellation of the 1024 codes at ff 85 °C, from the weights bench's static currents with the common complex gain divided out, in half constellation steps. The cross marks the self-interference phasor with the largest residual, and the thick segment joins it to the point of the code that an ideal VM would use. From the weights bench of ``signoff run signoff/vm.toml`` at commit 54c76cb.
+   Constellation of the 1024 codes at ff 85 °C, from the weights bench's static currents with the common complex gain divided out, in half constellation steps. The cross marks the self-interference phasor with the largest residual, and the thick segment joins it to the point of the code that an ideal VM would use. From the weights bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
 
 .. figure:: figures/vm_twotone_spectrum.png
    :width: 90%
 
-   Twotone spectrum at ss 85 °C, the bins of the complex baseband current over one period of δ with two tones of -20 dBm at f_LO + 2δ and f_LO + 3δ. The wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ and their images at +2δ and +3δ. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 54c76cb.
+   Twotone spectrum at ss 85 °C, the bins of the complex baseband current over one period of δ with two tones of -20 dBm at f_LO + 2δ and f_LO + 3δ. The wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ and their images at +2δ and +3δ. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
 
 .. figure:: figures/vm_weight_error_histogram.png
    :width: 90%
 
-   weight_error of the 120 Monte Carlo samples, with their mean and the mean plus and minus one sigma. From the mismatch bench of ``signoff run signoff/vm.toml`` at commit 54c76cb.
+   weight_error of the 120 Monte Carlo samples, with their mean and the mean plus and minus one sigma. From the mismatch bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
 
 .. figure:: figures/vm_lo_phases.png
    :width: 90%
 
-   ph_0 to ph_3 at the mixer gates over the last LO cycle of the twotone run at ss 85 °C, with half the mean vdd_lo level, which sets the duty and overlap. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 54c76cb.
+   ph_0 to ph_3 at the mixer gates over the last LO cycle of the twotone run at ss 85 °C, with half the mean vdd_lo level, which sets the duty and overlap. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
 

@@ -6,7 +6,7 @@ The VM is handed over as an xschem symbol, a LEF abstract of its layout and a Ve
 LEF abstract
 ------------
 
-``herds lef vm`` writes ``build/views/vm.lef`` from ``build/vm/vm.gds`` and ``build/vm/layout.json``. The macro vm is of class BLOCK and has the outline of the top cell, 261.72 µm by 198.61 µm. Its shapes keep the coordinates of the GDS, and ORIGIN 51.160 40.510 puts the outline's lower left corner at 0, 0.
+``herds lef vm`` writes ``build/views/vm.lef`` from ``build/vm/vm.gds`` and ``build/vm/layout.json``. The macro vm is of class BLOCK and has the outline of the top cell, 261.72 µm by 203.415 µm. Its shapes keep the coordinates of the GDS, and ORIGIN 51.160 40.510 puts the outline's lower left corner at 0, 0.
 
 Every port of the subcircuit is a pin, in the subcircuit's order. The one shape of a pin is the box of its label in the top cell, as layout.json lists it, on the label's metal, so the pins lie where the layout labels them and not all on the edge. Direction and use follow the port table of the README: the inputs are INPUT, the virtual grounds INOUT, vdd and vdd_lo POWER and vss GROUND, and rf_p, rf_n and the virtual grounds carry USE ANALOG.
 
@@ -35,11 +35,11 @@ Every port of the subcircuit is a pin, in the subcircuit's order. The one shape 
      - TopMetal2
      - the exits of the virtual-ground arches at the top edge
 
-All other metal from Metal1 to TopMetal2 is under OBS, the rest of each pin's own net included. Gaps narrower than 2 µm are closed before the metal is cut into rectangles, which gives 2,645 rectangles where the drawn metal needs about 10,400. The cuts are not part of the abstract.
+All other metal from Metal1 to TopMetal2 is under OBS, the rest of each pin's own net included. Gaps narrower than 2 µm are closed before the metal is cut into rectangles, which gives 2,740 rectangles where the drawn metal needs about 10,400. The cuts are not part of the abstract.
 
 Before it writes the file, ``herds lef vm`` reads it back with its own reader and checks it against the GDS in KLayout (``herds/vm/lef_read.py``): the outline and origin, one pin for every port and none other, each pin shape wholly on metal of its layer that carries the pin's own label and no other, and no metal outside a pin or an obstruction. A missing or unreadable GDS or layout.json, a port that layout.json does not label, and a label box off its metal or on another net's metal fail the command, which then writes nothing. The command took 12 s, most of it two starts of KLayout.
 
-In ``signoff run signoff/vm.toml --only lef,rebuilt`` the lef check passed its three items (261.72 by 198.61 µm, 24 pins, no metal under no PIN or OBS) in 4 s, and the rebuilt check held ``views/vm.lef`` equal to the build. ``tests/test_lef.py`` writes the abstract of the VM drawn from the test sizing and holds the reader's check to a copy with rf_p on Metal3 and rf_n on rf_p's bus, a copy without vg_qn, and a copy without its Metal5 obstructions and 1 nm too wide, each of which fails, and to garbled files, which the reader refuses.
+In ``signoff run signoff/vm.toml --only lef,rebuilt`` the lef check passed its three items (261.72 by 203.415 µm, 24 pins, no metal under no PIN or OBS) in 4 s, and the rebuilt check held ``views/vm.lef`` equal to the build. ``tests/test_lef.py`` writes the abstract of the VM drawn from the test sizing and holds the reader's check to a copy with rf_p on Metal3 and rf_n on rf_p's bus, a copy without vg_qn, and a copy without its Metal5 obstructions and 1 nm too wide, each of which fails, and to garbled files, which the reader refuses.
 
 Verilog-A model
 ---------------
@@ -84,11 +84,11 @@ Characterisation
    * - share of a slice at 0, 0.6, 0.8 and 1.0 V of gate
      - 0.000053, 0.063, 0.527 and 0.853 (1,464.6 Ω at 1.2 V)
    * - rise and fall of the gates from 10% to 90%, the mean of the four phases
-     - 70.0 ps and 52.3 ps, time constants of 31.9 ps and 23.8 ps
+     - 61.7 ps and 44.4 ps, time constants of 28.1 ps and 20.2 ps
    * - twotone bench on the extracted VM: gain, narrowest phase, LO current
-     - -8.584 dB, 22.86%, 9.06 mA
+     - -8.108 dB, 24.04%, 8.46 mA
    * - run time
-     - 2 min 39 s, 5.0 core-minutes, the three runs side by side
+     - 4 min 44 s, 5.2 core-minutes, the three runs side by side on a loaded machine
 
 The two sides of a segment differ by 0.2% for the 1-slice segment because about 5.5 nA reach every virtual ground whatever the drive, which the code currents show in the grounds that a code does not reach. It raises one side's current and lowers the other's, and their mean scales as 2^b within 0.01%.
 
@@ -166,12 +166,12 @@ A positive error is a model current larger than the extracted one in its own sen
    * - Conversion gain at tt 27 °C
      - Value
    * - twotone bench on the extracted VM (``herds reference model``)
-     - -8.584 dB
+     - -8.108 dB
    * - twotone bench on the model (``herds model compare``)
-     - -8.597 dB
+     - -8.347 dB
    * - difference
-     - -0.013 dB, within 0.5 dB
+     - -0.238 dB, within 0.5 dB
 
-The gate's edges carry most of this agreement. With both time constants set to 0.1 ps on the model card (tau_rise=1e-13 tau_fall=1e-13 on its .model line), the same twotone deck on the model gave -6.70 dB, 1.9 dB above the extracted VM, because the conductance then follows the LO inputs' 20 ps edges. The edges are taken from the same twotone run whose gain is compared, so the gain comparison checks how the model puts its windows, gate law and conductances together, not a prediction of the pulses.
+The gate's edges carry most of this agreement. On the first drawn VM, whose phase rails lay 0.21 µm from their anti-phases and whose model matched its gain within 0.013 dB, both time constants set to 0.1 ps on the model card (tau_rise=1e-13 tau_fall=1e-13 on its .model line) gave -6.70 dB, 1.9 dB above that extracted VM, because the conductance then follows the LO inputs' 20 ps edges. The edges are taken from the same twotone run whose gain is compared, so the gain comparison checks how the model puts its windows, gate law and conductances together, not a prediction of the pulses.
 
 ``tests/test_vm_model.py`` runs the comparison on the committed model and on a copy whose 32 conductances of the 8-slice segment are 1.02 times their values. That copy fails at the axis code, where the 8-slice segment carries 8 of the 15 slices on its grounds, with 1.094% at vg_qn in phase 0; at the full code and the corner it lies 0.53% off and passes. The tests also hold the comparison to currents just past 1% either way, to leakage held to its setting's largest current, to the worst of two errors in either order and to a gain just past 0.5 dB either way, and the generator to a missing or garbled record, which it refuses without writing.

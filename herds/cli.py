@@ -303,6 +303,12 @@ def command_model_compare(args):
     return model.compare_command(args)
 
 
+def command_reference_rc_weights(args):
+    from herds.vm import reference
+
+    reference.rc_weights_command(args)
+
+
 def command_reference_flash(args):
     from herds.flash import reference
 
@@ -446,6 +452,12 @@ def parser():
                        help="report of herds reference iip3 on the same netlist (default %(default)s)")
     wired.add_argument("--out", default="build/reference", help="folder of the run and report (default %(default)s)")
     wired.set_defaults(run=command_reference_driver)
+    resistive = runs.add_parser("rc-weights", help="the weights bench at tt 27 C on the RC extraction of the VM")
+    resistive.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
+    resistive.add_argument("--netlist", default="build/extracted/rc/vm.spice",
+                           help="RC extraction of signoff extract -D parasitics=rc (default %(default)s)")
+    resistive.add_argument("--out", default="build/reference", help="folder of the run and report (default %(default)s)")
+    resistive.set_defaults(run=command_reference_rc_weights)
     characterised = runs.add_parser("model", help="the weights and twotone benches on the extracted VM and a slice's "
                                                   "conductance against its gate at tt 27 C, for the VM's model")
     characterised.add_argument("--sizing", default="build/vm/sizing.json",

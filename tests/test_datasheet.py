@@ -273,3 +273,15 @@ def test_the_committed_sheet_is_the_build_of_its_inputs(tmp_path, in_root):
     assert sheet.read_text() == (ROOT / "doc" / "vm_datasheet.rst").read_text()
     for name in datasheet.FIGURES.values():
         assert (ROOT / "doc" / "figures" / name).stat().st_size <= datasheet.FIGURE_BYTES
+
+
+@pytest.mark.parametrize("value, expected", [("c", "c"), ("rc", "rc"), (None, None), ("x", None)])
+def test_the_extraction_mode_is_read_through_the_vars_of_the_configuration(tmp_path, value, expected):
+    config = tmp_path / "vm.toml"
+    vars_table = f'[vars]\nparasitics = "{value}"\n\n' if value else ""
+    config.write_text(f'{vars_table}[[cell]]\nname = "vm"\nparasitics = "$parasitics"\n')
+    if expected is None:
+        with pytest.raises(HerdsError, match="does not set"):
+            datasheet.parasitics(config)
+    else:
+        assert datasheet.parasitics(config) == expected

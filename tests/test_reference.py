@@ -62,6 +62,30 @@ def test_missing_or_broken_runs_are_refused():
         reference.compare(static, runs, 5)
 
 
+def assert_made_from_this_layout(source):
+    assert source["netlist"] == "build/extracted/vm.spice"
+    assert source["schematic_sha256"] == reference.fingerprint(ROOT / "cells" / "vm.spice"), \
+        "cells/vm.spice changed since make reference ran"
+    assert source["layout_sha256"] == reference.fingerprint(ROOT / "build" / "vm" / "layout.json"), \
+        "the layout changed since make reference ran"
+
+
+@pytest.mark.parametrize("name", ["weights_transient.json", "iip3_in_band.json", "driver_extracted.json"])
+def test_the_reference_runs_are_of_the_extracted_vm_as_built(name):
+    result = json.loads((ROOT / "doc" / "reference" / name).read_text())
+    assert_made_from_this_layout(result.get("run", result))
+
+
+def test_pending_lists_exactly_the_driver_miss():
+    result = json.loads((ROOT / "doc" / "reference" / "driver_extracted.json").read_text())
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    listed = [line for line in lines if line.startswith("herds:accuracy:lo_driver_extracted")]
+    if result["misses"]:
+        assert len(listed) == 1 and f"{result['bench']['lo_current_ma']:.2f} mA" in listed[0]
+    else:
+        assert listed == []
+
+
 def test_pending_lists_exactly_the_reference_misses():
     assert REPORT.is_file(), f"{REPORT} is missing; make reference writes it"
     result = json.loads(REPORT.read_text())
@@ -89,8 +113,7 @@ def test_pending_lists_exactly_the_in_band_miss():
 def test_six_db_less_input_moved_the_products_by_18_db():
     # the whole VM's bench at a second level, run by make reference because it repeats signoff's bench twice
     result = json.loads((ROOT / "doc" / "reference" / "iip3_in_band.json").read_text())
-    assert result["netlist_sha256"] == reference.fingerprint(ROOT / "cells" / "vm.spice"), \
-        "cells/vm.spice changed since make reference ran"
+    assert_made_from_this_layout(result)
     assert result["tone_dbm"] == twotone.TONE_DBM
     lower = result["lower"]
     assert lower["tone_dbm"] == twotone.TONE_DBM - reference.LOWER_DB
@@ -151,3 +174,28 @@ def test_driver_comparison_refuses_missing_or_garbled_figures(broken):
         reference.driver_agreement(broken, TWOTONE)
     with pytest.raises(HerdsError):
         reference.driver_agreement(TWOTONE, broken)
+
+
+SMALL = ROOT / "tests" / "cases" / "extracted_small.spice"
+
+
+def test_the_dc_copy_leaves_out_every_capacitor_and_nothing_else(tmp_path):
+    copy = tmp_path / "dc.spice"
+    assert reference.without_capacitors(SMALL, copy) == 6
+    kept = copy.read_text().splitlines()
+    original = SMALL.read_text().splitlines()
+    assert [line for line in original if not line.startswith("C")] == kept
+    assert any(line.startswith("Rw0") for line in kept) and any(line.startswith("X1") for line in kept)
+
+
+def test_the_dc_copy_refuses_a_netlist_without_capacitors_or_with_a_continued_one(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("C")) + "\n")
+    with pytest.raises(HerdsError, match="no capacitor"):
+        reference.without_capacitors(bare, tmp_path / "out.spice")
+    continued = tmp_path / "continued.spice"
+    continued.write_text(SMALL.read_text().replace("Cw0 ph_0 vss 0.5f", "Cw0 ph_0\n+ vss 0.5f"))
+    with pytest.raises(HerdsError, match="second line"):
+        reference.without_capacitors(continued, tmp_path / "out.spice")
+    with pytest.raises(OSError):
+        reference.without_capacitors(tmp_path / "absent.spice", tmp_path / "out.spice")

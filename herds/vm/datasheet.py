@@ -292,10 +292,17 @@ def phase_extract(time, probed, lo_hz, divider):
 
 
 def parasitics(config, cell="vm"):
-    entries = [entry for entry in read_toml(config).get("cell", []) if entry.get("name") == cell]
+    data = read_toml(config)
+    entries = [entry for entry in data.get("cell", []) if entry.get("name") == cell]
     if len(entries) != 1:
         raise HerdsError(f"{config} holds {len(entries)} cells named {cell}")
-    return entries[0].get("parasitics", "c")
+    value = entries[0].get("parasitics", "c")
+    if value.startswith("$"):
+        value = data.get("vars", {}).get(value[1:])
+        if value not in ("c", "rc"):
+            raise HerdsError(f"{config}: the parasitics of {cell} name {entries[0]['parasitics']!r}, "
+                             "which [vars] does not set to c or rc")
+    return value
 
 
 def collect(folder, inputs, run, commit, limits, config):
@@ -696,6 +703,14 @@ def sheet_text(context):
         "",
         list_table(["Temperature", "Samples", f"Mean ({mismatch.unit})", f"Sigma ({mismatch.unit})",
                     f"Worst ({mismatch.unit})", "Worst sample"], stat_lines),
+        "",
+        "Views",
+        "-----",
+        "",
+        "The VM is handed over with an xschem symbol (``views/vm.sym``), a LEF abstract (``views/vm.lef``) and a "
+        "Verilog-A model (``views/vm.va``), described in VM views. The model gives the static currents and the "
+        "conversion gain of the extracted VM. It has no noise, no third-order distortion, so no IIP3, and no LO "
+        "current.",
         "",
         "Figures",
         "-------",

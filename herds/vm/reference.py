@@ -294,3 +294,57 @@ def driver_command(args):
           f"twotone bench's {usual['lo_current_ma']:.2f} mA and {usual['lo_duty_pct']:.2f}%")
     print("agreed" if not agreement["misses"] else "missed: " + "; ".join(agreement["misses"]))
     print(f"written: {report}")
+
+
+def without_capacitors(netlist, path):
+    """A copy of an extracted netlist with its capacitors left out: they carry no current at DC, and on the RC
+    extraction their coupling entries make every DC iteration of ngspice several times slower."""
+    kept, dropped, after_capacitor = [], 0, False
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and after_capacitor:
+            raise HerdsError(f"{netlist}: a capacitor continues on a second line")
+        after_capacitor = line[:1] in ("C", "c")
+        if after_capacitor:
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise HerdsError(f"{netlist} holds no capacitor")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(path, "\n".join(kept) + "\n")
+    return dropped
+
+
+def rc_weights_command(args):
+    """The weights bench at tt 27 C on the RC extraction, where the virtual-ground buses' resistance shows."""
+    out = Path(args.out)
+    report = output.clear(out / "weights_rc.json")
+    record = json.loads(Path(args.sizing).read_text())
+    segments, vcm = record["design"]["segments"], record["design"]["vcm_v"]
+    resistors = sum(1 for line in Path(args.netlist).read_text().splitlines()
+                    if line[:1] in ("R", "r") and not line.split()[-1].lower().startswith("1e15"))
+    if resistors == 0:
+        raise HerdsError(f"{args.netlist} holds no wire resistance; extract it with -D parasitics=rc")
+    folder = out / "weights_rc"
+    copy = out / "vm_rc_dc.spice"
+    dropped = without_capacitors(args.netlist, copy)
+    deck = weights.weights_deck(segments, vcm).split("\n")
+    text = "\n".join([deck[0], *spice.model_lines(spice.Corner()), f".param vdd={SUPPLY_V:g}",
+                      f".include {copy.resolve()}", *deck[1:]])
+    start = os.times()
+    spice.run(text, folder, expect=["segments"])
+    spent = os.times()
+    figures = spice.parse_figures("\n".join(weights.weights_figures(folder)))
+    result = {
+        "generator": "herds reference rc-weights, by make reference",
+        "netlist": str(args.netlist), **drawn(args.netlist), "corner": "tt 27 C",
+        "wire_resistors": resistors, "capacitors_left_out": dropped,
+        **{name: figures[name] for name in ("sic_db", "superposition_error_lsb", "gain_spread_db", "weight_error_lsb")},
+        "cpu_s": spent.children_user + spent.children_system - start.children_user - start.children_system,
+        "ngspice": spice.version(),
+    }
+    output.write_text(report, json.dumps(result, indent=1) + "\n")
+    print(f"weights bench at tt 27 C on the RC extraction ({resistors} wire resistors, {dropped} capacitors left out): "
+          f"sic {result['sic_db']:.3f} dB, superposition error {result['superposition_error_lsb']:.4f} LSB, "
+          f"{result['cpu_s']:.0f} s of CPU")
+    print(f"written: {report}")
