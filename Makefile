@@ -96,11 +96,11 @@ clean:
 # reference runs outside CI, recorded in the reference manual
 reference: build build/extracted/vm.spice
 	$(BIN)/herds reference weights
-	$(BIN)/herds reference iip3
+	$(BIN)/herds reference model
 	$(BIN)/herds reference driver
 	signoff extract signoff/vm.toml vm -D parasitics=rc --to build/extracted/rc
 	$(BIN)/herds reference rc-weights
 	$(BIN)/herds reference flash
-	$(BIN)/herds reference model
+	$(BIN)/herds reference iip3
 	cp build/reference/weights_transient.json build/reference/iip3_in_band.json build/reference/driver_extracted.json \
 		build/reference/weights_rc.json build/reference/flash.json build/reference/vm_model.json doc/reference/

@@ -56,17 +56,17 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
      - high
      - Every slice has its own rotator, so no wire carries one segment's current alone.
-     - Partly covered. ``cells/vm.spice`` builds the VM from vm_unit, a slice with its own rotator, ``tests/test_vm_netlist.py`` counts the units of each segment on its own selects, and vm_unit is drawn as one cell (``doc/vm_layout.rst``). The weights bench on the extracted VM waits for the array (``unbuilt:layout:vm-array``).
+     - Partly covered. ``cells/vm.spice`` builds the VM from vm_unit, a slice with its own rotator, ``tests/test_vm_netlist.py`` counts the units of each segment on its own selects, and vm_unit is drawn as one cell (``doc/vm_layout.rst``). On the capacitance-only extraction of the drawn VM the weights bench reads 27.09 dB at the nine points, and on the RC extraction at tt 27 °C 26.92 dB with a superposition error of 0.062 LSB (``herds reference rc-weights``, ``doc/vm_signoff.rst``). The RC extraction stays out of CI because of its simulation time (``herds:extraction:vm-rc``).
    * - D10
      - A virtual-ground bus of resistance R_b compresses each slice's current by up to R_b/50 Ω depending on the code, so summed segment weights miss it.
      - medium
      - Each bus stays below 0.25 Ω, and the weights bench measures the full-code, corner and axis codes directly and prints superposition_error_lsb.
-     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.00013 LSB on the schematic over the nine points. The buses are drawn on TopMetal1 and TopMetal2, and from the farthest unit to the pin they come to 0.42 to 0.69 Ω at the kit's worst-case sheet and via resistances (``herds layout vm``), above the 0.25 Ω of the fix, because the straps cross the trunks of the inner buses on one metal (``doc/vm_layout.rst``). The figure of the extracted VM is open with the layout (``vm:spec:sic``).
+     - Partly covered. The weights bench prints ``superposition_error_lsb``, at most 0.00013 LSB on the schematic over the nine points. The buses are drawn on TopMetal1 and TopMetal2, and from the farthest unit to the pin they come to 0.42 to 0.69 Ω at the kit's worst-case sheet and via resistances (``herds layout vm``), above the 0.25 Ω of the fix, because the straps cross the trunks of the inner buses on one metal (``doc/vm_layout.rst``). On the RC extraction at tt 27 °C the weights bench reads a superposition error of 0.062 LSB and a cancellation of 26.92 dB, against 27.09 dB without the wire resistance, so the buses take 0.17 dB of the 2.09 dB of margin (``herds reference rc-weights``, ``doc/vm_signoff.rst``). Only that one point is simulated with the buses' resistance (``herds:extraction:vm-rc``).
    * - D11
      - With a rotator in every slice, 976 PSP devices take 2.5 to 3.5 s of CPU a LO cycle, so the benches came to about 110 core-minutes against 90.
      - high
      - δ = f_LO/16 for the twotone bench, a mismatch deck of only the identifying settings, and the superposition codes in the nominal weights run only.
-     - Partly covered. The whole-VM schematic holds 970 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting, and the mismatch deck measures only the identifying settings. The whole signoff run of the schematic took 68 core-minutes, of which the nine twotone runs took about 12 (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``).
+     - Partly covered. The whole-VM schematic holds 970 devices for 31 slices. The benches run their settings as one DC sweep, about 0.2 s a setting, and the mismatch deck measures only the identifying settings. The whole signoff run of the schematic took 68 core-minutes, of which the nine twotone runs took about 12 (``doc/vm_benches.rst``). On the capacitance-only extraction of the drawn VM the whole run took 118 core-minutes on a loaded machine, and the RC extraction is kept out of CI because one weights run on it did not finish in signoff's 30 minutes (``doc/vm_signoff.rst``, ``herds:extraction:vm-rc``).
    * - D12
      - The inner sites of the array lie 30 µm or more from the guard ring, beyond the 20 µm of the latch-up rule LU.b.
      - medium
@@ -81,17 +81,17 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The twotone deck of the schematic, probed at ph_0 to ph_3, showed every phase above 0.6 V for 174 to 181 ps of the 417 ps period and adjacent phases overlapping for 70 to 77 ps, because the pulse-forming NOR drove the 62 gates of its phase itself.
      - high
      - Two binding rows hold the pulses, lo_duty (the narrowest phase at least 20% above half the supply) and lo_overlap (at most 4 ps), printed by the twotone bench from the VM's own phases. The pulse is formed at a node with a small load.
-     - Covered on the schematic. The twotone bench prints ``lo_duty_pct`` and ``lo_overlap_ps`` from ``v(xdut.ph_0)`` to ``v(xdut.ph_3)`` (``doc/vm_benches.rst``), and signoff judges both rows on the schematic at the nine points: 23.0 to 24.5% and 0 ps (``signoff run signoff/vm.toml``). ``tests/test_lo_phases.py`` holds the two figures on pulses drawn 1 ps either side of each limit, in every order. After extraction the rows are open with the layout (``vm:spec:lo_duty``, ``vm:spec:lo_overlap``).
+     - Covered on the schematic. The twotone bench prints ``lo_duty_pct`` and ``lo_overlap_ps`` from ``v(xdut.ph_0)`` to ``v(xdut.ph_3)`` (``doc/vm_benches.rst``), and signoff judges both rows on the schematic at the nine points: 23.0 to 24.5% and 0 ps (``signoff run signoff/vm.toml``). ``tests/test_lo_phases.py`` holds the two figures on pulses drawn 1 ps either side of each limit, in every order. After extraction signoff judges both rows on the drawn VM and they are met: 22.96 to 24.23% and 0 ps at the nine points (``doc/vm_signoff.rst``). The first drawn VM, with its phase rails 0.21 µm from their anti-phases, gave 20.57% at ss 85 °C, and the wider rails were the fix.
    * - D15
      - The driver bench loaded each phase with a linear capacitor, the same at all three of its points, and gave 0.894 V and 139.6 ps at ss 85 °C where the VM itself with the same wire gave 1.003 V and 168 ps with 64 ps of overlap.
      - high
      - The bench loads each phase with one nmos of the mixer switch's size with m = 62, its channel at VCM, and the phase's wire. Its duty and current at tt 27 °C are held against the twotone bench.
-     - Covered on the schematic. ``benches/driver.sp`` drives the real switch load. At ss 85 °C with 0.1 pF of wire on the VM's phases, the bench's peak and duty lie within 0.05 V and 1.5 points of a short run of the twotone deck with its tones at zero (``tests/test_lo_driver.py``). At tt 27 °C the bench predicts 23.63% and 8.22 mA against the twotone bench's 24.49% and 7.25 mA on the schematic, which lacks the wire, within the 1.5 points and 25% of the tool-accuracy table (``tests/test_twotone.py``).
+     - Covered on the schematic. ``benches/driver.sp`` drives the real switch load. At ss 85 °C with 0.1 pF of wire on the VM's phases, the bench's peak and duty lie within 0.05 V and 1.5 points of a short run of the twotone deck with its tones at zero (``tests/test_lo_driver.py``). At tt 27 °C the bench predicts 23.63% and 8.22 mA against the twotone bench's 24.49% and 7.25 mA on the schematic, which lacks the wire, within the 1.5 points and 25% of the tool-accuracy table (``tests/test_twotone.py``). On the extracted VM at tt 27 °C the bench with each phase's extracted wire reads 22.66% and 8.73 mA against the twotone bench's 24.04% and 8.46 mA, 1.38 points and 3.2% apart (``herds reference driver``, ``doc/vm_signoff.rst``).
    * - D16
      - The review table gave the image rejection as 114 to 129 dB and the superposition error as at most 0.0023 LSB, where the benches' results gave 94.3 to 130.5 dB and 0.0009 LSB, and it called the LO current and the benches unmeasured or unbuilt after they were built.
      - low
      - Every figure of the review table comes from the signoff run that the benches' document names, and the table is renewed with each such run.
-     - Covered. The figures of this table come from the run of ``signoff run signoff/vm.toml`` that ``doc/vm_benches.rst`` names, and the cells name no bench as unbuilt.
+     - Covered. The schematic's figures of this table come from the run of ``signoff run signoff/vm.toml`` that ``doc/vm_benches.rst`` names, the extracted VM's from the run that ``doc/vm_signoff.rst`` names, and the cells name no bench as unbuilt.
    * - D17
      - The flash rows carry no temperature and the transfer bench runs nominal models. The preamp gain at the threshold fell to 2.22 at ff 85 °C against 2.74 at tt and 3.38 predicted, and the outer comparators' offset was not run.
      - medium
@@ -111,4 +111,4 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - TopMetal2 needs 2 µm width and 2 µm space, so a virtual-ground strap from an outer unit and its trunk came to 0.30 to 0.41 Ω, which the cancellation loop prices at 0.3 to 0.4 dB.
      - medium
      - Every virtual-ground strap and trunk runs on TopMetal1 and TopMetal2 in parallel, rf_p and rf_n move to the lower metals, and the buses are judged by the extracted superposition error and sic.
-     - Not covered yet. vm_unit gives each virtual ground a tap for the top metals (``doc/vm_layout.rst``). The buses are drawn with the array (``unbuilt:layout:vm-array``).
+     - Partly covered. The virtual-ground straps and trunks run on TopMetal1 and TopMetal2 in parallel from the taps of vm_unit, and rf_p and rf_n on Metal3 and Metal4 (``doc/vm_layout.rst``). The RC extraction at tt 27 °C gives a superposition error of 0.062 LSB and a cancellation of 26.92 dB (``herds reference rc-weights``). The nine points and the corners of the sheet resistance are not simulated with the buses' resistance, because signoff's runs on the RC extraction do not finish (``herds:extraction:vm-rc``).

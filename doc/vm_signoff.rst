@@ -10,7 +10,7 @@ Extraction
 
 The vm cell is extracted with ``parasitics = "c"``: every wire's capacitance to the substrate and to its neighbours, and no wire resistance. ``signoff extract signoff/vm.toml vm`` wrote a netlist of 1,864 devices (1,590 sg13_lv_nmos, 154 sg13_lv_pmos and 120 rppd, the dummies included), 8,962 capacitors and 497 nodes, with 204 resistors of 1e15 Ω that tie floating nets to ground (the rppd bodies and the high-value resistors that Magic ties to floating nets) and took 24 s of CPU.
 
-The RC extraction (``signoff extract signoff/vm.toml vm -D parasitics=rc``) gave 16,397 resistors and 33,757 capacitors. On it, ``signoff sim signoff/vm.toml weights --corner tt --at temp=27 -D parasitics=rc`` had not finished after signoff's 30 minutes, with 14.4 minutes of CPU spent on a loaded machine, where the same bench on the capacitance-only netlist takes about two minutes. The coupling capacitors make every DC iteration slow, although they carry no current at DC. The nine points, the 120 mismatch samples and the nine twotone transients on that netlist would take many hours, so CI runs the capacitance-only netlist. ``make reference`` runs the weights bench once on the RC extraction at tt 27 °C, with the capacitors left out (``herds reference rc-weights``), where the resistance of the virtual-ground buses shows. signoff/pending holds this as herds:extraction:vm-rc.
+The RC extraction (``signoff extract signoff/vm.toml vm -D parasitics=rc``) gave 16,205 wire resistors and 33,737 capacitors. On it, ``signoff sim signoff/vm.toml weights --corner tt --at temp=27 -D parasitics=rc`` had not finished after signoff's 30 minutes, with 14.4 minutes of CPU spent on a loaded machine, where the same bench on the capacitance-only netlist takes about two minutes. The coupling capacitors make every DC iteration slow, although they carry no current at DC. The nine points, the 120 mismatch samples and the nine twotone transients on that netlist would take many hours, so CI runs the capacitance-only netlist. ``make reference`` runs the weights bench once on the RC extraction at tt 27 °C, with the capacitors left out (``herds reference rc-weights``), where the resistance of the virtual-ground buses shows. signoff/pending holds this as herds:extraction:vm-rc.
 
 Results at the nine points
 --------------------------
@@ -199,9 +199,93 @@ No row of the specification holds the image rejection, but it is the figure that
 Reference runs on the extracted netlist
 ---------------------------------------
 
-PLACEHOLDER_REFERENCE
+``make reference`` repeats at tt 27 °C, on ``build/extracted/vm.spice`` of ``signoff extract signoff/vm.toml vm``, what the static benches cannot see, and on the RC extraction what the capacitance-only netlist leaves out. The results are committed in ``doc/reference/`` with the netlist's, the schematic's and the layout record's SHA-256, and ``tests/test_reference.py`` holds them to the layout that ``make build`` draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Tolerance
+     - CPU
+   * - transient weights against the static weights (``herds reference weights``)
+     - 0.011 LSB at most over 24 settings
+     - 0.02 LSB
+     - 57 min
+   * - fifth against sixth LO cycle of the same runs
+     - 0.028 LSB (8-slice segment in select 3, the others in select 2)
+     - 0.01 LSB, missed
+     -
+   * - in-band IIP3 against the twotone bench's (``herds reference iip3``)
+     - no figure: the product at -δ, 1.2e-08 A, lay within 20 dB of the numerical floor, 3.0e-09 A; the twotone bench reads 16.59 dBm
+     - 1 dB
+     - 69 min
+   * - driver bench on each phase's extracted wire against the twotone bench (``herds reference driver``)
+     - 8.73 mA and 22.66% against 8.46 mA and 24.04%, 3.2% and 1.38 points apart
+     - 25% and 1.5 points
+     - 12 s
+   * - weights bench on the RC extraction (``herds reference rc-weights``)
+     - sic 26.920 dB (27.093 dB without wire resistance), superposition error 0.062 LSB, gain spread below 0.0001 dB
+     - sic at least 25 dB
+     - 8.4 min
+
+The transient runs clock the LO drivers with ideal quadrature clocks and carry one RF tone at f_LO, and every setting starts from its own operating point. On the schematic the fifth and sixth cycles agreed within 0.00001 LSB. On the extracted VM they differ by up to 0.028 LSB after the common gain of each cycle is divided out, so the totals are still moving at the fifth cycle, and the comparison with the static weights, 0.011 LSB, is made on cycles that have not settled. A likely cause is the coupling from the phase lines to the rotator gates, whose select lines settle with the decoders' time constant of 3.7 ns, about nine LO cycles. signoff/pending holds the miss as herds:accuracy:weights_static.
+
+The in-band run (δ = f_LO/480, a transient 30 times as long as the usual one) gave a product at -δ of 1.2e-08 A, where the usual run at δ = f_LO/16 gives 7.7e-08 A, and the twotone post script refuses a product within 20 dB of the spectrum's numerical floor, here 3.0e-09 A. A figure would need louder tones and another 69 CPU-minutes. signoff/pending holds the miss as herds:accuracy:iip3_in_band, and ``doc/reference/iip3_in_band.json`` stays the schematic's run.
+
+The driver bench with each phase's extracted wire (168, 159, 161 and 176 fF) reads a narrower pulse than the VM itself, 22.66% against 24.04%, within the 1.5 points of the tool-accuracy table, and a current 3.2% higher. The twotone figures it is held to come from the run of ``herds reference model`` on the same netlist. ``herds size vm`` still sizes with the first cut's 0.1 pF a phase, and ``herds size vm --wire build/extracted/vm.spice`` runs its nine points on the extraction and records which wire it used.
+
+The RC run leaves the capacitors out of the netlist (``herds reference rc-weights`` writes a copy without them), because they carry no current at DC. The weights deck of ``herds reference rc-weights``, run once at tt 27 °C on a copy of the capacitance-only netlist without its capacitors, gave currents within 1.5 nA of the signoff run's 106 µA and the same sic, 27.0925 dB, so leaving the capacitors out changes no figure beyond ngspice's tolerances.
 
 Bench cost
 ----------
 
-PLACEHOLDER_COST
+The whole run of ``signoff run signoff/vm.toml`` above took 35 min 47 s and 118 core-minutes on eight cores shared with other runs; DRC, LVS and extraction of every cell took 107 s, 38 s and 38 s of it. The cost of each bench on the extracted VM, from a per-process CPU record of a signoff run of the clean copy that the fault entries make (the first drawn VM, with the same devices and bench decks), also on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU of one run
+     - Core-minutes
+   * - weights
+     - 9
+     - 78 s (ff 85 °C) to 385 s (tt -40 °C)
+     - 29.7
+   * - twotone
+     - 9
+     - 171 s to 189 s
+     - 26.6
+   * - mismatch
+     - 120
+     - 30 s to 47 s
+     - about 84
+   * - noise
+     - 9
+     - about 8 s
+     - about 1
+
+The weights runs differ by five times between the corners because at some steps of the DC sweep Newton's method fails within ngspice's 50 iterations and gmin stepping takes over, 52 times in the run at tt -40 °C and once at ff 85 °C. A mismatch sample spends 12 s of its 41 s reading and expanding the extracted netlist with its mismatch parameters and 4.5 s on the first operating point.
+
+Three cuts were tried on single runs and none was taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Before
+     - After
+     - Outcome
+   * - twotone maximum time step 6.51 ps to 13.0 ps, tt 27 °C
+     - 159 s, IIP3 16.585 dBm, duty 24.04%
+     - 114 s, IIP3 16.291 dBm, duty 23.97%
+     - not taken, the IIP3 moved by 0.29 dB
+   * - weights DC sweep iteration limit 50 to 200, tt -40 °C
+     - 343 s
+     - 443 s
+     - not taken, slower
+   * - mismatch sample without the netlist's capacitors, tt -40 °C
+     - 41.1 s
+     - 43.2 s
+     - not taken, the capacitors cost nothing at DC on this netlist

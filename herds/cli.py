@@ -444,12 +444,13 @@ def parser():
     in_band.add_argument("--out", default="build/reference", help="folder of the runs and report (default %(default)s)")
     in_band.set_defaults(run=command_reference_iip3)
     wired = runs.add_parser("driver", help="driver bench at tt 27 C on the extracted wire of each phase, against the "
-                                           "usual twotone run of herds reference iip3")
+                                           "twotone bench on the same netlist")
     wired.add_argument("--sizing", default="build/vm/sizing.json", help="sizing of herds size vm (default %(default)s)")
     wired.add_argument("--spec", default="specs/vm.toml", help="VM design point (default %(default)s)")
     wired.add_argument("--netlist", default=EXTRACTED_VM, help="extracted VM netlist (default %(default)s)")
-    wired.add_argument("--twotone", default="build/reference/iip3_in_band.json",
-                       help="report of herds reference iip3 on the same netlist (default %(default)s)")
+    wired.add_argument("--twotone", default="build/reference/vm_model.json",
+                       help="record of herds reference model or herds reference iip3 on the same netlist, whose "
+                            "twotone run is compared (default %(default)s)")
     wired.add_argument("--out", default="build/reference", help="folder of the run and report (default %(default)s)")
     wired.set_defaults(run=command_reference_driver)
     resistive = runs.add_parser("rc-weights", help="the weights bench at tt 27 C on the RC extraction of the VM")

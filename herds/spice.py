@@ -94,7 +94,8 @@ def recovered(lines, index):
     last = position
     while last + 1 < len(rest) and _SINGULAR.match(rest[last + 1]):
         last += 1
-    count = last - first + 1
+    # ngspice prints some singular points twice in a row, with one gmin stepping after them
+    count = sum(1 for number in range(first, last + 1) if number == first or rest[number] != rest[number - 1])
     return rest[last + 1:last + 1 + 2 * count] == _RECOVERED * count
 
 

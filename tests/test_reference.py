@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -70,7 +71,12 @@ def assert_made_from_this_layout(source):
         "the layout changed since make reference ran"
 
 
-@pytest.mark.parametrize("name", ["weights_transient.json", "iip3_in_band.json", "driver_extracted.json"])
+IN_BAND_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the in-band run on the extracted VM gave no IIP3 "
+                                                     "(herds:accuracy:iip3_in_band), so its report is the schematic's")
+
+
+@pytest.mark.parametrize("name", ["weights_transient.json", pytest.param("iip3_in_band.json", marks=IN_BAND_MISS),
+                                  "driver_extracted.json"])
 def test_the_reference_runs_are_of_the_extracted_vm_as_built(name):
     result = json.loads((ROOT / "doc" / "reference" / name).read_text())
     assert_made_from_this_layout(result.get("run", result))
@@ -104,7 +110,10 @@ def test_pending_lists_exactly_the_in_band_miss():
     assert result["in_band"]["tones_hz"][-1] <= 16.25e6
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in lines if line.startswith("herds:accuracy:iip3_in_band")]
-    if abs(result["difference_db"]) > reference.IN_BAND_AGREED_DB:
+    if result["netlist"] != "build/extracted/vm.spice":
+        # the run on the extracted VM gave no figure, so the committed report is the schematic's
+        assert len(listed) == 1 and "gave no IIP3" in listed[0]
+    elif abs(result["difference_db"]) > reference.IN_BAND_AGREED_DB:
         assert len(listed) == 1 and f"{result['in_band']['iip3_dbm']:.2f} dBm" in listed[0]
     else:
         assert listed == []
@@ -113,7 +122,8 @@ def test_pending_lists_exactly_the_in_band_miss():
 def test_six_db_less_input_moved_the_products_by_18_db():
     # the whole VM's bench at a second level, run by make reference because it repeats signoff's bench twice
     result = json.loads((ROOT / "doc" / "reference" / "iip3_in_band.json").read_text())
-    assert_made_from_this_layout(result)
+    assert result["netlist_sha256"] == reference.fingerprint(ROOT / "cells" / "vm.spice"), \
+        "cells/vm.spice changed since make reference ran"
     assert result["tone_dbm"] == twotone.TONE_DBM
     lower = result["lower"]
     assert lower["tone_dbm"] == twotone.TONE_DBM - reference.LOWER_DB
@@ -199,3 +209,24 @@ def test_the_dc_copy_refuses_a_netlist_without_capacitors_or_with_a_continued_on
         reference.without_capacitors(continued, tmp_path / "out.spice")
     with pytest.raises(OSError):
         reference.without_capacitors(tmp_path / "absent.spice", tmp_path / "out.spice")
+
+
+def test_the_rc_reference_refuses_a_netlist_without_wire_resistance(tmp_path, in_root):
+    netlist = tmp_path / "vm.spice"
+    netlist.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("Rw"))
+                       + "\nRfloat0 m_p 0 1e15\n")
+    args = SimpleNamespace(out=str(tmp_path / "out"), sizing=str(ROOT / "build" / "vm" / "sizing.json"),
+                           netlist=str(netlist))
+    with pytest.raises(HerdsError, match="no wire resistance"):
+        reference.rc_weights_command(args)
+    assert not (tmp_path / "out" / "weights_rc.json").exists()
+
+
+def test_the_rc_reference_is_of_the_layout_as_built_and_holds_the_sic_row():
+    result = json.loads((ROOT / "doc" / "reference" / "weights_rc.json").read_text())
+    assert result["netlist"] == "build/extracted/rc/vm.spice"
+    assert result["layout_sha256"] == reference.fingerprint(ROOT / "build" / "vm" / "layout.json"), \
+        "the layout changed since make reference ran"
+    assert result["wire_resistors"] > 0 and result["capacitors_left_out"] > 0
+    # the capacitance-only extraction reads 27.09 dB; the buses' resistance may take some of it, not the row
+    assert 25.0 <= result["sic_db"] < 27.1

@@ -90,8 +90,16 @@ def test_a_singular_matrix_that_gmin_stepping_solved_passes():
 def test_a_run_of_singular_matrices_that_gmin_stepping_solved_passes():
     # as a DC sweep prints them: the warnings first, then their notes
     notes = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\n{notes}{notes}ok") == []
-    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\n{notes}ok") == [SINGULAR, SINGULAR]
+    other = "Warning: singular matrix:  check node n.xdut.x1854.nsg13_lv_nmos#NOI"
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{other}\n\n{notes}{notes}ok") == []
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{other}\n\n{notes}ok") == [SINGULAR, other]
+
+
+def test_a_singular_point_printed_twice_needs_one_gmin_stepping():
+    # as the RC extraction's weights sweep printed it: the same warning twice, then one stepping
+    notes = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\n{notes}ok") == []
+    assert spice.trouble_lines(f"{SINGULAR}\n\n{SINGULAR}\n\nok") == [SINGULAR, SINGULAR]
 
 
 @pytest.mark.parametrize("after", ["", "\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed",

@@ -264,9 +264,13 @@ def driver_command(args):
     report = output.clear(out / "driver_extracted.json")
     record = json.loads(Path(args.sizing).read_text())
     design = record["design"]
-    in_band = json.loads(Path(args.twotone).read_text())
-    if in_band.get("netlist_sha256") != fingerprint(args.netlist):
+    record_of_twotone = json.loads(Path(args.twotone).read_text())
+    if record_of_twotone.get("netlist_sha256") != fingerprint(args.netlist):
         raise HerdsError(f"{args.twotone} was not run on {args.netlist}")
+    # the usual run of herds reference iip3, or the twotone run of herds reference model
+    usual = record_of_twotone.get("usual", record_of_twotone.get("twotone"))
+    if not isinstance(usual, dict):
+        raise HerdsError(f"{args.twotone} holds no twotone run")
     spec = load_vm_spec(args.spec, slices=design["slices"], lo_hz=design["lo_hz"])
     settings = sizing.bench_settings(spec, record["devices"], args.netlist)
     netlist = driver.write_netlist(out / "driver" / "driver.spice", record["devices"]["lo_driver"])
@@ -275,7 +279,6 @@ def driver_command(args):
     spent = os.times()
     bench = {"lo_current_ma": 1e3 * figures.current_a, "lo_duty_pct": figures.duty_pct,
              "lo_overlap_ps": figures.overlap_ps}
-    usual = in_band["usual"]
     agreement = driver_agreement(bench, usual)
     result = {
         "generator": "herds reference driver, by make reference",
@@ -283,7 +286,7 @@ def driver_command(args):
         "driver": design["lo_driver"], "wire_f": settings["wire_f"], "wire_source": settings["wire_source"],
         "bench": bench,
         "twotone": {"lo_current_ma": usual["lo_current_ma"], "lo_duty_pct": usual["lo_duty_pct"],
-                    "source": f"{args.twotone}, usual run"},
+                    "source": str(args.twotone)},
         **agreement,
         "cpu_s": spent.children_user + spent.children_system - start.children_user - start.children_system,
         "ngspice": spice.version(),
