@@ -1,0 +1,5 @@
+import sys
+
+from herds.cli import main
+
+sys.exit(main())
