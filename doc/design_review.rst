@@ -21,7 +21,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - About 1,600 PSP devices with a twotone run of 67 LO cycles and a weights run of 32 cycles came to about 170 core-minutes against about 120 available on two cores in 60 minutes.
      - high
      - Dummies with resistors and mixer switches only, static operating points for the weights, a shorter twotone bench, and the long runs kept as reference checks at tt. The later review (D9, D11) replaced the segment rotators and set δ = f_LO/16.
-     - Partly covered. The signed-off weights come from static operating points, the dummies carry resistors and mixer switches only, the twotone bench runs 19 LO cycles, and the transient weights, the in-band IIP3 and the long flash runs are reference checks of ``make reference``. The whole VM on the schematic costs 68 core-minutes in signoff (``doc/vm_benches.rst``). The benches on the extracted VM are not run yet (``unbuilt:layout:vm-array``). The time of each step of ``.ci/run`` is recorded in the closing note of the change that ran it.
+     - Partly covered. The signed-off weights come from static operating points, the dummies carry resistors and mixer switches only, the twotone bench runs 19 LO cycles, and the transient weights, the in-band IIP3 and the long flash runs are reference checks of ``make reference``. The whole VM on the schematic costs 68 core-minutes in signoff (``doc/vm_benches.rst``). The benches on the extracted VM run on its capacitance-only extraction, 118 core-minutes for the whole signoff run on a loaded machine (``doc/vm_signoff.rst``). The time of each step of ``.ci/run`` is recorded in the closing note of the change that ran it.
    * - D3
      - A setting held for two LO cycles in a transient weights bench is read before a decoder with 2 to 4 kΩ of drive has charged about 1.4 pF of rotator gates, so the weights are wrong by most of a segment.
      - high
@@ -31,7 +31,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - Crossing the I and Q selects in every slice only relabels the quadrants, so the gain spread keeps its clean value, and the cancellation loop's common gain falls to about 1e-17 and raises.
      - high
      - The planted fault crosses the I and Q select inputs of the 16-slice segment's decoder only, in both the schematic and the layout generator. The cancellation loop prints a failing figure for a degenerate common gain and never raises.
-     - Partly covered. ``tests/test_constellation.py`` runs the loop on weights with the 16-slice segment's selects crossed (sic below 25 dB, gain spread 29.8 dB) and on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception). The fault crossed_iq_select_sic of ``signoff/vm.toml`` (``tests/faults/crossed_iq_select_sic.patch``) runs in every signoff run and fails spec:sic on the copy; crossed_iq_select_spread, the same patch on spec:gain_spread, runs only with --release for CI's budget (``herds:budget:fault:crossed_iq_select_spread``). Both were caught on the first drawn VM in signoff runs of the fault entries.
+     - Partly covered. ``tests/test_constellation.py`` runs the loop on weights with the 16-slice segment's selects crossed (sic below 25 dB, gain spread 29.8 dB) and on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception). The faults crossed_iq_select_sic and crossed_iq_select_spread of ``signoff/vm.toml`` plant ``tests/faults/crossed_iq_select_sic.patch`` and its copy on spec:sic and spec:gain_spread. signoff caught the first at -14.94 dB and the second at 29.83 dB in runs of the fault entries; both run only with --release for CI's budget (``herds:budget:fault:*``).
    * - D5
      - The committed netlist named the generator path in its first line, so in a clone without the Hdl21 venv the fallback changed line 1 and the rebuilt check failed.
      - high
@@ -106,7 +106,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The nine-point benches, the 120 Monte Carlo samples and six faults on the extracted VM came to 101 to 119 core-minutes against a ceiling of 90.
      - high
      - The budget is repriced from measured runs at every landing that adds simulation, CI is held to 30 minutes on eight cores with the two-core time recorded, make test to 10 core-minutes, and each fault's cost is measured before its entry lands.
-     - Partly covered. ``make test`` repeats no long signoff run: the long flash runs, the whole VM's second input level and the transient weights are runs of ``make reference`` with committed results, and the D7 planted bug runs on the 3-slice VM. The time of each step of ``.ci/run`` is in the closing note. The extracted VM and the faults are not run yet (``unbuilt:layout:vm-array``, ``unbuilt:fault:*``).
+     - Partly covered. ``make test`` repeats no long signoff run: the long flash runs, the whole VM's second input level and the transient weights are runs of ``make reference`` with committed results, and the D7 planted bug runs on the 3-slice VM. The time of each step of ``.ci/run`` is in the closing note. The extracted VM's benches cost about 30 core-minutes for the nine weights runs, 27 for the nine twotone runs and 84 for the 120 mismatch samples (``doc/vm_signoff.rst``). A fault on a spec row repeats its bench at the nine points on its own copy, so of the five fault entries the two on DRC and LVS run in CI and the three on spec rows only with --release (``herds:budget:fault:*``).
    * - D20
      - TopMetal2 needs 2 µm width and 2 µm space, so a virtual-ground strap from an outer unit and its trunk came to 0.30 to 0.41 Ω, which the cancellation loop prices at 0.3 to 0.4 dB.
      - medium

@@ -237,6 +237,38 @@ The driver bench with each phase's extracted wire (168, 159, 161 and 176 fF) rea
 
 The RC run leaves the capacitors out of the netlist (``herds reference rc-weights`` writes a copy without them), because they carry no current at DC. The weights deck of ``herds reference rc-weights``, run once at tt 27 °C on a copy of the capacitance-only netlist without its capacitors, gave currents within 1.5 nA of the signoff run's 106 µA and the same sic, 27.0925 dB, so leaving the capacitors out changes no figure beyond ngspice's tolerances.
 
+Faults
+------
+
+signoff plants each fault of ``signoff/vm.toml`` in a copy of the project, rebuilds what its patch touches and runs the check it names, which must turn from pass to fail. The patches are in ``tests/faults/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Check
+     - Runs
+   * - slice_pitch_below_minimum
+     - drc
+     - every run
+   * - open_slice_resistor_lvs
+     - lvs
+     - every run
+   * - crossed_iq_select_sic
+     - spec:sic
+     - with --release only
+   * - open_slice_resistor_sic
+     - spec:sic
+     - with --release only
+   * - crossed_iq_select_spread
+     - spec:gain_spread
+     - with --release only
+   * - switch_w_quarter
+     - spec:iip3_stretch
+     - no entry, not caught
+
+A fault on a spec row runs its bench at the nine points on its copy's extraction after the whole spec check, about 30 core-minutes and 8 minutes of wall time for the weights bench on eight cores, so the three weights faults run only with --release to keep CI within its 30 minutes (``herds:budget:fault:*`` in signoff/pending). In the .ci/run that still ran crossed_iq_select_sic, signoff caught it on spec:sic at -14.94 dB against the clean 27.09 dB. The quarter-width switch copy read +6.88 dBm at ss 85 °C to +11.11 dBm on the first drawn VM, but signoff counts no catch on a stretch row that the clean VM misses as well, and the binding row failed without the fault on that VM (``unbuilt:fault:switch_w_quarter``). On the wider rails the clean VM meets the binding row, so an entry on spec:iip3 could catch the fault; it was not run on this layout.
+
 Bench cost
 ----------
 
