@@ -31,7 +31,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - Crossing the I and Q selects in every slice only relabels the quadrants, so the gain spread keeps its clean value, and the cancellation loop's common gain falls to about 1e-17 and raises.
      - high
      - The planted fault crosses the I and Q select inputs of the 16-slice segment's decoder only, in both the schematic and the layout generator. The cancellation loop prints a failing figure for a degenerate common gain and never raises.
-     - Partly covered. ``tests/test_constellation.py`` runs the loop on weights with the 16-slice segment's selects crossed (sic below 25 dB, gain spread 29.8 dB) and on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception). The planted faults are not written yet (``unbuilt:fault:crossed_iq_select_sic``, ``unbuilt:fault:crossed_iq_select_spread``).
+     - Covered. The faults crossed_iq_select_sic and crossed_iq_select_spread of ``signoff/vm.toml`` exchange the code inputs of the 16-slice segment's decoder in both schematic generators and the layout, and signoff's faults check catches both on the extracted copy: sic reads -14.94 dB and the gain spread 29.83 dB at all nine points, against 27.09 dB and at most 1.03e-06 dB on the clean VM (``doc/faults.rst``). ``tests/test_faults.py`` reads the same two figures from the weights bench's post script on the currents of the crossed VM, and ``tests/test_constellation.py`` runs the loop on a mirrored constellation (a failing sic of 0 dB, marked degenerate, no exception).
    * - D5
      - The committed netlist named the generator path in its first line, so in a clone without the Hdl21 venv the fallback changed line 1 and the rebuilt check failed.
      - high
@@ -51,7 +51,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The first-cut half circuit met the binding +10 dBm by about 4 dB and missed the +20 dBm stretch by about 6 dB. Sizes that met the stretch row either needed 12 to 14 mA of LO current or left the quarter-width fault uncaught.
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
-     - Partly covered. ``herds size vm --sweep`` searches the LO driver, then runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V, a switch share of 0.3 and the driver nand2_3, which meet the binding rows with margin. With the 25% pulses no point meets the +20 dBm stretch row, and the quarter-width copy reads +9.06 dBm at ss -40 °C, below the binding +10 dBm row too, so switch_w_quarter is caught without weakening the design. The fault is not written yet (``unbuilt:fault:switch_w_quarter``).
+     - Partly covered. ``herds size vm --sweep`` searches the LO driver, then runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V, a switch share of 0.3 and the driver nand2_3, which meet the binding rows with margin. With the 25% pulses no point meets the +20 dBm stretch row, and on the schematic the quarter-width copy reads +9.06 dBm at ss -40 °C, below the binding +10 dBm row too. The fault switch_w_quarter is written (``tests/faults/switch_w_quarter.patch``) and run by signoff on the extracted copy, where it reads +6.88 dBm (ss 85 °C) to +11.11 dBm against +9.84 dBm (ss 85 °C) to +17.52 dBm on the clean VM (``doc/faults.rst``). It is not caught. signoff judges no stretch row in a fault (``no item of spec:iip3_stretch went from pass to fail``), and an entry on the binding row cannot catch it while the clean VM misses +10 dBm at ss 85 °C, so it stays open (``unbuilt:fault:switch_w_quarter``).
    * - D9
      - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
      - high

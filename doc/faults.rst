@@ -1,0 +1,116 @@
+Planted faults
+==============
+
+Each fault that the specification names is a patch in ``tests/faults/``, and each fault that signoff catches is a ``[[fault]]`` entry of ``signoff/vm.toml``. signoff's faults check copies the project with its build, applies the patch with ``patch -p1``, runs the entry's build in the copy and then the named check on the copy alone. The fault is caught when an item that passes on the clean project fails in the copy. A build that fails, or a check that judges nothing, is no catch.
+
+Every build calls ``.venv/bin/python -m herds`` from the copy's root. The ``herds`` command of the venv is an editable install, which imports the sources it was installed from and not the copy's patched ones. Each build redraws only what its patch touches: the layout for a layout patch, and the VM netlist, written straight to ``cells/vm.spice``, for a patch of the schematic generators. The schematic of the vm cell is the committed netlist, so a copy's rebuilt schematic must land there for LVS and extraction to see it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - The patch
+     - Build
+     - Fails
+   * - slice_pitch_below_minimum
+     - the least site width 0.3 µm below the slice and the rotator side by side, so the rotator's Metal2, Via2 and Metal3 come too close to the slice's
+     - ``herds layout vm``
+     - drc
+   * - open_slice_resistor_lvs
+     - the unit of the 1-slice segment drawn from a copy of the slice without the two Via1 under the rf head of its rf_p resistor
+     - ``herds layout vm``
+     - lvs
+   * - open_slice_resistor_sic
+     - the same cut, and the same resistor's rf head on a net of its own in both schematic generators
+     - ``herds netlist vm``, ``herds layout vm``
+     - spec:sic
+   * - crossed_iq_select_sic, crossed_iq_select_spread
+     - the code_i and code_q inputs of the 16-slice segment's decoder exchanged in both schematic generators and in the layout's labels
+     - ``herds netlist vm``, ``herds layout vm``
+     - spec:sic, spec:gain_spread
+   * - switch_w_quarter
+     - the mixer switch at a quarter of its width in the sizing result, after the LO drivers were sized for the full width
+     - ``herds size vm``, ``herds layout vm``
+     - spec:iip3_stretch
+
+signoff extracts only a layout that matches its schematic. On the copy with the resistor cut in the layout alone, ``signoff extract signoff/vm.toml vm`` printed ``the layout does not match the schematic: 293 nets in the layout, 292 in the schematic; in the layout, port rf_p lacks 1 rppd end`` and wrote no netlist, so no bench could run on it. open_slice_resistor_sic therefore opens the resistor in the schematic as well, and its copy passes LVS.
+
+The slice script places its phase rails above the switches, so a quarter-width switch lowers them. On the quarter-width sizing alone, ``herds layout vm`` refused the copy (the phase rails at 4.125 µm cross the rotator's first group, which needs 5.23 µm), so the patch keeps the gates, rails and outline of the slice where the full width puts them.
+
+Results
+-------
+
+The figures of the caught faults come from ``signoff run signoff/vm.toml`` on the extracted VM (``parasitics = "c"``), where the faults check takes the run's own DRC, LVS and spec results as the clean ones. Those of switch_w_quarter come from ``signoff run CONFIG --only spec,faults``, where CONFIG is a copy of ``signoff/vm.toml`` that holds its two trial entries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Clean project
+     - Copy
+     - Verdict
+   * - slice_pitch_below_minimum
+     - no DRC violation in any cell
+     - one violation each of M2.b, M3.b and V2.b in every unit: 31 each in vm, 4 each in vm_tile, 1 each in vm_unit
+     - caught by drc
+   * - open_slice_resistor_lvs
+     - vm matches its schematic
+     - 293 nets in the layout against 292, port rf_p lacks 1 rppd end
+     - caught by lvs
+   * - open_slice_resistor_sic
+     - sic 27.092 to 27.093 dB at the nine points
+     - sic 23.375 dB at every point
+     - caught by spec:sic
+   * - crossed_iq_select_sic
+     - sic 27.092 to 27.093 dB
+     - sic -14.94 dB at every point
+     - caught by spec:sic
+   * - crossed_iq_select_spread
+     - gain spread at most 1.03e-06 dB
+     - gain spread 29.827 to 29.828 dB at every point
+     - caught by spec:gain_spread
+   * - switch_w_quarter
+     - IIP3 9.84 dBm (ss 85 °C) to 17.52 dBm, below +20 dBm at every point
+     - IIP3 6.88 dBm (ss 85 °C) to 11.11 dBm, six points below +10 dBm
+     - not caught
+
+With 20 log10(31) = 29.83 dB the crossed spread is the full-code sum of select 1 (15j from the other segments and -16j from the crossed one) against that of select 0. The open resistor halves the weight of the 1-slice segment in every select, which gives 23.37 dB with ideal weights and leaves the gain spread at zero.
+
+A stretch row gates nothing, and for the entry with ``fails = "spec:iip3_stretch"`` signoff printed ``no item of spec:iip3_stretch went from pass to fail (error run: the check judged nothing)``. The trial entry switch_w_quarter_iip3 with ``fails = "spec:iip3"`` fails in the copy, but the clean VM already misses +10 dBm at ss 85 °C, and signoff printed ``spec:iip3 fails without the fault too, so it can catch nothing``. Neither entry is in ``signoff/vm.toml``, and the fault stands in ``signoff/pending`` as ``unbuilt:fault:switch_w_quarter``.
+
+Cost
+----
+
+A fault costs its copy's build, extraction and benches. The spec faults rerun their row's bench at the nine points on the extracted copy, nine weights runs of about 200 s of CPU or nine twotone runs of about 165 s each. The CPU time below is the sum over the processes of each copy, sampled from ``/proc`` during ``signoff run --only spec,faults`` on a copy of ``signoff/vm.toml`` with the spec faults, on a machine that other work shared. The DRC and LVS faults are the CPU time of ``signoff run --only faults`` with the one entry, less that of its clean check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - CPU
+     - Wall
+   * - slice_pitch_below_minimum
+     - 1.5 min
+     - 54 s
+   * - open_slice_resistor_lvs
+     - 0.8 min
+     - 40 s
+   * - open_slice_resistor_sic
+     - 31.4 min
+     - 16 min, beside two other faults
+   * - crossed_iq_select_sic
+     - not sampled, the same build and nine weights runs as crossed_iq_select_spread
+     - 10 min, alone
+   * - crossed_iq_select_spread
+     - 31.3 min
+     - 16 min, beside two other faults
+   * - switch_w_quarter (both trial entries, not in CI)
+     - 1.8 and 26.9 min
+     - 16 min together with two other faults
+
+The faults check runs its copies side by side. It takes the clean results from the same run only where the run holds the named check. ``signoff run ... --only faults`` first runs the clean check itself, for a spec fault the whole spec with its 120 Monte Carlo samples (about 112 CPU-minutes), and in one such run under load that clean run stopped at signoff's time-out of 60 minutes and every fault failed with it.
+
+Second sources
+--------------
+
+``tests/test_faults.py`` holds that every patch applies to a clean checkout of HEAD with ``patch -p1 --dry-run`` and says that it is a deliberate test bug in its first line, and that a garbled copy does not apply. It also feeds the weights bench's post script with the currents of a VM whose segments conduct 2^b mS a side, worked out with the select table of the plan. With the largest segment's code inputs exchanged, the post script reads sic -14.94 dB and a gain spread of 29.83 dB, and with the rf_p side of the 1-slice segment open, sic 23.37 dB and no spread. On the 3-slice VM the patched generators give the same netlist through the Hdl21 path and the plain one, and the weights bench at tt 27 °C finds the crossed segment's weights of selects 1 and 3 exchanged and the opened segment at half its weight.

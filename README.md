@@ -74,5 +74,5 @@ A command that fails leaves none of its outputs behind, so a later step never re
 | `cells/` | committed schematic netlists, written by `herds size vm` through `herds/vm/cells.py` |
 | `benches/` | ngspice decks and their post scripts: the LO driver bench that `herds size vm` runs, and the weights, mismatch, noise and twotone benches that signoff runs |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and the patches of the planted faults in `tests/faults/`, see `doc/faults.rst` |
 | `doc/` | reference manual and the design-review table |
