@@ -40,7 +40,7 @@ The slice script places its phase rails above the switches, so a quarter-width s
 Results
 -------
 
-The figures of the caught faults come from ``signoff run signoff/vm.toml`` on the extracted VM (``parasitics = "c"``), where the faults check takes the run's own DRC, LVS and spec results as the clean ones. Those of switch_w_quarter come from ``signoff run CONFIG --only spec,faults``, where CONFIG is a copy of ``signoff/vm.toml`` that holds its two trial entries.
+Every figure comes from a run on the extracted VM (``parasitics = "c"``) of a configuration that includes or copies ``signoff/vm.toml`` and holds the entries named. slice_pitch_below_minimum, open_slice_resistor_lvs and crossed_iq_select_sic each ran alone with ``signoff run CONFIG --only faults``, which ran the clean check itself. open_slice_resistor_sic, crossed_iq_select_spread and the two trial entries of switch_w_quarter ran together with ``signoff run CONFIG --only spec,faults``, where the faults check takes the run's own spec results as the clean ones.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ A stretch row gates nothing, and for the entry with ``fails = "spec:iip3_stretch
 Cost
 ----
 
-A fault costs its copy's build, extraction and benches. The spec faults rerun their row's bench at the nine points on the extracted copy, nine weights runs of about 200 s of CPU or nine twotone runs of about 165 s each. The CPU time below is the sum over the processes of each copy, sampled from ``/proc`` during ``signoff run --only spec,faults`` on a copy of ``signoff/vm.toml`` with the spec faults, on a machine that other work shared. The DRC and LVS faults are the CPU time of ``signoff run --only faults`` with the one entry, less that of its clean check.
+A fault costs its copy's build, extraction and benches. The spec faults rerun their row's bench at the nine points on the extracted copy, nine weights runs of about 200 s of CPU or nine twotone runs of about 165 s each. The CPU time below is the sum over the processes of each copy, sampled from ``/proc`` during the ``--only spec,faults`` run above, on a machine that other work shared. For the DRC and LVS faults it is the CPU time of a run with the one entry less that of its clean check, from ``/usr/bin/time``.
 
 .. list-table::
    :header-rows: 1
