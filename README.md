@@ -84,5 +84,5 @@ A command that fails leaves none of its outputs behind, so a later step never re
 | `benches/` | ngspice decks and their post scripts: the LO driver bench that `herds size vm` runs, and the weights, mismatch, noise and twotone benches that signoff runs |
 | `signoff/` | signoff configuration, the locked limits and the list of open items |
 | `views/` | the VM's hand-over views, generated and committed: symbol, LEF abstract and Verilog-A model |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and the patches of the planted faults in `tests/faults/`, see `doc/faults.rst` |
 | `doc/` | reference manual and the design-review table |
