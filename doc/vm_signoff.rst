@@ -267,7 +267,7 @@ signoff plants each fault of ``signoff/vm.toml`` in a copy of the project, rebui
      - spec:iip3_stretch
      - no entry, not caught
 
-A fault on a spec row runs its bench at the nine points on its copy's extraction after the whole spec check, about 30 core-minutes and 8 minutes of wall time for the weights bench on eight cores, so the three weights faults run only with --release to keep CI within its 30 minutes (``herds:budget:fault:*`` in signoff/pending). In runs of the fault entries on the first drawn VM signoff caught crossed_iq_select_sic at -14.94 dB and open_slice_resistor_sic at 23.37 dB on spec:sic, against the clean 27.09 dB, and crossed_iq_select_spread at 29.83 dB on spec:gain_spread (``doc/faults.rst``). The quarter-width switch copy read +6.88 dBm at ss 85 °C to +11.11 dBm on the first drawn VM, but signoff counts no catch on a stretch row that the clean VM misses as well, and the binding row failed without the fault on that VM (``unbuilt:fault:switch_w_quarter``). On the wider rails the clean VM meets the binding row, so an entry on spec:iip3 could catch the fault; it was not run on this layout.
+A fault on a spec row runs its bench at the nine points on its copy's extraction after the whole spec check, about 30 core-minutes and 8 minutes of wall time for the weights bench on eight cores, so the three weights faults run only with --release to keep CI within its 30 minutes (``herds:budget:fault:*`` in signoff/pending). In the .ci/run of commit 8fe7c6f on eight cores the two faults on DRC and LVS took 94 s, the spec check 1,262 s and the whole CI 28 min 20 s. In runs of the fault entries on the first drawn VM signoff caught crossed_iq_select_sic at -14.94 dB and open_slice_resistor_sic at 23.37 dB on spec:sic, against the clean 27.09 dB, and crossed_iq_select_spread at 29.83 dB on spec:gain_spread (``doc/faults.rst``). The quarter-width switch copy read +6.88 dBm at ss 85 °C to +11.11 dBm on the first drawn VM, but signoff counts no catch on a stretch row that the clean VM misses as well, and the binding row failed without the fault on that VM (``unbuilt:fault:switch_w_quarter``). On the wider rails the clean VM meets the binding row, so an entry on spec:iip3 could catch the fault; it was not run on this layout.
 
 Bench cost
 ----------
