@@ -194,7 +194,7 @@ The first drawn VM had each phase rail 0.21 µm from its anti-phase through ever
 Image rejection
 ^^^^^^^^^^^^^^^
 
-No row of the specification holds the image rejection, but it is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The extracted phases carry different wire (ph_3 176 fF, ph_1 159 fF) and different coupling to the phases they hand over to, so their pulses differ in width and timing, which leaves a quadrature error. The twotone bench refuses less than 20 dB. How much image rejection the receiver needs is a question for its study.
+No row of the specification holds the image rejection, but it is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The extracted phases carry different wire (ph_3 176 fF, ph_1 159 fF) and different coupling to the phases they hand over to, so their pulses can differ in width and timing and leave a quadrature error. That cause is likely but was not simulated apart. The twotone bench refuses less than 20 dB. How much image rejection the receiver needs is a question for its study.
 
 Reference runs on the extracted netlist
 ---------------------------------------
