@@ -34,7 +34,15 @@ bcode_q4 code_q4 0 v = {vdd} * pwl(v(step), 0, 1, 1, 1, 2, 0, 3, 0, 4, 1, 5, 1, 
 set wr_singlescale
 set wr_vecnames
 option klu rshunt=1e12
-dc vstep 0 39 1
+dc vstep 0 9 1
+wrdata currents.txt i(vvg_ip) i(vvg_qp) i(vvg_in) i(vvg_qn)
+set appendwrite
+unset wr_vecnames
+dc vstep 10 19 1
+wrdata currents.txt i(vvg_ip) i(vvg_qp) i(vvg_in) i(vvg_qn)
+dc vstep 20 29 1
+wrdata currents.txt i(vvg_ip) i(vvg_qp) i(vvg_in) i(vvg_qn)
+dc vstep 30 39 1
 wrdata currents.txt i(vvg_ip) i(vvg_qp) i(vvg_in) i(vvg_qn)
 let segments = 5
 print segments

@@ -14,11 +14,12 @@ ORDER = symbol.subcircuit_ports(NETLIST)
 
 
 @pytest.fixture(scope="module")
-def abstract(drawn):
-    """The LEF of the drawn VM, written and checked once for the module."""
-    folder, record = drawn
-    text, _ = lef.generate(folder / "vm.gds", folder / "layout.json", README, NETLIST)
-    return folder / "vm.gds", record, text
+def abstract():
+    """The LEF that the build wrote with herds lef vm (Makefile, build/views/vm.lef), which checked it against
+    build/vm/vm.gds before writing it; writing it again here took 20 s of KLayout."""
+    build = ROOT / "build"
+    text = (build / "views" / "vm.lef").read_text()
+    return build / "vm" / "vm.gds", json.loads((build / "vm" / "layout.json").read_text()), text
 
 
 def failures_of(gds, text):

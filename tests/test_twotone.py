@@ -21,8 +21,9 @@ def design_vcm():
     return json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())["design"]["vcm_v"]
 
 
-def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False, segments=5):
-    text = twotone.deck(segments, 2.4e9, design_vcm(), power_dbm)
+def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False, segments=5,
+        divider=twotone.DELTA_DIVIDER):
+    text = twotone.deck(segments, 2.4e9, design_vcm(), power_dbm, divider=divider)
     if swap:
         # lo_90 and lo_270 exchanged, so that lo_90 leads lo_0
         text = text.replace("vlo_90 lo_90 ", "vlo_90 lo_swap ").replace("vlo_270 lo_270 ", "vlo_270 lo_90 ")
@@ -33,7 +34,7 @@ def run(netlist, folder, power_dbm=twotone.TONE_DBM, swap=False, probes=False, s
 
 def amplitudes_of(record):
     settings, time, currents, *_ = record
-    return twotone.spectrum(time, currents, settings["lo_hz"])
+    return twotone.spectrum(time, currents, settings["lo_hz"], int(settings["delta_divider"]))
 
 
 # sideband convention on ideal switches (finding D6)
@@ -83,7 +84,10 @@ def two_levels(three_slice_vm, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    return run(ROOT / "cells" / "vm.spice", tmp_path_factory.mktemp("typical") / "run", probes=True)
+    # LO current and duty only, so 4 LO cycles after settling instead of the bench's 16: the mean supply
+    # current and the pulses repeat every cycle, and the whole run is 7 cycles instead of 19 (the 16-cycle
+    # twotone bench runs in signoff at nine points)
+    return run(ROOT / "cells" / "vm.spice", tmp_path_factory.mktemp("typical") / "run", probes=True, divider=4)
 
 
 def test_six_db_less_input_moves_the_tones_by_6_and_the_products_by_18_db(two_levels):
@@ -118,7 +122,7 @@ def test_pending_lists_the_lo_current_miss_of_the_driver_bench(typical):
 def test_pending_lists_the_lo_duty_miss_of_the_driver_bench(typical):
     sizing = json.loads((ROOT / "build" / "vm" / "sizing.json").read_text())
     settings, time, _, probed = typical
-    duty, overlap = twotone.pulse_figures(time, probed, settings["lo_hz"])
+    duty, overlap = twotone.pulse_figures(time, probed, settings["lo_hz"], int(settings["delta_divider"]))
     predicted = sizing["predictions"]["lo_duty_tt_pct"]["value"]
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = [line for line in lines if line.startswith("herds:accuracy:lo_duty ")]

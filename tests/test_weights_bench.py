@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -106,6 +107,32 @@ def test_spread_states_identify_every_weight(segments):
     states = weights.spread_states(segments)
     assert all(len(set(state)) == min(segments, 4) for state in states)
     assert weights.full_rank(states, segments)
+
+
+def sweeps_of(text):
+    return [(int(first), int(last)) for first, last in re.findall(r"^dc vstep (\d+) (\d+) 1$", text, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("deck, plan", [(weights.weights_deck, weights.settings),
+                                        (weights.mismatch_deck, weights.spread_settings)])
+def test_each_sweep_holds_one_lo_phase_and_the_sweeps_cover_every_setting_once(deck, plan):
+    chosen = plan(5)
+    sweeps = sweeps_of(deck(5, 0.15))
+    steps = [step for first, last in sweeps for step in range(first, last + 1)]
+    assert steps == list(range(len(chosen)))
+    for first, last in sweeps:
+        assert len({setting.phase for setting in chosen[first:last + 1]}) == 1
+    # a new sweep only where the phase changes: 8 runs of the weights plan, 4 of the mismatch plan
+    assert len(sweeps) == {weights.weights_deck: 8, weights.mismatch_deck: 4}[deck]
+
+
+def test_the_code_settings_change_the_lo_phase_three_times():
+    codes = weights.settings(5)[len(weights.identifying(5)):]
+    phases = [setting.phase for setting in codes]
+    assert sum(a != b for a, b in zip(phases, phases[1:])) == 3
+    assert len(codes) == len(set(codes)) == 4 * len(weights.superposition_codes(5))
+    assert set(codes) == {weights.Setting(phase, weights.selects_of(*code, 5))
+                          for code in weights.superposition_codes(5) for phase in range(4)}
 
 
 @pytest.mark.parametrize("damage", [dict(drop=40), dict(garble=17)])

@@ -96,10 +96,14 @@ def spread_settings(segments):
 
 
 def settings(segments, codes=True):
+    """The identifying settings, then the superposition codes phase by phase: one DC sweep steps through
+    them, and a step that changes the LO phase costs ngspice far more iterations than one that changes only
+    the selects. Taking the codes phase by phase changes the phase 7 times instead of 51, which took the
+    extracted VM's run at tt 27 C from 6,849 iterations to 3,667 (169 s to 93 s)."""
     found = identifying(segments)
     if codes:
-        for code in superposition_codes(segments):
-            found += [Setting(phase, selects_of(*code, segments)) for phase in range(PHASES)]
+        found += [Setting(phase, selects_of(*code, segments)) for phase in range(PHASES)
+                  for code in superposition_codes(segments)]
     return found
 
 
@@ -117,8 +121,9 @@ def pwl(levels):
 
 
 def deck(chosen, segments, title, vcm):
-    """The bench deck: every setting a step of one DC sweep, so that each operating point starts from the
-    last one. A fresh operating point for each setting took about four times as long."""
+    """The bench deck: every setting a step of a DC sweep, one sweep for each run of settings with the same
+    LO phase, so that each operating point starts from the last one. A fresh operating point for each
+    setting took about four times as long."""
     ports = vm_ports(segments)
     lines = [f"* {title}", f"* written by herds benches for {segments} segments; rebuild instead of editing", "",
              f".param vcm={vcm:g} swing={DIFFERENTIAL_V:g}", "",
@@ -139,11 +144,27 @@ def deck(chosen, segments, title, vcm):
             levels = [BITS[setting.selects[bit]][position] for setting in chosen]
             lines.append(f"bcode_{axis}{bit} code_{axis}{bit} 0 v = {{vdd}} * {pwl(levels)}")
 
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option klu rshunt=1e12",
-              f"dc vstep 0 {len(chosen) - 1} 1",
-              f"wrdata currents.txt {' '.join(COLUMNS)}", f"let segments = {segments}", "print segments",
-              ".endc", ".end", ""]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option klu rshunt=1e12"]
+    for number, (first, last) in enumerate(phase_runs(chosen)):
+        # later sweeps add their rows to the same table, without a second header
+        if number == 1:
+            lines += ["set appendwrite", "unset wr_vecnames"]
+        lines += [f"dc vstep {first} {last} 1", f"wrdata currents.txt {' '.join(COLUMNS)}"]
+    lines += [f"let segments = {segments}", "print segments", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def phase_runs(chosen):
+    """The first and last step of each run of settings with the same LO phase. Each run is a DC sweep of its
+    own that starts from a fresh operating point: on the extracted VM at tt 27 C a step that changed the LO
+    phase took ngspice up to 274 iterations, a fresh operating point 76, and a step of the selects about 32."""
+    runs = []
+    for index, setting in enumerate(chosen):
+        if runs and chosen[runs[-1][0]].phase == setting.phase:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index])
+    return [tuple(run) for run in runs]
 
 
 def weights_deck(segments, vcm):
@@ -215,10 +236,11 @@ def segment_weights(segments, currents):
 
 def code_points(segments, currents):
     """Measured points of the superposition codes, keyed by code."""
-    offset = len(identifying(segments))
+    plan = settings(segments)
+    row = {setting: index for index, setting in enumerate(plan) if index >= len(identifying(segments))}
     found = {}
-    for number, code in enumerate(superposition_codes(segments)):
-        rows = currents[offset + number * PHASES: offset + (number + 1) * PHASES]
+    for code in superposition_codes(segments):
+        rows = [currents[row[Setting(phase, selects_of(*code, segments))]] for phase in range(PHASES)]
         found[code] = point(rows) / DIFFERENTIAL_V
     return found
 
