@@ -300,6 +300,29 @@ The whole run of ``signoff run signoff/vm.toml`` above took 35 min 47 s and 118 
 
 The weights runs differ by five times between the corners because at some steps of the DC sweep Newton's method fails within ngspice's 50 iterations and gmin stepping takes over, 52 times in the run at tt -40 °C and once at ff 85 °C. A mismatch sample spends 12 s of its 41 s reading and expanding the extracted netlist with its mismatch parameters and 4.5 s on the first operating point.
 
+Two cuts were taken. Each was measured on a copy of one run folder of the .ci/run of commit 52a00ed, the old deck and the new one side by side on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Before
+     - After
+   * - weights: the superposition codes taken phase by phase instead of all four phases of each code in turn, which changes the LO phase 7 times in the sweep instead of 51, and one DC sweep for each run of one phase, tt 27 °C
+     - 149 s; sic 27.0925 dB, weight error 1.1e-05 LSB, superposition error 0.00013 LSB
+     - 93 s; sic 27.0926 dB, weight error 8.6e-06 LSB, superposition error below 1e-07 LSB
+   * - the same, ss 85 °C
+     - sic 27.0926 dB, weight error 3.8e-06 LSB
+     - sic 27.0926 dB, weight error 3.8e-06 LSB
+   * - mismatch: one DC sweep for each of the four LO phases, tt -40 °C, sample 1
+     - 39.7 s; 1,469 Newton iterations; weight error 0.0100701 LSB
+     - 30.0 s; 1,071 iterations; 0.0100701 LSB
+   * - the same, 27 °C and -40 °C, sample 27 (the worst)
+     - 0.0283083 LSB and 0.0292125 LSB
+     - 0.0283235 LSB and 0.0292125 LSB
+
+A step of the sweep that changes the LO phase took ngspice up to 274 iterations on the extracted VM, where a fresh operating point took 76 and a step that changes only the selects about 32. The weights run with only the new order, in one sweep, took 91 s; the sweep for each phase adds nothing there but takes a quarter off each mismatch sample. The superposition error fell from 0.00013 LSB to below 1e-07 LSB; both lie far inside the row's reach, and why the new order lands closer was not studied. Every figure moved by less than its printed precision.
+
 Three cuts were tried on single runs and none was taken:
 
 .. list-table::

@@ -463,7 +463,7 @@ def parser():
                                                   "conductance against its gate at tt 27 C, for the VM's model")
     characterised.add_argument("--sizing", default="build/vm/sizing.json",
                                help="sizing of herds size vm (default %(default)s)")
-    characterised.add_argument("--netlist", default="build/extracted/vm.spice",
+    characterised.add_argument("--netlist", default=EXTRACTED_VM,
                                help="extracted VM of signoff extract (default %(default)s)")
     characterised.add_argument("--out", default="build/reference", help="folder of the runs and record (default %(default)s)")
     characterised.set_defaults(run=command_reference_model)

@@ -50,6 +50,14 @@ class Corner:
         return f"{self.process}_{self.temp:g}C"
 
 
+def with_netlist(deck_text, netlist, corner, vdd, kit="ihp-sg13g2"):
+    """A bench deck made runnable on its own: its title, the kit's models at the corner, the supply
+    parameter and an include of the netlist, then the rest of the deck."""
+    title, *rest = deck_text.split("\n")
+    return "\n".join([title, *model_lines(corner, kit), f".param vdd={vdd:g}", f".include {Path(netlist).resolve()}",
+                      *rest])
+
+
 def model_lines(corner, kit="ihp-sg13g2", mismatch=False):
     models = kit_path(kit) / "libs.tech" / "ngspice" / "models"
     suffix = "_mismatch" if mismatch else ""

@@ -143,3 +143,13 @@ def test_bad_corner_is_refused(corner):
 
 def test_version_names_ngspice():
     assert spice.version().startswith("ngspice-")
+
+
+def test_a_bench_deck_made_runnable_keeps_its_title_first_and_includes_the_netlist(tmp_path):
+    netlist = tmp_path / "vm.spice"
+    text = spice.with_netlist("* the title\n.control\nop\n.endc\n.end", netlist, spice.Corner("ss", 85.0), 1.2)
+    lines = text.split("\n")
+    assert lines[0] == "* the title"
+    assert lines[1:5] == spice.model_lines(spice.Corner("ss", 85.0))
+    assert lines[5:7] == [".param vdd=1.2", f".include {netlist.resolve()}"]
+    assert lines[7:] == [".control", "op", ".endc", ".end"]

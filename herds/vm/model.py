@@ -53,12 +53,6 @@ def setting_key(phase, selects, segment, drive):
 
 # characterisation on the extracted VM
 
-def with_netlist(deck_text, netlist, corner):
-    title, *rest = deck_text.split("\n")
-    return "\n".join([title, *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}",
-                      f".include {Path(netlist).resolve()}", *rest])
-
-
 def slice_deck(record, corner):
     """One slice's path from rf_p to a virtual ground at VCM, its mixer gate swept from 0 to the supply."""
     devices = record["devices"]
@@ -109,8 +103,8 @@ def characterise(args):
     segments = record["design"]["segments"]
     corner = spice.Corner()
     start = os.times()
-    jobs = {"twotone": with_netlist(TWOTONE_DECK.read_text(), netlist, corner),
-            "weights": with_netlist(WEIGHTS_DECK.read_text(), netlist, corner),
+    jobs = {"twotone": spice.with_netlist(TWOTONE_DECK.read_text(), netlist, corner, SUPPLY_V),
+            "weights": spice.with_netlist(WEIGHTS_DECK.read_text(), netlist, corner, SUPPLY_V),
             "slice": slice_deck(record, corner)}
 
     def run(name):

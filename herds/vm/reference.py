@@ -121,9 +121,7 @@ def command(args):
 
     # static weights of the same netlist at the same corner
     vcm = record["design"]["vcm_v"]
-    static_deck = weights.weights_deck(segments, vcm).split("\n")
-    text = "\n".join([static_deck[0], *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}",
-                      f".include {Path(args.netlist).resolve()}", *static_deck[1:]])
+    text = spice.with_netlist(weights.weights_deck(segments, vcm), args.netlist, corner, SUPPLY_V)
     spice.run(text, out / "static", expect=["segments"])
     static = weights.segment_weights(*weights.read_currents(out / "static", weights.settings))
 
@@ -188,10 +186,8 @@ def iip3_command(args):
     def run(job):
         divider, power = job
         text = twotone.deck(design["segments"], design["lo_hz"], design["vcm_v"], power, divider=divider)
-        title, *rest = text.split("\n")
-        header = [title, *spice.model_lines(corner), f".param vdd={SUPPLY_V:g}", f".include {Path(args.netlist).resolve()}"]
         folder = out / f"twotone_{divider}_{-power:g}"
-        spice.run("\n".join(header + rest), folder, expect=["lo_hz", "delta_divider"])
+        spice.run(spice.with_netlist(text, args.netlist, corner, SUPPLY_V), folder, expect=["lo_hz", "delta_divider"])
         return spice.parse_figures("\n".join(twotone.figures(folder)))
 
     # the in-band run is the longest, so it starts first
@@ -331,9 +327,7 @@ def rc_weights_command(args):
     folder = out / "weights_rc"
     copy = out / "vm_rc_dc.spice"
     dropped = without_capacitors(args.netlist, copy)
-    deck = weights.weights_deck(segments, vcm).split("\n")
-    text = "\n".join([deck[0], *spice.model_lines(spice.Corner()), f".param vdd={SUPPLY_V:g}",
-                      f".include {copy.resolve()}", *deck[1:]])
+    text = spice.with_netlist(weights.weights_deck(segments, vcm), copy, spice.Corner(), SUPPLY_V)
     start = os.times()
     spice.run(text, folder, expect=["segments"])
     spent = os.times()

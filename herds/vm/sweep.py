@@ -105,11 +105,9 @@ def quarter(devices):
 
 
 def twotone_run(netlist, segments, spec, corner, power_dbm, folder):
-    text = twotone.deck(segments, spec.lo_hz, spec.vcm_v, power_dbm)
-    title, *rest = text.split("\n")
-    header = [title, *spice.model_lines(corner, spec.kit), f".param vdd={sizing.SUPPLY_V:g}",
-              f".include {Path(netlist).resolve()}"]
-    spice.run("\n".join(header + rest), folder, expect=["lo_hz", "tone_dbm", "delta_divider"], kit=spec.kit)
+    text = spice.with_netlist(twotone.deck(segments, spec.lo_hz, spec.vcm_v, power_dbm), netlist, corner,
+                              sizing.SUPPLY_V, spec.kit)
+    spice.run(text, folder, expect=["lo_hz", "tone_dbm", "delta_divider"], kit=spec.kit)
     return spice.parse_figures("\n".join(twotone.figures(folder)))
 
 
