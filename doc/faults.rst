@@ -29,11 +29,12 @@ Every build calls ``.venv/bin/python -m herds`` from the copy's root. The ``herd
      - ``herds netlist vm``, ``herds layout vm``
      - spec:sic, spec:gain_spread
 
-The three entries on spec rows carry ``release = true`` and run only with ``signoff run signoff/vm.toml --release``. Each repeats the weights bench at the nine points on its copy after the whole spec check, and in the .ci/run that still ran crossed_iq_select_sic the faults took CI past its 30 minutes on eight cores. signoff/pending lists them under herds:budget:fault:, and the entries on DRC and LVS run in every signoff run.
    * - switch_w_quarter
      - the mixer switch at a quarter of its width in the sizing result, after the LO drivers were sized for the full width
      - ``herds size vm``, ``herds layout vm``
      - spec:iip3_stretch
+
+The three entries on spec rows carry ``release = true`` and run only with ``signoff run signoff/vm.toml --release``. Each repeats the weights bench at the nine points on its copy after the whole spec check, and in the .ci/run that still ran crossed_iq_select_sic the faults took CI past its 30 minutes on eight cores. signoff/pending lists them under herds:budget:fault:, and the entries on DRC and LVS run in every signoff run.
 
 signoff extracts only a layout that matches its schematic. On the copy with the resistor cut in the layout alone, ``signoff extract signoff/vm.toml vm`` printed ``the layout does not match the schematic: 293 nets in the layout, 292 in the schematic; in the layout, port rf_p lacks 1 rppd end`` and wrote no netlist, so no bench could run on it. open_slice_resistor_sic therefore opens the resistor in the schematic as well, and its copy passes LVS.
 
