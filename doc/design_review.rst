@@ -41,7 +41,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - With lo_90 lagging lo_0 and vg_1 = vg_qp, a tone at f_LO + mδ lands at -mδ in I + jQ. Reading +mδ took the figures from the image sidebands.
      - high
      - The sideband convention is stated once, and the twotone bench reads the bins where the wanted tones and their third-order products land.
-     - Covered on the schematic. The twotone bench reads the wanted tones at -2δ and -3δ and their products at -δ and -4δ. On a deck of ideal switches the wanted bins stand at least 40 dB above their images and the gain lies within 1 dB of the hand value, and with lo_90 and lo_270 exchanged the tones land in the image bins and the post script fails (``tests/test_twotone.py``). On the schematic the image rejection is 110.8 to 148.6 dB at the nine points.
+     - Covered on the schematic. The twotone bench reads the wanted tones at -2δ and -3δ and their products at -δ and -4δ. On a deck of ideal switches the wanted bins stand at least 40 dB above their images and the gain lies within 1 dB of the hand value, and with lo_90 and lo_270 exchanged the tones land in the image bins and the post script fails (``tests/test_twotone.py``). On the schematic the image rejection is 110.8 to 148.6 dB at the nine points, and after extraction 34.2 to 49.9 dB, which the widths and centres of the four extracted pulses account for (``doc/vm_signoff.rst``, Image rejection).
    * - D7
      - Sixteen readings of the totals cannot identify twenty complex segment weights, so a half slice moved between segments 3 and 4 goes unseen.
      - medium
@@ -51,7 +51,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The first-cut half circuit met the binding +10 dBm by about 4 dB and missed the +20 dBm stretch by about 6 dB. Sizes that met the stretch row either needed 12 to 14 mA of LO current or left the quarter-width fault uncaught.
      - medium
      - ``herds size vm --sweep`` sweeps VCM, the switch width and Rm together and reports the IIP3 at ss -40 °C, the LO current and the IIP3 of the quarter-width copy. The binding rows come first. An uncaught quarter-width fault stays open with its analysis.
-     - Partly covered. ``herds size vm --sweep`` searches the LO driver, then runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V, a switch share of 0.3 and the driver nand2_3, which meet the binding rows with margin. With the 25% pulses no point meets the +20 dBm stretch row, and the quarter-width copy reads +9.06 dBm at ss -40 °C, below the binding +10 dBm row too, so switch_w_quarter is caught without weakening the design. On the extracted first drawn VM the fault's copy (``tests/faults/switch_w_quarter.patch``) read +6.88 to +11.11 dBm, but signoff counts no catch on the stretch row, which the clean VM misses too, and the binding row failed without the fault on that VM, so the fault stands open (``unbuilt:fault:switch_w_quarter``).
+     - Partly covered. ``herds size vm --sweep`` searches the LO driver, then runs the twotone bench at ss -40 °C and tt 27 °C, at ff -40 °C for the LO current, and on the quarter-width copy, over VCM and the switch share (``doc/vm_sizing.rst``). It chose VCM 0.15 V, a switch share of 0.3 and the driver nand2_3, which meet the binding rows with margin. With the 25% pulses no point meets the +20 dBm stretch row, and the quarter-width copy reads +9.06 dBm at ss -40 °C, below the binding +10 dBm row too, so switch_w_quarter is caught without weakening the design. On the extracted first drawn VM the fault's copy (``tests/faults/switch_w_quarter.patch``) read +6.88 to +11.11 dBm, but signoff counts no catch on the stretch row, which the clean VM misses too, and the binding row failed without the fault on that VM. On the wider phase rails the clean VM meets +10 dBm, and the entry switch_w_quarter of ``signoff/vm.toml`` on spec:iip3 caught the copy at 7.995 dBm at ss 85 °C in a run of the spec check and the fault entries; it runs only with --release (``herds:budget:fault:switch_w_quarter``).
    * - D9
      - With one rotator a segment, a wire of several ohms across the array sits in series with the 16-slice segment's 97 Ω, so its weight is about 2.5% low and the cancellation falls to about 24.75 dB.
      - high
@@ -106,7 +106,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The nine-point benches, the 120 Monte Carlo samples and six faults on the extracted VM came to 101 to 119 core-minutes against a ceiling of 90.
      - high
      - The budget is repriced from measured runs at every landing that adds simulation, CI is held to 30 minutes on eight cores with the two-core time recorded, make test to 10 core-minutes, and each fault's cost is measured before its entry lands.
-     - Partly covered. ``make test`` repeats no long signoff run: the long flash runs, the whole VM's second input level and the transient weights are runs of ``make reference`` with committed results, and the D7 planted bug runs on the 3-slice VM. The time of each step of ``.ci/run`` is in the closing note. The extracted VM's benches cost about 30 core-minutes for the nine weights runs, 27 for the nine twotone runs and 84 for the 120 mismatch samples (``doc/vm_signoff.rst``). A fault on a spec row repeats its bench at the nine points on its own copy, so of the five fault entries the two on DRC and LVS run in CI and the three on spec rows only with --release (``herds:budget:fault:*``).
+     - Partly covered. ``make test`` repeats no long signoff run: the long flash runs, the whole VM's second input level and the transient weights are runs of ``make reference`` with committed results, and the D7 planted bug runs on the 3-slice VM. The time of each step of ``.ci/run`` is in the closing note and in ``doc/vm_signoff.rst`` (Bench cost). The weights and mismatch decks now sweep each LO phase once, which took a weights run from 149 s to 93 s and a mismatch sample from 39.7 s to 30.0 s, and make test reads the build's sizing and LEF and came to 9.5 core-minutes pinned to two cores. CI on eight cores took 25 min 39 s and 156 core-minutes; pinned to two cores it took 88 min 57 s, above the 60 minutes (``herds:budget:ci-two-cores``). A fault on a spec row repeats its bench at the nine points on its own copy, so of the six fault entries the two on DRC and LVS run in CI and the four on spec rows only with --release (``herds:budget:fault:*``).
    * - D20
      - TopMetal2 needs 2 µm width and 2 µm space, so a virtual-ground strap from an outer unit and its trunk came to 0.30 to 0.41 Ω, which the cancellation loop prices at 0.3 to 0.4 dB.
      - medium

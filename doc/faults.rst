@@ -31,10 +31,10 @@ Every build calls ``.venv/bin/python -m herds`` from the copy's root. The ``herd
 
    * - switch_w_quarter
      - the mixer switch at a quarter of its width in the sizing result, after the LO drivers were sized for the full width
-     - ``herds size vm``, ``herds layout vm``
-     - spec:iip3_stretch
+     - ``herds size vm``, the copy of its netlist to ``cells/vm.spice``, ``herds layout vm``
+     - spec:iip3
 
-The three entries on spec rows carry ``release = true`` and run only with ``signoff run signoff/vm.toml --release``. Each repeats the weights bench at the nine points on its copy after the whole spec check, and in the .ci/run that still ran crossed_iq_select_sic the faults took CI past its 30 minutes on eight cores. signoff/pending lists them under herds:budget:fault:, and the entries on DRC and LVS run in every signoff run.
+The four entries on spec rows carry ``release = true`` and run only with ``signoff run signoff/vm.toml --release``. Each repeats the weights or twotone bench at the nine points on its copy after the whole spec check, and in the .ci/run that still ran crossed_iq_select_sic the faults took CI past its 30 minutes on eight cores. signoff/pending lists them under herds:budget:fault:, and the entries on DRC and LVS run in every signoff run.
 
 signoff extracts only a layout that matches its schematic. On the copy with the resistor cut in the layout alone, ``signoff extract signoff/vm.toml vm`` printed ``the layout does not match the schematic: 293 nets in the layout, 292 in the schematic; in the layout, port rf_p lacks 1 rppd end`` and wrote no netlist, so no bench could run on it. open_slice_resistor_sic therefore opens the resistor in the schematic as well, and its copy passes LVS.
 
@@ -43,7 +43,7 @@ The slice script places its phase rails above the switches, so a quarter-width s
 Results
 -------
 
-Every figure comes from a run on the extracted VM (``parasitics = "c"``) of a configuration that includes or copies ``signoff/vm.toml`` and holds the entries named. slice_pitch_below_minimum, open_slice_resistor_lvs and crossed_iq_select_sic each ran alone with ``signoff run CONFIG --only faults``, which ran the clean check itself. open_slice_resistor_sic, crossed_iq_select_spread and the two trial entries of switch_w_quarter ran together with ``signoff run CONFIG --only spec,faults``, where the faults check takes the run's own spec results as the clean ones.
+Every figure comes from a run on the extracted VM (``parasitics = "c"``) of a configuration that includes or copies ``signoff/vm.toml`` and holds the entries named. slice_pitch_below_minimum, open_slice_resistor_lvs and crossed_iq_select_sic each ran alone with ``signoff run CONFIG --only faults``, which ran the clean check itself. open_slice_resistor_sic, crossed_iq_select_spread and the two trial entries of switch_w_quarter ran together with ``signoff run CONFIG --only spec,faults``, where the faults check takes the run's own spec results as the clean ones. Those runs were on the first drawn VM, whose phase rails lay 0.21 µm from their anti-phase. switch_w_quarter's entry on spec:iip3 ran on the VM as it is drawn now, on a clean clone of commit 775fdf5 with ``signoff run CONFIG --only spec,faults -j 6``, where CONFIG includes ``signoff/vm.toml`` and adds the entry without ``release``.
 
 .. list-table::
    :header-rows: 1
@@ -72,14 +72,18 @@ Every figure comes from a run on the extracted VM (``parasitics = "c"``) of a co
      - gain spread at most 1.03e-06 dB
      - gain spread 29.827 to 29.828 dB at every point
      - caught by spec:gain_spread
-   * - switch_w_quarter
+   * - switch_w_quarter, first drawn VM, trial entries
      - IIP3 9.84 dBm (ss 85 °C) to 17.52 dBm, below +20 dBm at every point
      - IIP3 6.88 dBm (ss 85 °C) to 11.11 dBm, six points below +10 dBm
      - not caught
+   * - switch_w_quarter, entry on spec:iip3
+     - IIP3 12.64 dBm (ss 85 °C) to 19.00 dBm
+     - IIP3 7.995 dBm (ss 85 °C) to 11.76 dBm, the three ss points and tt -40 °C below +10 dBm
+     - caught by spec:iip3
 
 With 20 log10(31) = 29.83 dB the crossed spread is the full-code sum of select 1 (15j from the other segments and -16j from the crossed one) against that of select 0. The open resistor halves the weight of the 1-slice segment in every select, which gives 23.37 dB with ideal weights and leaves the gain spread at zero.
 
-A stretch row gates nothing, and for the entry with ``fails = "spec:iip3_stretch"`` signoff printed ``no item of spec:iip3_stretch went from pass to fail (error run: the check judged nothing)``. The trial entry switch_w_quarter_iip3 with ``fails = "spec:iip3"`` fails in the copy, but the clean VM already misses +10 dBm at ss 85 °C, and signoff printed ``spec:iip3 fails without the fault too, so it can catch nothing``. Neither entry is in ``signoff/vm.toml``, and the fault stands in ``signoff/pending`` as ``unbuilt:fault:switch_w_quarter``.
+A stretch row gates nothing, and for the entry with ``fails = "spec:iip3_stretch"`` signoff printed ``no item of spec:iip3_stretch went from pass to fail (error run: the check judged nothing)``. The trial entry switch_w_quarter_iip3 with ``fails = "spec:iip3"`` fails in the copy, but the clean VM already misses +10 dBm at ss 85 °C, and signoff printed ``spec:iip3 fails without the fault too, so it can catch nothing``. Neither trial entry is in ``signoff/vm.toml``. On the wider phase rails the clean VM meets +10 dBm at every point, and the entry on spec:iip3 catches the copy: signoff printed ``caught by spec:iip3: 7.995 dBm (at least 10) at ss temp=85; 9 values from 7.995 to 11.759, 4 outside``. In the copy the LO drivers, sized for the full switch, see a quarter of its gate load, so the LO current falls to 6.88 to 7.39 mA and the narrowest pulse widens to 23.57%, while the switch's resistance rises fourfold.
 
 Cost
 ----
@@ -110,6 +114,9 @@ A fault costs its copy's build, extraction and benches. The spec faults rerun th
    * - switch_w_quarter (both trial entries, not in CI)
      - 1.8 and 26.9 min
      - 16 min together with two other faults
+   * - switch_w_quarter (the entry, --release only)
+     - not sampled apart; the whole run of the spec check and the three entries took 143 core-minutes
+     - 29 min for the faults check, beside the DRC and LVS faults, on six cores shared with another run
 
 The faults check runs its copies side by side. It takes the clean results from the same run only where the run holds the named check. ``signoff run ... --only faults`` first runs the clean check itself, for a spec fault the whole spec with its 120 Monte Carlo samples (about 112 CPU-minutes), and in one such run under load that clean run stopped at signoff's time-out of 60 minutes and every fault failed with it.
 

@@ -167,7 +167,7 @@ Transient reference of the weights
 
 ``make reference`` runs ``herds reference weights`` outside CI. At tt 27 °C on ``cells/vm.spice`` it runs each identifying code setting (one segment at select r, the others at r - 1) and the four full codes as a transient with the LO drivers clocked by ideal quadrature clocks (20 ps edges) and one RF tone of 10 mV at exactly f_LO. Every setting starts from its own operating point, so the selects have settled before the LO starts (finding D3). Twice the complex baseband current over the tone's amplitude is the code's total, which the static weights predict as the sum of the segments' weights. One common complex gain between the transient and static totals is divided out, as the cancellation loop does.
 
-From a fresh operating point the LO chains and the slices took four LO cycles to settle in a scratch run of one setting at the first design point, with the first two cycles 1.2 LSB apart, so the run compares the fifth and sixth cycles instead of the second and third. Their common gain drifted by 0.3% between the two cycles, and that drift is divided out too.
+From a fresh operating point the LO chains and the slices took four LO cycles to settle in a scratch run of one setting at the first design point, with the first two cycles 1.2 LSB apart, so the run compares the fifth and sixth cycles instead of the second and third. Their common gain drifted by 0.3% between the two cycles, and that drift is divided out too. That run stopped at the end of the sixth cycle. On the extracted VM a cycle that ended at the stop time read 0.16 to 0.19 LSB off the same cycle of a longer run (``doc/vm_signoff.rst``), and the 0.3% drift may be the same effect, so the runs now go one cycle beyond the cycles they compare; on the extracted VM the common gain then moved by 0.004% between the two cycles. The schematic was not run again, and the table below is its 6-cycle run.
 
 The run of ``make reference`` at the chosen design point (``doc/reference/weights_transient.json``, written by ``herds reference weights``) gave:
 

@@ -194,7 +194,9 @@ The first drawn VM had each phase rail 0.21 µm from its anti-phase through ever
 Image rejection
 ^^^^^^^^^^^^^^^
 
-No row of the specification holds the image rejection, but it is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The extracted phases carry different wire (ph_3 176 fF, ph_1 159 fF) and different coupling to the phases they hand over to, so their pulses can differ in width and timing and leave a quadrature error. That cause is likely but was not simulated apart. The twotone bench refuses less than 20 dB. How much image rejection the receiver needs is a question for its study.
+No row of the specification holds the image rejection, but it is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The twotone bench refuses less than 20 dB. How much image rejection the receiver needs is a question for its study.
+
+The pulses set it. In the twotone run at tt 27 °C of the .ci/run of commit 775fdf5 (43.9 dB), the four gates cross half the supply for 100.5, 102.3, 100.2 and 100.8 ps (ph_0 to ph_3), and the centres of the pulses lie 104.2, 104.1, 105.0 and 103.4 ps apart against a quarter period of 104.17 ps. Rectangular windows of these widths and centres, with nothing else of the VM, give 45.1 dB. The phases' wire to ground was ruled out: a copy of that run's extracted netlist with 8, 17 and 15 fF added from ph_0, ph_1 and ph_2 to vss, so that each phase carries the 176 fF of ph_3, read 42.6 dB, and ph_1 stayed the widest at 101.5 ps (windows alone 44.9 dB). Why ph_1 is wider, in its driver's layout or in its coupling, was not found.
 
 Reference runs on the extracted netlist
 ---------------------------------------
@@ -209,12 +211,12 @@ Reference runs on the extracted netlist
      - Tolerance
      - CPU
    * - transient weights against the static weights (``herds reference weights``)
-     - 0.011 LSB at most over 24 settings
-     - 0.02 LSB
-     - 57 min
+     - 0.030 LSB at most over 24 settings (8-slice segment in select 3, the others in select 2), above 0.02 LSB in 17
+     - 0.02 LSB, missed
+     - 70 min
    * - fifth against sixth LO cycle of the same runs
-     - 0.028 LSB (8-slice segment in select 3, the others in select 2)
-     - 0.01 LSB, missed
+     - 0.0042 LSB
+     - 0.01 LSB
      -
    * - in-band IIP3 against the twotone bench's (``herds reference iip3``)
      - no figure: the product at -δ, 1.2e-08 A, lay within 20 dB of the numerical floor, 3.0e-09 A; the twotone bench reads 16.59 dBm
@@ -229,7 +231,9 @@ Reference runs on the extracted netlist
      - sic at least 25 dB
      - 8.4 min
 
-The transient runs clock the LO drivers with ideal quadrature clocks and carry one RF tone at f_LO, and every setting starts from its own operating point. On the schematic the fifth and sixth cycles agreed within 0.00001 LSB. On the extracted VM they differ by up to 0.028 LSB after the common gain of each cycle is divided out, so the totals are still moving at the fifth cycle, and the comparison with the static weights, 0.011 LSB, is made on cycles that have not settled. A likely cause is the coupling from the phase lines to the rotator gates, whose select lines settle with the decoders' time constant of 3.7 ns, about nine LO cycles. signoff/pending holds the miss as herds:accuracy:weights_static.
+The transient runs clock the LO drivers with ideal quadrature clocks and carry one RF tone at f_LO, and every setting starts from its own operating point. On the schematic the fifth and sixth cycles agreed within 0.00001 LSB.
+
+The first run on the extracted VM stopped at the end of the sixth cycle and read 0.028 LSB between the fifth and sixth cycles and 0.011 LSB against the static weights. Two of its settings (the worst, and the full code in select 2) were run again for 14 cycles: their totals moved by 0.17 and 0.20 LSB from the fourth cycle to the fifth and by at most 0.004 LSB a cycle from then on, but the sixth cycle of the 6-cycle run, which ended at the stop time, read 0.16 and 0.19 LSB off the sixth cycle of the 14-cycle run. With a seventh cycle the fifth and sixth match the 14-cycle run's, so the runs now go one cycle beyond the cycles they compare. The table gives that run (``doc/reference/weights_transient.json``, with 4,196 s of CPU on a shared machine): the cycles agree within 0.0042 LSB, and the transient totals lie 0.013 to 0.030 LSB from the static ones after one common gain, above the 0.02 LSB of the tool-accuracy table in 17 of the 24 settings. The static bench sees no charge on the baseband nodes, and a difference spread over nearly every setting may come from there; that was not simulated apart. signoff/pending holds the miss as herds:accuracy:weights_static. Against the weight_error row's 0.5 LSB it is small.
 
 The in-band run (δ = f_LO/480, a transient 30 times as long as the usual one) gave a product at -δ of 1.2e-08 A, where the usual run at δ = f_LO/16 gives 7.7e-08 A, and the twotone post script refuses a product within 20 dB of the spectrum's numerical floor, here 3.0e-09 A. A figure would need louder tones and another 69 CPU-minutes. signoff/pending holds the miss as herds:accuracy:iip3_in_band, and ``doc/reference/iip3_in_band.json`` stays the schematic's run.
 
@@ -264,10 +268,10 @@ signoff plants each fault of ``signoff/vm.toml`` in a copy of the project, rebui
      - spec:gain_spread
      - with --release only
    * - switch_w_quarter
-     - spec:iip3_stretch
-     - no entry, not caught
+     - spec:iip3
+     - with --release only
 
-A fault on a spec row runs its bench at the nine points on its copy's extraction after the whole spec check, about 30 core-minutes and 8 minutes of wall time for the weights bench on eight cores, so the three weights faults run only with --release to keep CI within its 30 minutes (``herds:budget:fault:*`` in signoff/pending). In the .ci/run of commit 8fe7c6f on eight cores the two faults on DRC and LVS took 94 s, the spec check 1,262 s and the whole CI 28 min 20 s. In runs of the fault entries on the first drawn VM signoff caught crossed_iq_select_sic at -14.94 dB and open_slice_resistor_sic at 23.37 dB on spec:sic, against the clean 27.09 dB, and crossed_iq_select_spread at 29.83 dB on spec:gain_spread (``doc/faults.rst``). The quarter-width switch copy read +6.88 dBm at ss 85 °C to +11.11 dBm on the first drawn VM, but signoff counts no catch on a stretch row that the clean VM misses as well, and the binding row failed without the fault on that VM (``unbuilt:fault:switch_w_quarter``). On the wider rails the clean VM meets the binding row, so an entry on spec:iip3 could catch the fault; it was not run on this layout.
+A fault on a spec row runs its bench at the nine points on its copy's extraction after the whole spec check, about 30 core-minutes and 8 minutes of wall time for the weights bench on eight cores, so the three weights faults and the twotone fault run only with --release to keep CI within its 30 minutes (``herds:budget:fault:*`` in signoff/pending). In the .ci/run of commit 775fdf5 on eight cores the two faults on DRC and LVS took 112 s, the spec check 1,128 s and the whole CI 25 min 39 s. In runs of the fault entries on the first drawn VM signoff caught crossed_iq_select_sic at -14.94 dB and open_slice_resistor_sic at 23.37 dB on spec:sic, against the clean 27.09 dB, and crossed_iq_select_spread at 29.83 dB on spec:gain_spread (``doc/faults.rst``). The quarter-width switch copy read +6.88 dBm at ss 85 °C to +11.11 dBm on the first drawn VM, but signoff counts no catch on a stretch row that the clean VM misses as well, and the binding row failed without the fault on that VM. On the wider rails the clean VM meets the binding row, and in a run of the spec check and the fault entries on a clean clone of commit 775fdf5 signoff caught the copy on spec:iip3 at 7.995 dBm at ss 85 °C (``doc/faults.rst``).
 
 Bench cost
 ----------
@@ -344,3 +348,35 @@ Three cuts were tried on single runs and none was taken:
      - 41.1 s
      - 43.2 s
      - not taken, the capacitors cost nothing at DC on this netlist
+
+CI
+^^
+
+``.ci/run`` runs make test and the two signoff runs side by side after the build. On a clean clone with an empty HOME, timed with ``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Eight cores, commit 775fdf5
+     - Two cores (``taskset -c 0,1``), commit 183c65d
+   * - install
+     - 81 s
+     - 97 s
+   * - build
+     - 215 s
+     - 294 s
+   * - make test
+     - 824 s
+     - 1,468 s
+   * - signoff run signoff/vm.toml
+     - 1,243 s (DRC 92 s, LVS 45 s, extraction 45 s, spec 1,128 s, faults 112 s)
+     - 4,946 s (DRC 435 s, LVS 98 s, extraction 98 s, spec 4,833 s, faults 111 s)
+   * - signoff run signoff/flash.toml
+     - 767 s
+     - 2,402 s
+   * - whole run
+     - 25 min 39 s, 156 core-minutes
+     - 88 min 57 s, 167 core-minutes
+
+Commit 183c65d differs from 775fdf5 only in a manual. The two-core run had other runs on the other six cores. It misses CI's 60 minutes, which signoff/pending holds as herds:budget:ci-two-cores. At 64 minutes into the two-core run, make test and the flash were done, and of the VM's spec check the weights and twotone runs and 37 of the 120 mismatch samples.

@@ -19,9 +19,11 @@ STEP_S = 1e-12
 MAX_STEP_S = 2e-12
 
 # from a fresh operating point the LO chains and the slices took four LO cycles to settle in a tt run at
-# 27 C (the first two off by 1.2 LSB), so the fifth and sixth cycles are compared, not the second and third
+# 27 C (the first two off by 1.2 LSB), so the fifth and sixth cycles are compared, not the second and third.
+# The run goes one cycle beyond them: on the extracted VM a cycle that ended at the stop time read 0.16 to
+# 0.19 LSB off the same cycle of a longer run, and with one more cycle both match a 14-cycle run.
 COMPARED = (5, 6)
-CYCLES = COMPARED[-1]
+CYCLES = COMPARED[-1] + 1
 SUPPLY_V = 1.2
 CONVERGED_LSB = 0.01
 AGREED_LSB = 0.02
@@ -142,7 +144,8 @@ def command(args):
     result["cpu_s"] = spent.children_user + spent.children_system - start.children_user - start.children_system
     result["run"] = {"netlist": str(args.netlist), **drawn(args.netlist), "corner": "tt 27 C", "lo_hz": flo,
                      "amplitude_v": AMPLITUDE_V,
-                     "compared_cycles": list(COMPARED), "step_s": STEP_S, "max_step_s": MAX_STEP_S,
+                     "compared_cycles": list(COMPARED), "cycles_run": CYCLES, "step_s": STEP_S,
+                     "max_step_s": MAX_STEP_S,
                      "ngspice": spice.version()}
     output.write_text(report, json.dumps(result, indent=1) + "\n")
     print(f"transient reference of the weights, tt 27 C, {len(chosen)} settings, {result['cpu_s']:.0f} s of CPU")
