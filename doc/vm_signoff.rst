@@ -325,7 +325,7 @@ Two cuts were taken. Each was measured on a copy of one run folder of the .ci/ru
      - 0.0283083 LSB and 0.0292125 LSB
      - 0.0283235 LSB and 0.0292125 LSB
 
-A step of the sweep that changes the LO phase took ngspice up to 274 iterations on the extracted VM, where a fresh operating point took 76 and a step that changes only the selects about 32. The weights run with only the new order, in one sweep, took 91 s; the sweep for each phase adds nothing there but takes a quarter off each mismatch sample. The superposition error fell from 0.00013 LSB to below 1e-07 LSB; both lie far inside the row's reach, and why the new order lands closer was not studied. Every figure moved by less than its printed precision.
+In the mismatch sample at tt -40 °C a step of the sweep that changed the LO phase took ngspice up to 274 iterations, where a fresh operating point took 76 and a step that changed only the selects about 32. The weights run with only the new order, in one sweep, took 91 s; the sweep for each phase adds nothing there but takes a quarter off each mismatch sample. The superposition error fell from 0.00013 LSB to below 1e-07 LSB; both lie far inside the row's reach, and why the new order lands closer was not studied. Every figure moved by less than its printed precision.
 
 Three cuts were tried on single runs and none was taken:
 

@@ -96,10 +96,10 @@ def spread_settings(segments):
 
 
 def settings(segments, codes=True):
-    """The identifying settings, then the superposition codes phase by phase: one DC sweep steps through
-    them, and a step that changes the LO phase costs ngspice far more iterations than one that changes only
-    the selects. Taking the codes phase by phase changes the phase 7 times instead of 51, which took the
-    extracted VM's run at tt 27 C from 6,849 iterations to 3,667 (169 s to 93 s)."""
+    """The identifying settings, then the superposition codes phase by phase. The DC sweeps step through
+    them in order, and a step that changes the LO phase costs ngspice far more iterations than one that
+    changes only the selects. Taking the codes phase by phase changes the phase 7 times instead of 51, which
+    took a run of the extracted VM at tt 27 C in one sweep from 6,849 Newton iterations to 3,667."""
     found = identifying(segments)
     if codes:
         found += [Setting(phase, selects_of(*code, segments)) for phase in range(PHASES)
@@ -156,8 +156,9 @@ def deck(chosen, segments, title, vcm):
 
 def phase_runs(chosen):
     """The first and last step of each run of settings with the same LO phase. Each run is a DC sweep of its
-    own that starts from a fresh operating point: on the extracted VM at tt 27 C a step that changed the LO
-    phase took ngspice up to 274 iterations, a fresh operating point 76, and a step of the selects about 32."""
+    own that starts from a fresh operating point: in a mismatch sample of the extracted VM at tt -40 C a step
+    that changed the LO phase took ngspice up to 274 iterations, a fresh operating point 76, and a step of the
+    selects about 32."""
     runs = []
     for index, setting in enumerate(chosen):
         if runs and chosen[runs[-1][0]].phase == setting.phase:
