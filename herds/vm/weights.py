@@ -237,8 +237,8 @@ def segment_weights(segments, currents):
 
 def code_points(segments, currents):
     """Measured points of the superposition codes, keyed by code."""
-    plan = settings(segments)
-    row = {setting: index for index, setting in enumerate(plan) if index >= len(identifying(segments))}
+    offset = len(identifying(segments))
+    row = {setting: offset + index for index, setting in enumerate(settings(segments)[offset:])}
     found = {}
     for code in superposition_codes(segments):
         rows = [currents[row[Setting(phase, selects_of(*code, segments))]] for phase in range(PHASES)]
