@@ -26,7 +26,7 @@ The project needs these tools on the PATH: Python 3.11, KLayout, Magic, Netgen, 
 | `doc/vm_datasheet.rst`, the VM's datasheet | written by `herds datasheet vm` with its four figures in `doc/figures/` from the inputs of one signoff run in `doc/signoff/vm/`; a test holds it equal to a fresh build of those inputs |
 | `views/vm.sym`, the VM's xschem symbol | written by `herds symbol vm` from the port table below, pins in the order of the subcircuit of `cells/vm.spice`; signoff's rebuilt check holds it equal to the build |
 | `views/vm.lef`, the VM's LEF abstract | written by `herds lef vm` from the GDS and `layout.json`, every port a pin on its label's metal and all other metal under OBS; signoff's lef and rebuilt checks pass, see `doc/vm_views.rst` |
-| `views/vm.va`, the VM's Verilog-A model | written by `herds model vm` from the characterisation of the extracted VM in `doc/reference/vm_model.json`, compiled by OpenVAF; its static currents at three codes lie within 0.04% of the extracted VM's and its gain within 0.02 dB, see `doc/vm_views.rst` |
+| `views/vm.va`, the VM's Verilog-A model | written by `herds model vm` from the characterisation of the extracted VM in `doc/reference/vm_model.json`, compiled by OpenVAF; its static currents at three codes lie within 0.04% of the extracted VM's and its conversion gain within 0.24 dB (twotone bench, tt 27 °C), see `doc/vm_views.rst` |
 | receiver study: cancellation, group delay, switch IIP3, noise model, cancellation loop | built, see `doc/receiver_study.rst` |
 | device tables and Pelgrom fits | built by `make build`, see `doc/gmid.rst` |
 | everything else in the plan | open, one row each in `signoff/pending` |
