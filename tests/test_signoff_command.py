@@ -12,11 +12,12 @@ def last_line(text):
 
 
 def test_a_passing_run_passes_signoff_through(in_root, tmp_path):
-    # --only lock keeps the run to seconds; signoff calls that a partial run and exits 0. Each run has its own
+    # --only rebuilt compares the build with the committed files in a second; signoff calls that a partial run and
+    # exits 0. --only lock judges nothing outside the workspace, which signoff fails. Each run has its own
     # folder, because CI runs the whole signoff of the VM beside the tests and every run empties its folder.
-    direct = subprocess.run(["signoff", "run", "signoff/vm.toml", "--only", "lock", "--out", str(tmp_path / "direct")],
-                            capture_output=True, text=True)
-    ours = subprocess.run([*HERDS, "signoff", "vm", "--only", "lock", "--out", str(tmp_path / "ours")],
+    direct = subprocess.run(["signoff", "run", "signoff/vm.toml", "--only", "rebuilt", "--out",
+                             str(tmp_path / "direct")], capture_output=True, text=True)
+    ours = subprocess.run([*HERDS, "signoff", "vm", "--only", "rebuilt", "--out", str(tmp_path / "ours")],
                           capture_output=True, text=True)
     assert ours.returncode == direct.returncode == 0
     assert last_line(ours.stdout) == last_line(direct.stdout)
