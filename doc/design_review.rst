@@ -96,7 +96,7 @@ The plan of HERDS was reviewed once before design work, and eight faults were fo
      - The flash rows carry no temperature and the transfer bench runs nominal models. The preamp gain at the threshold fell to 2.22 at ff 85 °C against 2.74 at tt and 3.38 predicted, and the outer comparators' offset was not run.
      - medium
      - The offset bench runs the comparators at the lowest, middle and highest taps, and the flash release judges its rows at three temperatures with Monte Carlo transfer runs.
-     - Partly covered. The offset bench holds comparators 1, 8 and 15 at their own taps, the offset_sigma row takes the one with the largest predicted sigma, and the sizing predicts each comparator's gain at its threshold within 1% of a DC sweep (``doc/flash.rst``). At tt 27 °C the 40 samples gave 0.095, 0.110 and 0.123 LSB against 0.150, 0.149 and 0.150 LSB predicted (``herds:accuracy:offset_sigma``). The three temperatures and the Monte Carlo transfer runs wait for the flash layout (``unbuilt:next:flash-layout``).
+     - Partly covered. The offset bench holds comparators 1, 8 and 15 at their own taps, the offset_sigma row takes the one with the largest predicted sigma, and the sizing predicts each comparator's gain at its threshold within 1% of a DC sweep (``doc/flash.rst``). At tt 27 °C the 40 samples gave 0.095, 0.110 and 0.123 LSB against 0.150, 0.149 and 0.150 LSB predicted (``herds:accuracy:offset_sigma``). The transfer rows are judged at -40, 27 and 85 °C on the schematic, with no missing code, DNL at most 0.067 LSB and INL at most 0.049 LSB at the nine points (``signoff run signoff/flash.toml`` in the .ci/run of commit 4900f2a). The Monte Carlo transfer runs wait for the flash layout (``unbuilt:next:flash-layout``).
    * - D18
      - A NOR and two inverters into the real load spread by 17 to 26 ps over the nine points within 9 mA, and the widest pulse came at a typical point that a three-point bench never saw.
      - high

@@ -179,38 +179,59 @@ The post script, ``benches/transfer.py``, reads the four output bits 0.9 of a pe
 Results
 -------
 
-``signoff run signoff/flash.toml`` (signoff 1.6c, the run of this release) measured, on the schematic:
+``signoff run signoff/flash.toml`` (signoff 1.6c, in the .ci/run of commit 4900f2a) measured, on the schematic:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - missing_codes
+   * - Point
+     - missing_codes
+     - dnl
+     - inl
+   * - tt -40 °C
      - 0
+     - 0.058 LSB
+     - 0.049 LSB
+   * - tt 27 °C
      - 0
-     - 0
-     - none
-   * - dnl
      - 0.058 LSB
-     - 0.058 LSB
-     - 0.058 LSB
-     - 0.5 LSB
-   * - inl
      - 0.031 LSB
+   * - tt 85 °C
+     - 0
+     - 0.058 LSB
+     - 0.031 LSB
+   * - ss -40 °C
+     - 0
+     - 0
+     - 0
+   * - ss 27 °C
+     - 0
+     - 0.058 LSB
      - 0.040 LSB
+   * - ss 85 °C
+     - 0
+     - 0.058 LSB
      - 0.031 LSB
+   * - ff -40 °C
+     - 0
+     - 0.067 LSB
+     - 0.049 LSB
+   * - ff 27 °C
+     - 0
+     - 0.058 LSB
+     - 0.031 LSB
+   * - ff 85 °C
+     - 0
+     - 0.058 LSB
+     - 0.031 LSB
+   * - limit
+     - none
      - 0.5 LSB
-   * - offset_sigma, comparator 1, 40 samples
-     - 0.095 LSB
-     -
-     -
-     - 0.25 LSB
+     - 0.5 LSB
 
-The bench's resolution is a sixteenth of an LSB, 0.0625, so the DNL and INL read are one step of the ramp. The binding row missing_codes is judged and met on the schematic, and it stands open as ``flash:spec:missing_codes`` only because the flash has no layout to extract. The flash signoff took 30.7 core-minutes (30 min 39 s of user and system time, 12 min 4 s on a loaded eight-core machine). Each transfer run took about 7 min of one core and each offset sample about 8 s.
+At ss -40 °C every code spanned the same count of ramp steps, so DNL and INL read zero at the bench's resolution. The offset_sigma row, comparator 1 with 40 samples at tt 27 °C, read 0.095 LSB against 0.25 LSB.
+
+The bench's resolution is a sixteenth of an LSB, 0.0625, so the DNL and INL read are one step of the ramp. The binding row missing_codes is judged and met on the schematic, and it stands open as ``flash:spec:missing_codes`` only because the flash has no layout to extract. At the nine points the flash signoff took 80.8 core-minutes (4,845 s of user and system time, 26 min 1 s of wall time beside a signoff run of the VM on eight cores, at commit 4900f2a), against 30.7 core-minutes at the three corners at 27 °C. The nine transfer runs took 91% of the summed run time, 10 to 18 minutes each with two processes to a core.
 
 ``herds reference flash``, run by ``make reference`` outside CI, keeps its result in ``doc/reference/flash.json`` with the netlist's hash and the predictions it was run against. It took 14.2 core-minutes and gave, at tt 27 °C:
 

@@ -5,7 +5,7 @@ VM datasheet
 
 The vector-modulator downmixer (VM) is a four-phase passive mixer of 31 equal slices on IHP SG13G2 with 1.2 V sg13_lv devices. Each slice holds two rppd resistors, eight mixer switches and its own rotator, which steers the slice's four baseband currents into the virtual grounds vg_ip, vg_qp, vg_in and vg_qn of the transimpedance amplifier that follows. The slices form five binary segments of 1, 2, 4, 8 and 16 slices. Four LO drivers form the 25% pulses at the mixer gates from the 50% quadrature LO, and en low holds every pulse low.
 
-Every measured figure of this sheet comes from one run, ``signoff run signoff/vm.toml`` at commit 22e3d5c, whose verdict was ``SIGNOFF PASS``. The benches ran on the netlist that signoff extracted from the layout of the VM, with the capacitance of its wiring and without its resistance (parasitics = "c"). The testbenches are described in VM benches.
+Every measured figure of this sheet comes from one run, ``signoff run signoff/vm.toml`` at commit 4900f2a, whose verdict was ``SIGNOFF PASS``. The benches ran on the netlist that signoff extracted from the layout of the VM, with the capacitance of its wiring and without its resistance (parasitics = "c"). The testbenches are described in VM benches.
 
 Ports
 -----
@@ -140,9 +140,9 @@ Least and greatest are taken over every point at which the row is judged, and th
      - full-code gain spread across the four rotator quadrants
      - at most 0.3
      - 4.02e-12
-     - 1.03e-06
+     - 2.47e-09
      - dB
-     - tt 27 °C
+     - ss -40 °C
      - met
    * - lo_current
      - LO-driver supply current at 2.4 GHz
@@ -175,6 +175,14 @@ Least and greatest are taken over every point at which the row is judged, and th
      - 0
      - ps
      - tt -40 °C
+     - met
+   * - image_rejection
+     - wanted tone over its image at full code; above 27 dB the image does not limit the analog cancellation
+     - at least 27
+     - 34.175
+     - 49.881
+     - dB
+     - ss 85 °C
      - met
    * - iip3_stretch
      - in-band IIP3 at full code, 2.4 GHz LO, ideal virtual grounds
@@ -210,7 +218,7 @@ The weight_error row is judged on 120 Monte Carlo samples with fixed seeds, 40 a
    * - all temperatures
      - 120
      - 0.01495
-     - 0.005444
+     - 0.005445
      - 0.02921
      - tt -40 °C, sample 27
    * - -40 °C
@@ -221,9 +229,9 @@ The weight_error row is judged on 120 Monte Carlo samples with fixed seeds, 40 a
      - tt -40 °C, sample 27
    * - 27 °C
      - 40
-     - 0.01489
-     - 0.005479
-     - 0.02831
+     - 0.0149
+     - 0.005482
+     - 0.02832
      - tt 27 °C, sample 27
    * - 85 °C
      - 40
@@ -240,25 +248,25 @@ The VM is handed over with an xschem symbol (``views/vm.sym``), a LEF abstract (
 Figures
 -------
 
-The figures below are drawn by ``herds datasheet vm`` from ``signoff run signoff/vm.toml`` at commit 22e3d5c. Each shows the point at which its row comes nearest its limit.
+The figures below are drawn by ``herds datasheet vm`` from ``signoff run signoff/vm.toml`` at commit 4900f2a. Each shows the point at which its row comes nearest its limit.
 
 .. figure:: figures/vm_constellation.png
    :width: 90%
 
-   Constellation of the 1024 codes at ff 85 °C, from the weights bench's static currents with the common complex gain divided out, in half constellation steps. The cross marks the self-interference phasor with the largest residual, and the thick segment joins it to the point of the code that an ideal VM would use. From the weights bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
+   Constellation of the 1024 codes at ff 85 °C, from the weights bench's static currents with the common complex gain divided out, in half constellation steps. The cross marks the self-interference phasor with the largest residual, and the thick segment joins it to the point of the code that an ideal VM would use. From the weights bench of ``signoff run signoff/vm.toml`` at commit 4900f2a.
 
 .. figure:: figures/vm_twotone_spectrum.png
    :width: 90%
 
-   Twotone spectrum at ss 85 °C, the bins of the complex baseband current over one period of δ with two tones of -20 dBm at f_LO + 2δ and f_LO + 3δ. The wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ and their images at +2δ and +3δ. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
+   Twotone spectrum at ss 85 °C, the bins of the complex baseband current over one period of δ with two tones of -20 dBm at f_LO + 2δ and f_LO + 3δ. The wanted tones land at -2δ and -3δ, their third-order products at -δ and -4δ and their images at +2δ and +3δ. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 4900f2a.
 
 .. figure:: figures/vm_weight_error_histogram.png
    :width: 90%
 
-   weight_error of the 120 Monte Carlo samples, with their mean and the mean plus and minus one sigma. From the mismatch bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
+   weight_error of the 120 Monte Carlo samples, with their mean and the mean plus and minus one sigma. From the mismatch bench of ``signoff run signoff/vm.toml`` at commit 4900f2a.
 
 .. figure:: figures/vm_lo_phases.png
    :width: 90%
 
-   ph_0 to ph_3 at the mixer gates over the last LO cycle of the twotone run at ss 85 °C, with half the mean vdd_lo level, which sets the duty and overlap. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 22e3d5c.
+   ph_0 to ph_3 at the mixer gates over the last LO cycle of the twotone run at ss 85 °C, with half the mean vdd_lo level, which sets the duty and overlap. From the twotone bench of ``signoff run signoff/vm.toml`` at commit 4900f2a.
 

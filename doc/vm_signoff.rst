@@ -141,7 +141,7 @@ The mismatch bench's ``weight_error_lsb`` over the 40 samples at each temperatur
 
 Each sample number draws the same mismatch at the three temperatures, and sample 27 is the worst at each.
 
-Every binding row is met after extraction. The IIP3 holds by 2.64 dB at ss 85 °C, the LO current by 1.13 mA at ff -40 °C, the narrowest phase by 2.96 points at ss 85 °C, and no two phases overlap. The +20 dBm stretch row is missed at every point, by 1.0 dB at ff 27 °C and by 7.4 dB at ss 85 °C.
+Every binding row is met after extraction. The IIP3 holds by 2.64 dB at ss 85 °C, the LO current by 1.13 mA at ff -40 °C, the narrowest phase by 2.96 points at ss 85 °C and the image rejection by 7.2 dB at ss 85 °C, and no two phases overlap. The +20 dBm stretch row is missed at every point, by 1.0 dB at ff 27 °C and by 7.4 dB at ss 85 °C.
 
 What extraction changed
 -----------------------
@@ -181,6 +181,10 @@ What extraction changed
      - 0 ps
      - 0 ps
      -
+   * - image_rejection
+     - 110.8 dB
+     - 34.2 dB (ss 85 °C)
+     - the four pulses differ in width and spacing by a few ps, see Image rejection below
    * - area
      - none
      - 53,238 µm² (vm.area_um2)
@@ -194,7 +198,7 @@ The first drawn VM had each phase rail 0.21 µm from its anti-phase through ever
 Image rejection
 ^^^^^^^^^^^^^^^
 
-No row of the specification holds the image rejection, but it is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The twotone bench refuses less than 20 dB. How much image rejection the receiver needs is a question for its study.
+The image_rejection row holds the wanted tone at least 27 dB above its image at the nine points, the level above which the image does not limit the analog cancellation (reference paper, Section IV-G). It is the figure that extraction moved most: 34.2 to 49.9 dB against 110.8 to 148.6 dB on the schematic, whose four phases are exact copies. The twotone bench refuses less than 20 dB.
 
 The pulses set it. In the twotone run at tt 27 °C of the .ci/run of commit 775fdf5 (43.9 dB), the four gates cross half the supply for 100.5, 102.3, 100.2 and 100.8 ps (ph_0 to ph_3), and the centres of the pulses lie 104.2, 104.1, 105.0 and 103.4 ps apart against a quarter period of 104.17 ps. Rectangular windows of these widths and centres, with nothing else of the VM, give 45.1 dB. The phases' wire to ground was ruled out: a copy of that run's extracted netlist with 8, 17 and 15 fF added from ph_0, ph_1 and ph_2 to vss, so that each phase carries the 176 fF of ph_3, read 42.6 dB, and ph_1 stayed the widest at 101.5 ps (windows alone 44.9 dB). Why ph_1 is wider, in its driver's layout or in its coupling, was not found.
 
